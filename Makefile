@@ -1,0 +1,45 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all rtl unit test signoff loop loop-half-step bench-% clean
+
+all: rtl $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+rtl:
+	$(MAKE) -C rtl
+
+unit: rtl $(VENV)/.done
+	python3 -m pytest -q tests
+	$(MAKE) -C rtl test
+
+# Own tests, then every configuration whole; only SIGNOFF PASS or OPEN lets this pass
+test: unit signoff
+
+signoff: rtl $(VENV)/.done
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	    verdict=$$(tail -n 1 build/signoff-$$name.log); \
+	    case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) status=1 ;; esac; \
+	done; exit $$status
+
+# The transistor loop at typical, printing its figures
+loop: rtl $(VENV)/.done
+	signoff sim signoff/pemtick.toml loop --corner tt
+
+# The same loop with half the time step; edge_error must move by less than 0.2 ps
+loop-half-step: rtl $(VENV)/.done
+	PEMTICK_STEP_FACTOR=2 signoff sim signoff/pemtick.toml loop --corner tt
+
+bench-%: $(VENV)/.done
+	signoff sim signoff/pemtick.toml $* --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+Design notes
+============
+
+Each note records a design failure met while building the blocks, with its cause and the fix. Figures name the bench and corner that showed them, and all come from schematic simulations.
+
+Bias
+----
+
+- The bandgap could rest at about 11 uA, because at low current neither core branch's diodes conduct and the amplifier sees no difference. A start-up released by an NMOS on the core node stopped there. The start-up now senses with an npn copy of the unit emitter, so it keeps kicking until the core diodes conduct.
+- At -40 C that sense copy lost against its pull-down, so the kick stayed on and the output read 8% high. The copy is now full size and its pull-up and pull-down are 20 um long.
+- A 5 mV systematic amplifier offset (about 10% of the PTAT term) came from load drains resting away from the mirror gate level. Half-size loads at half current removed it.
+- With en low a thin-oxide amplifier NMOS saw the full 1.575 V of vcc at ff. Thick-oxide clamps with their gates at vcc now hold that drain near 1.0 V.
+
+Pulse generator
+---------------
+
+- A thick-oxide NMOS cannot steer a tail from a 1.2 V swing (VGS is 0.93 V at 50 uA), so the level shift to vcc uses an npn steering pair driven at full vdd swing.
+- The steering pair's tail collapsed to 10 mV at the trailing edge of the pulse, because both bases were low together. The complement is now computed in parallel and rises with the starved node, so the bases overlap high at both edges.
+- The first version gave a pulse 344 ps wide and 282 ps late from a chain of long-channel inverters. One current-starved stage fed from iref and a small output pair replaced it.
+- With en low both outputs sat at vcc and left the ring's injection pair half on. A thick-oxide PMOS switch in the inj_p load and a weak pull-down now hold inj_p low.
+- Matching the stage counts so that the starved stage alone set the width removed the window of the complement, and no pulse came out. That change was reverted.
+
+Output gate and buffer
+----------------------
+
+- The closing latch output (``stop_n``) first ran at 100 uA into 4.5 kOhm and crossed the shifted clock level about 60 ps into the next high phase, which left a 20% bump on q_n at closing (gate bench, tt). The second latch now runs at 200 uA into 2.5 kOhm (500 mV swing) and the clock preamplifier shift was raised to 360 mV.
+- The first latch resolved a late enable edge too slowly, because its balanced level sat only 25 to 50 mV above the ring clock's low level, so the clock took the hold current while the latch was still deciding. With a slow 12 kOhm input stage this gave runts of 36.5% (ss) and 45.0% (tt). A 120 mV shift, a 260 mV swing, 200 uA a tail and a 50 uA input stage shrank the window that can still produce a runt from about 2 ps to 0.06 ps at ss.
+- The last pulse of a burst was cut to 11 ps at ss, because the second latch sees the ring clock directly while the AND sees the preamplifier's delayed clock. The low level of ``stop_n`` now sits 170 mV below the AND clock's crossing point. The last pulse is still 3 to 5 ps short, about 48% of the period.
+- The enable transistor loaded q_p alone and skewed the duty cycle by 1.5% at ss. A dummy transistor on q_n restored it.
+
+Align delay
+-----------
+
+- Varactors with a 0.13 um channel had an off-state capacitance about twice the switched one, which gave 587 ps of insertion for a 0.38 ps step. Varactors of 0.15 by 1 um and a stronger driver brought the insertion to 225 ps for a 0.5 ps step (align bench, tt).
+- With fast control inverters and a 3 um hold PMOS, switching all 511 units while ref was low pulled the ramp node from 1.2 V to 0.74 V, near the next stage's threshold, and it overshot to 1.57 V when they switched back. Control channels of 0.3 um and an 8 um hold PMOS limit the dip to 0.95 V at tt and 0.93 V at ss. A 1 um control channel left a bank unsettled at the next edge, with a 1 ps error.
+- The four-finger driver gave about 10% less drive than a single-finger estimate (0.555 ps step), so it was resized to 6 um.
+- Driving refd straight from the ramp node saved 30 ps of insertion but slowed the refd edge to 95 ps at code 511, so the three-inverter restore stays.
+- At a 1 ps time step ngspice stopped with a vanishing time step at a code-change breakpoint. The bench moves its code edges 0.7 ps off the time grid.
+
+Division chain
+--------------
+
+- The reset node of cml_div2 was driven from a 16 kOhm rhigh resistor at 50 uA and needed over 1 ns to settle at ss. A 1 ns reset with the clock held low left q_p low, and the first divided edge came at ring edge 29. It now uses 5.2 kOhm of rppd at 150 uA and settles in about 0.4 ns.
+- The thin-oxide switch in that reset path had vcc on its drain with its gate at 0 V (1.575 V gate to drain at ff). A thick-oxide cascode with its gate at vcc stopped the tt operating point converging, so a thin-oxide cascode with its gate at vdd now holds the switch drain at or below 0.8 V.
+- Taken from the top bit through two inverters, div came 184 ps after the counter clock. An inverted copy flop brings that to 103 ps.
+- A 1.5/2.2 um cml2cmos driver gave 200 ps edges into the counter's clock load of about 60 fF. A 4/6 um driver gives about 60 ps edges and removed about 60 ps of chain latency.
+- In the divider bench the DC start can leave div low, so asserting reset made an edge that was counted as a division. Edges are now counted only after rst falls.
+
+Whole loop
+----------
+
+- The first restart of the oscillator and divider section at tt put the divided edge only 207 ps after the reference edge, before refd even at align code 0 (225 ps of insertion). The second cml_div2 of that version did not divide, so the chain was four ring periods short in count and about 150 ps short in latency. With the mended divider (357 ps of latency at tt) the divided edge lands near 305 ps, and the align line's CMOS insertion delay, which tracks the CMOS half of the divider's latency over corners, puts the null near mid-code.

@@ -1,0 +1,71 @@
+"""Figures of the closed loop from its waveforms."""
+
+import numpy as np
+
+from pemtick import measure
+
+LOCK_LIMIT = 15e-12        # loss-of-lock threshold at 3.2 GHz
+
+
+def injection_centres(time, inj_p, inj_n):
+    """Centre of every injection pulse (inj_p above inj_n)."""
+    pulse = np.asarray(inj_p) - np.asarray(inj_n)
+    starts = measure.crossings(time, pulse, 0.0, "rising")
+    ends = measure.crossings(time, pulse, 0.0, "falling")
+    if len(starts) == 0:
+        raise ValueError("no injection pulse")
+    ends = ends[ends > starts[0]]
+    count = min(len(starts), len(ends))
+    return (starts[:count] + ends[:count]) / 2
+
+
+def refd_to_div(time, refd, div, after, vdd):
+    """Time from the first refd edge to the first div edge after `after` (positive: div late)."""
+    refd_edges = measure.crossings(time, refd, vdd / 2, "rising")
+    div_edges = measure.crossings(time, div, vdd / 2, "rising")
+    refd_edges = refd_edges[refd_edges > after]
+    div_edges = div_edges[div_edges > after]
+    if len(refd_edges) == 0 or len(div_edges) == 0:
+        raise ValueError("no refd or div edge in the window")
+    return div_edges[0] - refd_edges[0]
+
+
+NEEDED = ("time", "v(ref)", "v(op2)", "v(on2)", "v(inj_p)", "v(inj_n)", "v(clk_p)", "v(clk_n)", "v(locked_l)", "i(vvcc)", "i(vvdd)")
+
+
+def loop_figures(waves, vcc, vdd, f_ref, ratio, cycles, window=8, hold=4):
+    """Lock, edge error, spur and power over the last `window` reference cycles of a run of `cycles`."""
+    missing = [name for name in NEEDED if name not in waves]
+    if missing:
+        raise ValueError(f"the loop run saved no {', '.join(missing)}")
+    time = waves["time"]
+    ref_edges = measure.crossings(time, waves["v(ref)"], vdd / 2, "rising")
+    if len(ref_edges) < cycles + 1:
+        raise ValueError(f"{len(ref_edges)} reference edges where {cycles + 1} were expected")
+    ref_edges = ref_edges[:cycles + 1]
+    ring_edges = measure.crossings(time, waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
+    injections = injection_centres(time, waves["v(inj_p)"], waves["v(inj_n)"])
+    ring_period = (ref_edges[-1] - ref_edges[0]) / cycles / ratio
+
+    counts = measure.counts_per_cycle(ring_edges, ref_edges)
+    settled = injections[(injections >= ref_edges[cycles - window] - ring_period) & (injections < ref_edges[cycles])]
+    correction = measure.corrections(ring_edges, settled)
+    tail = correction[settled >= ref_edges[cycles - hold] - ring_period]
+
+    logic_locked = bool(waves["v(locked_l)"][-1] > vdd / 2)
+    counted = bool(np.all(counts[-window:] == ratio))
+    small = len(tail) > 0 and bool(np.all(np.abs(tail) < LOCK_LIMIT))
+
+    start, stop = ref_edges[cycles - window], ref_edges[cycles]
+    power = (measure.average_power(time, np.full_like(time, vcc), waves["i(vvcc)"], start, stop)
+             + measure.average_power(time, np.full_like(time, vdd), waves["i(vvdd)"], start, stop))
+    return {
+        "counts": counts,
+        "injections": settled,
+        "corrections": correction,
+        "locked": int(counted and logic_locked and small),
+        "logic_locked": int(logic_locked),
+        "edge_error": measure.edge_error(correction, last=len(correction)),
+        "spur_dbc": measure.spur_dbc(time, waves["v(clk_p)"] - waves["v(clk_n)"], f_ref, start, window),
+        "power": power,
+    }

@@ -1,0 +1,108 @@
+import numpy as np
+import pytest
+
+from pemtick.loop_figures import loop_figures, refd_to_div
+
+F_REF = 100e6
+RATIO = 32
+CYCLES = 12
+VDD, VCC = 1.2, 1.5
+FIRST = 1e-9
+
+
+def loop_waves(corrections, ratio=RATIO, locked=True):
+    """A ring that injection advances by corrections[k] seconds at reference edge k."""
+    time = np.arange(0, FIRST + (CYCLES + 0.5) / F_REF, 1e-12)
+    edges = FIRST + np.arange(CYCLES + 1) / F_REF
+    centres = edges + 100e-12
+    f_ring = ratio * F_REF
+    phase = f_ring * time + 0.25
+    for centre, shift in zip(centres, corrections):
+        phase = phase + f_ring * shift * (time >= centre)
+    ring = np.sin(2 * np.pi * phase)
+    ref = np.zeros_like(time)
+    inj = np.full_like(time, -0.2)
+    for edge, centre in zip(edges, centres):
+        ref = np.where((time >= edge) & (time < edge + 0.5 / F_REF), VDD, ref)
+        inj = np.where(np.abs(time - centre) < 50e-12, 0.2, inj)
+    return {
+        "time": time, "v(ref)": ref, "v(op2)": VCC - 0.2 + 0.2 * ring, "v(on2)": VCC - 0.2 - 0.2 * ring,
+        "v(inj_p)": VCC - 0.2 + inj / 2, "v(inj_n)": VCC - 0.2 - inj / 2,
+        "v(clk_p)": 0.15 * ring, "v(clk_n)": -0.15 * ring,
+        "v(locked_l)": np.full_like(time, VDD if locked else 0.0),
+        "i(vvcc)": np.full_like(time, -10e-3), "i(vvdd)": np.full_like(time, -2e-3),
+    }
+
+
+def figures(waves):
+    return loop_figures(waves, VCC, VDD, F_REF, RATIO, CYCLES, window=8, hold=4)
+
+
+def test_locked_loop():
+    result = figures(loop_waves([3e-12] * (CYCLES + 1)))
+    assert result["locked"] == 1
+    assert list(result["counts"][-8:]) == [RATIO] * 8
+    assert np.allclose(result["corrections"], 3e-12, atol=0.1e-12)
+    assert result["edge_error"] == pytest.approx(3e-12, abs=0.1e-12)
+    assert result["power"] == pytest.approx(1.5 * 10e-3 + 1.2 * 2e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("where", [CYCLES - 8, CYCLES - 1])
+def test_worst_correction_first_or_last(where):
+    shifts = [2e-12] * (CYCLES + 1)
+    shifts[where] = -9e-12
+    result = figures(loop_waves(shifts))
+    assert result["edge_error"] == pytest.approx(9e-12, abs=0.1e-12)
+    assert result["locked"] == 1
+
+
+def test_large_correction_late_breaks_lock():
+    shifts = [2e-12] * (CYCLES + 1)
+    shifts[CYCLES - 2] = 20e-12
+    assert figures(loop_waves(shifts))["locked"] == 0
+
+
+def test_large_correction_early_keeps_lock():
+    shifts = [2e-12] * (CYCLES + 1)
+    shifts[CYCLES - 6] = 20e-12
+    result = figures(loop_waves(shifts))
+    assert result["locked"] == 1
+    assert result["edge_error"] == pytest.approx(20e-12, abs=0.1e-12)
+
+
+def test_logic_flag_low_is_not_locked():
+    assert figures(loop_waves([1e-12] * (CYCLES + 1), locked=False))["locked"] == 0
+
+
+def test_wrong_count_is_not_locked():
+    result = figures(loop_waves([0.0] * (CYCLES + 1), ratio=31))
+    assert result["locked"] == 0
+    assert RATIO not in list(result["counts"][-8:])
+
+
+def test_missing_vector_fails():
+    waves = loop_waves([1e-12] * (CYCLES + 1))
+    del waves["i(vvdd)"]
+    with pytest.raises(ValueError):
+        figures(waves)
+
+
+def test_too_few_reference_edges_fail():
+    waves = loop_waves([1e-12] * (CYCLES + 1))
+    waves["v(ref)"] = np.zeros_like(waves["time"])
+    with pytest.raises(ValueError):
+        figures(waves)
+
+
+@pytest.mark.parametrize("lag", [25e-12, -40e-12])
+def test_refd_to_div_sign(lag):
+    time = np.arange(0, 3e-9, 1e-12)
+    refd = np.where(time > 1e-9, VDD, 0.0)
+    div = np.where(time > 1e-9 + lag, VDD, 0.0)
+    assert refd_to_div(time, refd, div, 0.5e-9, VDD) == pytest.approx(lag, abs=1.5e-12)
+
+
+def test_refd_to_div_without_edge_fails():
+    time = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(ValueError):
+        refd_to_div(time, np.where(time > 1e-9, VDD, 0.0), np.zeros_like(time), 0.5e-9, VDD)
