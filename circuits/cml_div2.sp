@@ -19,6 +19,17 @@ XMRS rsk rstb rsi vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.
 XMRI rsi iref vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06 m=3 ; 150 uA
 XCRS rsc vss cparasitic c=8f
 
+* CLOCK INPUT BUFFER
+* The ring's taps swing only about 120 mV at 3.2 GHz, centred near vcc - 0.1 V, which never reaches
+* the latches' 175 mV clock threshold. This pair restores the vcc-referenced 350 mV levels first.
+XRI1 vcc ckb_n vss rppd w=1u l=4.27u ; 1.17k, 350 mV at 0.3 mA
+XRI2 vcc ckb_p vss rppd w=1u l=4.27u ; 1.17k
+XQI1 ckb_n ck_p ei vss npn13G2 Nx=1 ; input pair, one finger at 0.3 mA
+XQI2 ckb_p ck_n ei vss npn13G2 Nx=1 ; input pair
+XMI ei iref vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06 m=6 ; 0.3 mA
+XCIP ckb_p vss cparasitic c=5f
+XCIN ckb_n vss cparasitic c=5f
+
 * MASTER LATCH, TRANSPARENT WHILE CK IS LOW
 * The clock steals each pair's tail at the pair's own emitter node instead of steering it from a
 * pair below. A clock pair under the data pair would stack two VBE, which do not fit under vcc
@@ -32,8 +43,8 @@ XQM1 mp sp etm vss npn13G2 Nx=1 ; track pair, takes the inverted slave
 XQM2 mn sn etm vss npn13G2 Nx=1 ; track pair
 XQM3 mn mp ehm vss npn13G2 Nx=1 ; hold pair
 XQM4 mp mn ehm vss npn13G2 Nx=1 ; hold pair
-XQM5 xm ck_p etm vss npn13G2 Nx=1 ; ck high steals the track tail
-XQM6 xm ck_n ehm vss npn13G2 Nx=1 ; ck low steals the hold tail
+XQM5 xm ckb_p etm vss npn13G2 Nx=1 ; ck high steals the track tail
+XQM6 xm ckb_n ehm vss npn13G2 Nx=1 ; ck low steals the hold tail
 * During reset rsc takes the track tail into mn and throws the hold tail away, which sets the
 * state at either clock level. A clock held high shares the track tail with rsc, and the half
 * swing left is enough for the hold pair once reset falls.
@@ -52,8 +63,8 @@ XQS1 sn mp ets vss npn13G2 Nx=1 ; track pair, follows the master
 XQS2 sp mn ets vss npn13G2 Nx=1 ; track pair
 XQS3 sn sp ehs vss npn13G2 Nx=1 ; hold pair
 XQS4 sp sn ehs vss npn13G2 Nx=1 ; hold pair
-XQS5 xs ck_n ets vss npn13G2 Nx=1 ; ck low steals the track tail
-XQS6 xs ck_p ehs vss npn13G2 Nx=1 ; ck high steals the hold tail
+XQS5 xs ckb_n ets vss npn13G2 Nx=1 ; ck low steals the track tail
+XQS6 xs ckb_p ehs vss npn13G2 Nx=1 ; ck high steals the hold tail
 XQS7 sn rsc ets vss npn13G2 Nx=1 ; reset pulls sn low
 XQS8 xs rsc ehs vss npn13G2 Nx=1 ; reset removes the hold tail
 XMTS ets iref vss vss sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06 m=6 ; 0.3 mA track tail

@@ -11,6 +11,18 @@ Bias
 - A 5 mV systematic amplifier offset (about 10% of the PTAT term) came from load drains resting away from the mirror gate level. Half-size loads at half current removed it.
 - With en low a thin-oxide amplifier NMOS saw the full 1.575 V of vcc at ff. Thick-oxide clamps with their gates at vcc now hold that drain near 1.0 V.
 
+Oscillator
+----------
+
+- PMOS-only loads went into saturation or weak inversion at low tail current. The outputs rose above vcc in a common-mode oscillation and the stage lost gain. A 940 Ohm rppd in parallel with each thick-oxide PMOS load fixed it.
+- The replica amplifier's 4/1 um PMOS mirror diodes saturated the HBT input pair at ss and left 121 mV of swing error. Diodes of 16/0.5 um removed it.
+- A fine DAC of 12800 unit legs put about 400 pF on its gate line and settled in about 90 ns. It was replaced by 200 coarse units and a 6-bit sub-DAC.
+- The sub-DAC legs ran 4 to 6% heavy from drain-voltage mismatch, which made the code non-monotonic by 3 LSB. Cascoded legs and a cascode diode fixed it.
+- Unit-size switches in series with the large legs dropped 0.58 V and cut the top current by 23%. Each switch is now sized with its leg.
+- A hold device with only twice the emitter area gave a nearly balanced held state, and Newton failed at the top bands. It now has six fingers.
+- A wide pull-up on the hold node kicked it 0.17 V above vcc at release through its channel charge and delayed the restart. A separate weak driver now turns it off slowly, so hold must be high for at least 0.5 ns before release.
+- In the ring bench a time step equal to the largest step sometimes stopped with a vanishing time step at ff, so the step is 1 ps. Crossings counted from t = 0 gave a wrong table and are now counted from the fall of hold.
+
 Pulse generator
 ---------------
 
@@ -45,6 +57,7 @@ Division chain
 - Taken from the top bit through two inverters, div came 184 ps after the counter clock. An inverted copy flop brings that to 103 ps.
 - A 1.5/2.2 um cml2cmos driver gave 200 ps edges into the counter's clock load of about 60 fF. A 4/6 um driver gives about 60 ps edges and removed about 60 ps of chain latency.
 - In the divider bench the DC start can leave div low, so asserting reset made an edge that was counted as a division. Edges are now counted only after rst falls.
+- In the first whole-loop restart the first cml_div2 followed the ring at 3.2 GHz instead of dividing. The ring's taps swing only about 120 mV there, centred near vcc - 0.1 V, and the latches' clock pairs compare the clock with a level 175 mV under vcc, so the clock never went low. A clock input pair with 1.17 kOhm loads now restores the vcc-referenced 350 mV levels inside cml_div2 (divider bench at tt after the change: latency 380 ps, first edge at ring edge 32, 7.1 mW for the chain).
 
 Whole loop
 ----------

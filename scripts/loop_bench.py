@@ -351,6 +351,22 @@ def main():
         raise BenchError(f"refd-to-div time of {offset * 1e12:.1f} ps lies outside the align range")
     print(f"restart_reading_ps = {offset * 1e12:.2f}")
     print(f"preset_align = {align}")
+
+    # Free-running period in the section, from the edges before the last injection; the fine code takes
+    # the difference from the tuning runs, where the ring saw lighter loads
+    time = waves["time"]
+    edges = measure.crossings(time, waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
+    centres = injection_centres(time, waves["v(inj_p)"], waves["v(inj_n)"])
+    before = edges[edges < centres[-1] - T_RING]
+    if len(before) < 5:
+        raise BenchError("too few ring edges before the last injection of the restart run")
+    period = np.mean(np.diff(before))
+    fine_step = int(round((period - T_RING) / T_RING * (RATIO / T_REF) / gain))
+    fine = fine + fine_step
+    if not 0 <= fine < 1 << FINE_BITS:
+        raise BenchError("the section's free-running frequency lies outside the fine range")
+    print(f"restart_period_ps = {period * 1e12:.3f}")
+    print(f"preset_fine_section = {fine}")
     state = node_state(waves, ports, body)
     print(f"snapshot_nodes = {len(state)}")
 
