@@ -129,7 +129,7 @@ xmag5 mag5_logic mag5 vdd_logic 0 sg13g2_inv_1
 xupdate update_logic update vdd_logic 0 sg13g2_inv_1
 
 .control
-tran 10n 985n 0 50p
+tran 10n 985n 0 20p
 
 * ENERGY
 * Conversions 3 to 97, each with its 10 ns of standby.

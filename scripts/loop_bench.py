@@ -71,6 +71,17 @@ class Bench:
             "",
         ])
 
+    def run_either(self, name, decks):
+        """Run the first deck whose operating point converges. The held and the balanced ring are both
+        poor starting points at some bands, so each deck comes in both forms."""
+        for attempt, deck in enumerate(decks):
+            try:
+                return self.run(name, deck)
+            except BenchError as error:
+                if "Transient op failed" not in (self.folder / f"{name}.log").read_text(errors="replace") or attempt == len(decks) - 1:
+                    raise
+                print(f"note: {name} found no operating point from start {attempt + 1}; trying the next", file=sys.stderr)
+
     def run(self, name, deck):
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
@@ -100,7 +111,8 @@ class Bench:
 
     def ring_frequency(self, band, fine):
         codes = bits("band", band, BAND_BITS) | bits("fine", fine, FINE_BITS)
-        deck = self.head("pemtick ring tuning point") + "\n".join([
+        starts = ([(0, 0), (0.05e-9, 0), (0.08e-9, 1), (0.7e-9, 1), (0.73e-9, 0)], [(0, 1), (0.7e-9, 1), (0.73e-9, 0)])
+        decks = [self.head("pemtick ring tuning point") + "\n".join([
             "xbias vswing iref_dac iref_rep iref_inj iref_pg iref_div1 iref_div2 iref_c2c iref_gate iref_buf vdd vcc vdd 0 bias",
             "xreplica vload itail_copy vswing iref_rep vdd vcc vdd 0 replica",
             "xdac itail0 itail1 itail2 itail_copy " + " ".join(codes) + " iref_dac vdd vdd 0 tail_dac",
@@ -112,7 +124,7 @@ class Bench:
             "cclk_p clk_p 0 100f",
             "cclk_n clk_n 0 100f",
             self.sources(codes),
-            self.driven("hold", [(0, 1), (0.3e-9, 1), (0.33e-9, 0)]),
+            self.driven("hold", start),
             ".save v(op2) v(on2)",
             f".tran {self.step:.4e} 5n 0 {self.step:.4e}",
             ".control",
@@ -121,10 +133,10 @@ class Bench:
             "write ring.raw",
             ".endc",
             ".end",
-        ])
-        waves = self.run("ring", deck)
+        ]) for start in starts]
+        waves = self.run_either("ring", decks)
         edges = measure.crossings(waves["time"], waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
-        edges = edges[edges > 2e-9]
+        edges = edges[edges > 2.5e-9]
         if len(edges) < 6:
             raise BenchError(f"ring did not oscillate at band {band}, fine {fine}")
         return 1.0 / np.mean(np.diff(edges))
@@ -247,7 +259,9 @@ class Bench:
         for edge in edges:
             ref_points += [(edge, 0), (edge + 30e-12, 1), (edge + T_REF / 2, 1), (edge + T_REF / 2 + 30e-12, 0)]
         codes = bits("band", band, BAND_BITS) | bits("fine", fine, FINE_BITS) | bits("align", align, ALIGN_BITS)
-        deck = self.head("pemtick restart of the oscillator and divider section") + "\n".join([
+        starts = ([(0, 0), (0.05e-9, 0), (0.08e-9, 1), (FIRST_EDGE, 1), (FIRST_EDGE + 30e-12, 0)],
+                  [(0, 1), (FIRST_EDGE, 1), (FIRST_EDGE + 30e-12, 0)])
+        decks = [self.head("pemtick restart of the oscillator and divider section") + "\n".join([
             "vvss vss 0 0",
             *[line for line in body if not line.lower().startswith("xp2d ")],
             "xdiv_load div_load div vdd 0 sg13g2_inv_1",
@@ -256,7 +270,7 @@ class Bench:
             "cclk_n clk_n 0 100f",
             self.sources(codes | {"skip": 0, "mod0": 1, "mod1": 1, "gate_en": 1, "en": 1}),
             self.driven("ref", ref_points),
-            self.driven("hold", [(0, 1), (FIRST_EDGE, 1), (FIRST_EDGE + 30e-12, 0)]),
+            self.driven("hold", start),
             self.driven("rst", fall),
             f".tran {self.step:.4e} {snapshot:.6e} {window:.6e} {self.step:.4e}",
             ".control",
@@ -265,8 +279,8 @@ class Bench:
             "write restart.raw",
             ".endc",
             ".end",
-        ])
-        waves = self.run("restart", deck)
+        ]) for start in starts]
+        waves = self.run_either("restart", decks)
         return waves, edges[-1], snapshot, ports, body
 
     def loop(self, band, fine, align, state, snapshot_phase):
