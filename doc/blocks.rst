@@ -54,7 +54,7 @@ Port table
      - Latch-based PFD. ``up`` rises with ``refd`` and ``dn`` with ``div``, and both clear about 300 ps after the later one.
    * - pdc
      - ``sign up dn vdd vss``
-     - Arbiter with a gated D-latch and dummy buffers. ``sign`` is high when ``up`` rose first, that is when the divided edge is late.
+     - Arbiter with a metastability filter and a symmetric set/reset latch enabled while both inputs are high, with equal loads on both inputs. ``sign`` is high when ``up`` rose first, that is when the divided edge is late.
    * - p2d_mux
      - ``start stop up dn sign vdd vss``
      - Sends the earlier of ``up`` and ``dn`` to ``start`` and the later to ``stop``, through matched buffers longer than the PDC's latency.
@@ -68,4 +68,4 @@ Port table
      - ``clk_p clk_n in_p in_n iref vcc vss``
      - Emitter-follower output stage for 100 fF on each side, at least 300 mV single-ended swing.
 
-The converter parent ``p2d`` has the ports ``sign mag0 .. mag5 update refd div vdd vss``, where ``mag`` is the thermometer code of the six Vernier stages and ``update`` rises once both edges have arrived.
+The converter parent ``p2d`` has the ports ``sign mag0 .. mag5 update refd div vdd vss``, where ``mag`` is the thermometer code of the six Vernier stages and ``update`` is a pulse of about 0.4 ns from a seventh stage, once both edges have arrived. The tracking logic reads ``sign`` and ``mag`` on the falling reference edge and does not use ``update``. Until the first conversion ``sign`` and ``mag`` hold an arbitrary state.

@@ -59,6 +59,17 @@ Division chain
 - In the divider bench the DC start can leave div low, so asserting reset made an edge that was counted as a division. Edges are now counted only after rst falls.
 - In the first whole-loop restart the first cml_div2 followed the ring at 3.2 GHz instead of dividing. The ring's taps swing only about 120 mV there, centred near vcc - 0.1 V, and the latches' clock pairs compare the clock with a level 175 mV under vcc, so the clock never went low. A clock input pair with 1.17 kOhm loads now restores the vcc-referenced 350 mV levels inside cml_div2 (divider bench at tt after the change: latency 380 ps, first edge at ring edge 32, 7.1 mW for the chain).
 
+Converter
+---------
+
+- In vdl_stage the latch node and the output port were both named q, so the output inverter drove the latch and the magnitudes stuck. The latch nodes were renamed.
+- The gated D-latch of the first PDC captured a still-undecided arbiter output, which its buffer reads as high, before the 300 ps reset ended. That gave a decision offset of -0.4 ps with no mismatch. A metastability filter now makes two grants, and a symmetric set/reset latch, enabled by the AND of both inputs and held about 100 ps after they fall, takes them.
+- The PDC latency of about 490 ps exceeded the mux's delay, so the sign came after the mux data. The mux delay is now 12 inverters at 0.3 um length, about 900 ps.
+- Under mismatch the PFD's set pulse was too short for the loaded up node and the latch never set. The pulse chain is now 5 inverters at 0.35 um length, about 200 ps.
+- The skew between up and dn had a sigma of about 1.2 ps in mismatch runs, because the kit draws one length error for each device and small devices match poorly. The pull-up is now 6 um and the set NMOS 4 um, each split into six unit devices, which gives about 0.5 ps.
+- Arbiter kickback disturbed the Vernier line until each stage got its own tap inverter for the arbiter. A held latch enable then latched the arbiter flipping after stop fell and gave codes that were too large, so the grant now drives the latch directly with no hold.
+- At a 50 ps largest time step the p2d bench gave non-monotonic codes, so it runs at 20 ps.
+
 Whole loop
 ----------
 

@@ -6,7 +6,26 @@ import numpy as np
 
 
 def read_raw(path):
-    """Return the vectors of a real binary raw file as a dict of name -> array, time first."""
+    """Return the vectors of a real binary raw file of a transient run as a dict of name -> array, time first."""
+    vectors = _read(path)
+    path = Path(path)
+    if next(iter(vectors)) != "time":
+        raise ValueError(f"{path}: the first vector is not time")
+    vectors["time"] = np.abs(vectors["time"])
+    if len(vectors["time"]) > 1 and np.any(np.diff(vectors["time"]) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+    return vectors
+
+
+def read_operating_point(path):
+    """Return the node voltages of a binary raw file of an operating point as a dict of name -> value."""
+    vectors = _read(path)
+    if len(next(iter(vectors.values()))) != 1:
+        raise ValueError(f"{Path(path)}: more than one point, an operating point was expected")
+    return {name: float(values[0]) for name, values in vectors.items()}
+
+
+def _read(path):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no raw file")
@@ -39,15 +58,11 @@ def read_raw(path):
         points = int(fields["No. Points"])
     except (KeyError, ValueError):
         raise ValueError(f"{path}: header without variable or point count") from None
-    if count != len(names) or not names or names[0] != "time":
-        raise ValueError(f"{path}: variable list does not match its count or lacks time")
+    if count != len(names) or not names:
+        raise ValueError(f"{path}: variable list does not match its count")
 
     body = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
     if body.size != count * points:
         raise ValueError(f"{path}: {body.size} values where {count * points} were expected")
     table = body.reshape(points, count)
-    vectors = {name: table[:, index].copy() for index, name in enumerate(names)}
-    vectors["time"] = np.abs(vectors["time"])
-    if points > 1 and np.any(np.diff(vectors["time"]) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    return vectors
+    return {name: table[:, index].copy() for index, name in enumerate(names)}

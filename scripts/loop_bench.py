@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from pemtick import measure  # noqa: E402
 from pemtick.loop_figures import injection_centres, loop_figures, refd_to_div  # noqa: E402
-from pemtick.raw import read_raw  # noqa: E402
+from pemtick.raw import read_operating_point, read_raw  # noqa: E402
 
 RATIO = 32
 T_REF = 10e-9
@@ -55,6 +55,40 @@ class Bench:
             if not path.is_file():
                 raise BenchError(f"missing input: {path}")
         self.step = T_RING / 200 / step_factor
+        self.bias = {}
+
+    def bias_point(self):
+        """Operating point of the bias block alone, each output into a receiving NMOS diode. The larger decks
+        clamp the bandgap's nodes to it while they find their own operating point, because Newton loses the
+        bandgap there at some bands and corners."""
+        outputs = ["iref_dac", "iref_rep", "iref_inj", "iref_pg", "iref_div1", "iref_div2", "iref_c2c", "iref_gate", "iref_buf"]
+        deck = self.head("pemtick bias operating point") + "\n".join([
+            "xbias vswing " + " ".join(outputs) + " vdd vcc vdd 0 bias",
+            *[f"xload_{net} {net} {net} 0 0 sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06 m=1"
+              for net in outputs],
+            ".control",
+            "set filetype=binary",
+            "op",
+            "write bias_op.raw all",
+            ".endc",
+            ".end",
+        ])
+        path = self.folder / "bias_op.sp"
+        path.write_text(deck)
+        with open(self.folder / "bias_op.log", "w") as out:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
+        if done.returncode:
+            raise BenchError("the bias block found no operating point on its own")
+        point = read_operating_point(self.folder / "bias_op.raw")
+        self.bias = {match[1]: value for key, value in point.items()
+                     if (match := re.fullmatch(r"v\((xbias\.[^()#]+)\)", key)) and not match[1].endswith(".dt")}
+        if len(self.bias) < 10:
+            raise BenchError("the bias operating point holds too few nodes")
+
+    def bias_clamp(self):
+        items = list(self.bias.items())
+        return "\n".join(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in items[start:start + 8])
+                         for start in range(0, len(items), 8))
 
     # DECKS
 
@@ -111,7 +145,7 @@ class Bench:
 
     def ring_frequency(self, band, fine):
         codes = bits("band", band, BAND_BITS) | bits("fine", fine, FINE_BITS)
-        starts = ([(0, 0), (0.05e-9, 0), (0.08e-9, 1), (0.7e-9, 1), (0.73e-9, 0)], [(0, 1), (0.7e-9, 1), (0.73e-9, 0)])
+        starts = ([(0, 1), (0.7e-9, 1), (0.73e-9, 0)], [(0, 0), (0.05e-9, 0), (0.08e-9, 1), (0.7e-9, 1), (0.73e-9, 0)])
         decks = [self.head("pemtick ring tuning point") + "\n".join([
             "xbias vswing iref_dac iref_rep iref_inj iref_pg iref_div1 iref_div2 iref_c2c iref_gate iref_buf vdd vcc vdd 0 bias",
             "xreplica vload itail_copy vswing iref_rep vdd vcc vdd 0 replica",
@@ -125,6 +159,7 @@ class Bench:
             "cclk_n clk_n 0 100f",
             self.sources(codes),
             self.driven("hold", start),
+            self.bias_clamp(),
             ".save v(op2) v(on2)",
             f".tran {self.step:.4e} 5n 0 {self.step:.4e}",
             ".control",
@@ -259,8 +294,8 @@ class Bench:
         for edge in edges:
             ref_points += [(edge, 0), (edge + 30e-12, 1), (edge + T_REF / 2, 1), (edge + T_REF / 2 + 30e-12, 0)]
         codes = bits("band", band, BAND_BITS) | bits("fine", fine, FINE_BITS) | bits("align", align, ALIGN_BITS)
-        starts = ([(0, 0), (0.05e-9, 0), (0.08e-9, 1), (FIRST_EDGE, 1), (FIRST_EDGE + 30e-12, 0)],
-                  [(0, 1), (FIRST_EDGE, 1), (FIRST_EDGE + 30e-12, 0)])
+        starts = ([(0, 1), (FIRST_EDGE, 1), (FIRST_EDGE + 30e-12, 0)],
+                  [(0, 0), (0.05e-9, 0), (0.08e-9, 1), (FIRST_EDGE, 1), (FIRST_EDGE + 30e-12, 0)])
         decks = [self.head("pemtick restart of the oscillator and divider section") + "\n".join([
             "vvss vss 0 0",
             *[line for line in body if not line.lower().startswith("xp2d ")],
@@ -272,6 +307,7 @@ class Bench:
             self.driven("ref", ref_points),
             self.driven("hold", start),
             self.driven("rst", fall),
+            self.bias_clamp(),
             f".tran {self.step:.4e} {snapshot:.6e} {window:.6e} {self.step:.4e}",
             ".control",
             "set filetype=binary",
@@ -349,6 +385,7 @@ def main():
     # PEMTICK_STEP_FACTOR divides the time step, for the step-halving check
     bench = Bench(float(os.environ.get("PEMTICK_STEP_FACTOR", "1")))
 
+    bench.bias_point()
     band, fine, frequency, gain = bench.preset_band_fine()
     slope = bench.align_slope()
     print(f"preset_band = {band}")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pemtick.raw import read_raw
+from pemtick.raw import read_operating_point, read_raw
 
 
 def write_raw(path, names, table, points=None, flags="real"):
@@ -54,3 +54,15 @@ def test_first_vector_must_be_time(tmp_path):
     write_raw(tmp_path / "a.raw", ["v(a)", "time"], [[0.0, 1.0], [1.0, 2.0]])
     with pytest.raises(ValueError):
         read_raw(tmp_path / "a.raw")
+
+
+def test_operating_point(tmp_path):
+    write_raw(tmp_path / "op.raw", ["v(vcc)", "v(op2)", "i(vvcc)"], [[1.5, 1.25, -0.004]])
+    point = read_operating_point(tmp_path / "op.raw")
+    assert point == pytest.approx({"v(vcc)": 1.5, "v(op2)": 1.25, "i(vvcc)": -0.004})
+
+
+def test_operating_point_with_two_points_fails(tmp_path):
+    write_raw(tmp_path / "op.raw", ["v(vcc)", "v(op2)"], [[1.5, 1.25], [1.5, 1.3]])
+    with pytest.raises(ValueError):
+        read_operating_point(tmp_path / "op.raw")
