@@ -74,3 +74,11 @@ Whole loop
 ----------
 
 - The first restart of the oscillator and divider section at tt put the divided edge only 207 ps after the reference edge, before refd even at align code 0 (225 ps of insertion). The second cml_div2 of that version did not divide, so the chain was four ring periods short in count and about 150 ps short in latency. With the mended divider (357 ps of latency at tt) the divided edge lands near 305 ps, and the align line's CMOS insertion delay, which tracks the CMOS half of the divider's latency over corners, puts the null near mid-code.
+- In the same restart the output gate passed almost no pulses, for the same reason as the divider: its latches let the ring clock steal their tails at vcc, and the ring's 120 mV swing near vcc never reached that level. out_gate now has its own clock input pair with 1.17 kOhm loads (gate bench after the change: 48.7, 48.1 and 48.8% at tt, ss and ff).
+- With the gate's buffer in place the operating point of the larger decks stopped converging at some bands, with Newton failing at the bandgap's core transistor after gmin and source stepping. Neither hold state of the ring, nor node sets from a neighbouring band, cured it everywhere. The loop bench now finds the bias block's operating point on its own first and clamps the bandgap's nodes to it with .ic while the larger deck finds its own, which converged at every band tried.
+- The first closed ten-cycle run at tt (restart at the preset codes, logic in d_cosim) locked: 32 ring edges in every cycle, the logic's lock flag high, 22.8 mW. Every injection still corrected about 6.6 ps, and the one after each skip 13.5 ps, because the tuning runs, where the ring sees lighter loads, put the ring 0.064% slow in the whole section (312.70 against 312.50 ps). The bench now trims the fine code from the free-running period measured in the restart before the loop run.
+- The plan's single transistor run of 20 cycles at 200 time steps a ring cycle would take well over an hour a corner at about 40 ms of CPU a step for 1450 devices (the restart of the section alone took 9 minutes for 52 ns). The bench uses the two-run form instead, and the settling run with behavioural oscillator and dividers is still to be built.
+- The converter's Vernier step came out at about 3 ps rather than 4 ps, so the tracking logic's proportional steps (written for 4 ps a stage) are a third larger than the error they answer while acquiring. They still converge, because the gain stays below two.
+- The clock input pairs of cml_div2 and out_gate, which the loop needs, cost the ring bench its operating point at 19 bands at tt and at many bands at ss, where it previously converged at every band. Starting each band with the ring held instead of balanced made ss worse (66 failed runs), so that change was dropped. The ring rows stand in ``signoff/pending`` until the ring bench finds its operating point the way the loop bench now does.
+- Mismatch sample 12 of the p2d bench finds no operating point (Newton loses node refd), while the other eleven samples run and lie within 1.9 ps. The row stands in ``signoff/pending``.
+- At ff the restart put the divided edge 207 ps after refd at mid code. The align line covers only 194 ps there (0.376 ps a step), so the null lies outside its range and the loop bench stops before the loop run. The divider latency falls to 295 ps at ff while the align line's insertion falls to 161 ps, so the two no longer cancel as they do at tt.

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - After standby or any restart the two CML dividers and the counter start in any state, so the terminal count can fall on any of 32 ring cycles and most wake-ups start far outside the converter's and the align range.
      - critical
      - Dividers and counter reset to the state just after terminal count while the ring is held, and the ring is released at a reference edge. Every restart uses this step. The loop bench starts from this restart.
-     - ``divider.first_edge_count`` (divider bench), the restart run inside the loop bench, and the restart bench of the four prescaler states (not built yet, pending as ``restart_bench``)
+     - ``divider.first_edge_count`` (divider bench), the restart of the oscillator and divider section inside the loop bench, whose node voltages start the ten-cycle loop run, and the restart bench of the four prescaler states (not built yet, pending as ``restart_bench``)
    * - R2
      - A band search over 64 cycles leaves up to 156 ps of drift per reference period, far beyond what injection and tracking can pull, so start-up and a first ratio change cannot lock.
      - critical
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - At 50 points a ring cycle trap integration shifts the ring by 13 ps a reference period, and 30 cycles hold only three tracking decisions.
      - major
      - 200 points a ring cycle, a start in lock with a 40 ps phase error at a known edge, 20 cycles, figures over the last 8, and the two-run form where a corner takes over 30 minutes.
-     - ``loop`` bench at every corner with its CPU minutes; ``make loop-half-step`` repeats it at half the step
+     - ``loop`` bench at every corner with its CPU minutes. A whole-loop run costs about 40 ms of CPU a time step, so the bench uses the two-run form's ten transistor cycles started in lock; the settling run and the half-step repeat (``make loop-half-step``) are not run yet and stand in ``signoff/pending``
    * - R5
      - The edge-error budget missed the larger correction after a skip and the limit cycle of a coarse align step.
      - major
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - cml2cmos and the counter rated to 0.8 GHz drop pulses while band search probes faster bands, so the search walks to the top band and marks a reachable ratio failed.
      - major
      - Rate cml2cmos and the counter to the top band divided by 4 at every corner, and treat a count that falls as the band rises as a counting fault.
-     - ``divider.chain_fmax_mhz`` and ``divider.tspc_fmax_mhz`` at every corner; the logic bench's dropped-pulse case (not built yet)
+     - ``divider.chain_fmax_mhz`` and ``divider.tspc_fmax_mhz`` at every corner. At tt cml2cmos with the counter divides correctly up to 1750 MHz against 1468 MHz for the top band divided by four. The logic bench's dropped-pulse case is not built yet
    * - R9
      - Stacked CML and CMOS-driven HBT inputs do not fit the supplies at the cold, low-supply end.
      - minor

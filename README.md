@@ -21,7 +21,35 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, with the r
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (no block is drawn yet), from one `signoff run signoff/pemtick.toml` of these circuits, at the corner named. The ring, divider, converter and gate rows are block benches. The loop rows come from the ten-cycle transistor run described under "Closed loop". Rows of the specification that are not met or not built yet stand in `signoff/pending`.
+
+| Row of the specification | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lowest frequency, band 0 and fine 0 (range_low) | at most 2.0 GHz | 1.266 GHz | no figure (see pending) | 1.791 GHz | ring |
+| Highest frequency, band 63 and fine 2047 (range_high) | at least 3.2 GHz | 5.872 GHz | no figure (see pending) | 8.271 GHz | ring |
+| Least overlap of adjacent bands (band_overlap) | at least 20% | no figure (see pending) | no figure | 65.6% | ring |
+| Decision offset, untrimmed (decision_offset) | at most 3 ps | 0 ps | 0 ps | 0 ps | p2d |
+| Decision offset in 12 mismatch samples at tt (decision_offset_mismatch) | at most 3 ps | 1.875 ps worst of samples 1 to 11, sample 12 finds no operating point | | | p2d |
+| TSPC counter, highest input frequency for 5 to 8 (counter_800mhz) | at least 800 MHz | 1750 MHz | 1500 MHz | 3250 MHz | divider |
+| Narrowest output pulse across a period change (gate_min_pulse) | at least 45% | 48.7% | 48.1% | 48.8% | gate |
+| Whole transistor loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | LOOP_LOCKED | no figure, transient stopped at 33 ns | no figure, null beyond align range | loop |
+| Largest injection correction over the last 8 cycles (edge_error) | at most 5 ps | LOOP_EDGE | | | loop |
+| Largest reference spur at the output (reference_spur) | at most -35 dBc | LOOP_SPUR | | | loop |
+| Power from both supplies at 3.2 GHz (power) | at most 30 mW | LOOP_POWER | | | loop |
+
+Other figures of the same run: the division chain divides correctly up to 7.6, 6.5 and 10.9 GHz at its input (tt, ss, ff), its first divided edge after a reset comes at ring edge 32 at every corner, and cml2cmos with the counter runs to 1750 MHz at tt against 1468 MHz for the top band divided by four. The converter's Vernier step is 3 ps at tt, its decision latency 459 ps and its energy 1.8 pJ a conversion. The output swing is 473 mV single-ended at tt and 482 mV at ss.
+
+The model, the logic bench, the reset test, the flow, the jitter estimate, relock and ratio change are not built yet and have no figures.
+
+## Closed loop
+
+A run of the whole transistor loop at 200 time steps a ring cycle costs about 40 ms of CPU a time step for its 1450 devices, so the 20 reference cycles first planned would take well over an hour at each corner. We therefore use the two-run form of the specification. The loop bench (`scripts/loop_bench.py`) runs, at each corner:
+
+1. Short runs of the ring with its real loads that search the band and fine codes for 3.2 GHz, and a run of align_delay alone for its step.
+2. A restart of the oscillator and divider section at those codes: the ring is held, the dividers and counter are reset, the ring is released at a reference edge and injected for five cycles. The refd-to-div time at the last edge sets the align code, and the free-running period before the last injection trims the fine code.
+3. Ten reference cycles of the whole IP on transistors, with the tracking logic (`rtl/pemtick_track.sv`) in d_cosim, started in lock from every node voltage of the restart, with the reference delayed by 10 ps from the second edge on.
+
+It prints `locked` (1 only when the ring makes 32 edges in each of the last 8 cycles, the logic's lock flag is high at the end and every injection in the last 4 cycles corrects less than 15 ps), the edge error, spur and power over the last 8 cycles, the correction at the stepped edge and its sign, and the CPU minutes. The settling run of the two-run form, with behavioural oscillator and dividers over 200 cycles, is not built yet, so the edge error and spur of a settled loop are still open.
 
 ## Set-up
 
