@@ -25,19 +25,21 @@ Every figure below comes from the schematics (no block is drawn yet), from one `
 
 | Row of the specification | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 and fine 0 (range_low) | at most 2.0 GHz | 1.266 GHz | no figure (see pending) | 1.791 GHz | ring |
-| Highest frequency, band 63 and fine 2047 (range_high) | at least 3.2 GHz | 5.872 GHz | no figure (see pending) | 8.271 GHz | ring |
-| Least overlap of adjacent bands (band_overlap) | at least 20% | no figure (see pending) | no figure | 65.6% | ring |
+| Lowest frequency, band 0 and fine 0 (range_low) | at most 2.0 GHz | run void (1.266 GHz printed, 19 bands found no operating point) | run void (67 bands found no operating point) | run void (1.791 GHz printed, 1 band found no operating point) | ring |
+| Highest frequency, band 63 and fine 2047 (range_high) | at least 3.2 GHz | run void (5.872 GHz printed) | run void | run void (8.271 GHz printed) | ring |
+| Least overlap of adjacent bands (band_overlap) | at least 20% | run void, not printed | run void | run void (65.6% printed) | ring |
 | Decision offset, untrimmed (decision_offset) | at most 3 ps | 0 ps | 0 ps | 0 ps | p2d |
-| Decision offset in 12 mismatch samples at tt (decision_offset_mismatch) | at most 3 ps | 1.875 ps worst of samples 1 to 11, sample 12 finds no operating point | | | p2d |
+| Decision offset in 12 mismatch samples at tt (decision_offset_mismatch) | at most 3 ps | 1.875 ps worst of the 9 valid samples; sample 12 finds no operating point and samples 6 and 7 lose a measure | | | p2d |
 | TSPC counter, highest input frequency for 5 to 8 (counter_800mhz) | at least 800 MHz | 1750 MHz | 1500 MHz | 3250 MHz | divider |
 | Narrowest output pulse across a period change (gate_min_pulse) | at least 45% | 48.7% | 48.1% | 48.8% | gate |
-| Whole transistor loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | LOOP_LOCKED | no figure, transient stopped at 33 ns | no figure, null beyond align range | loop |
-| Largest injection correction over the last 8 cycles (edge_error) | at most 5 ps | LOOP_EDGE | | | loop |
-| Largest reference spur at the output (reference_spur) | at most -35 dBc | LOOP_SPUR | | | loop |
-| Power from both supplies at 3.2 GHz (power) | at most 30 mW | LOOP_POWER | | | loop |
+| Whole transistor loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 1 (lock_typical met) | no figure, transient stopped at 33 ns | no figure, null beyond align range | loop |
+| Largest injection correction over the last 8 cycles (edge_error) | at most 5 ps | 0.59 ps | | | loop |
+| Largest reference spur at the output (reference_spur) | at most -35 dBc | -39.8 dBc | | | loop |
+| Power from both supplies at 3.2 GHz (power) | at most 30 mW | 23.3 mW | | | loop |
 
 Other figures of the same run: the division chain divides correctly up to 7.6, 6.5 and 10.9 GHz at its input (tt, ss, ff), its first divided edge after a reset comes at ring edge 32 at every corner, and cml2cmos with the counter runs to 1750 MHz at tt against 1468 MHz for the top band divided by four. The converter's Vernier step is 3 ps at tt, its decision latency 459 ps and its energy 1.8 pJ a conversion. The output swing is 473 mV single-ended at tt and 482 mV at ss.
+
+A ring-bench run is void when any of its band points finds no operating point, because signoff voids a run on any ngspice error. The loop run at tt took 45.8 CPU minutes, and the reference delayed by 10 ps at its second edge was pulled back by a correction of -15.0 ps, of the right sign.
 
 The model, the logic bench, the reset test, the flow, the jitter estimate, relock and ratio change are not built yet and have no figures.
 
