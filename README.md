@@ -55,7 +55,7 @@ It prints `locked` (1 only when the ring makes 32 edges in each of the last 8 cy
 
 ## Set-up
 
-The project needs the machine's ngspice 45, Icarus Verilog 13, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification; only its last line `SIGNOFF PASS` means signed off, and `SIGNOFF OPEN` means that everything still failing stands in `signoff/pending`.
+The project needs the machine's ngspice 45, Icarus Verilog 13, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything still failing stands in `signoff/pending`.
 
 On a fresh machine, from the repository's root:
 
