@@ -39,7 +39,7 @@ XR11 top1 mid_p vss rppd w=0.5u l=2.32u ; 1.3 k, 260 mV swing at 200 uA
 XR12 top1 mid_n vss rppd w=0.5u l=2.32u ; as XR11
 XQ10 mid_n ens_p track1_tail vss npn13G2 Nx=1 ; one finger, least load on the nodes at 200 uA
 XQ11 mid_p ens_n track1_tail vss npn13G2 Nx=1 ; as XQ10
-XQ12 top1 ckb_n track1_tail vss npn13G2 Nx=1 ; one finger, least load on the ring
+XQ12 top1 ckb_n track1_tail vss npn13G2 Nx=1 ; one finger, least load on the clock buffer
 XQ13 mid_n mid_p hold1_tail vss npn13G2 Nx=1 ; one finger, least capacitance for fast regeneration
 XQ14 mid_p mid_n hold1_tail vss npn13G2 Nx=1 ; as XQ13
 XQ15 top1 ckb_p hold1_tail vss npn13G2 Nx=1 ; as XQ12

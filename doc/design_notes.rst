@@ -66,7 +66,7 @@ Converter
 - The gated D-latch of the first PDC captured a still-undecided arbiter output, which its buffer reads as high, before the 300 ps reset ended. That gave a decision offset of -0.4 ps with no mismatch. A metastability filter now makes two grants, and a symmetric set/reset latch, enabled by the AND of both inputs and held about 100 ps after they fall, takes them.
 - The PDC latency of about 490 ps exceeded the mux's delay, so the sign came after the mux data. The mux delay is now 12 inverters at 0.3 um length, about 900 ps.
 - Under mismatch the PFD's set pulse was too short for the loaded up node and the latch never set. The pulse chain is now 5 inverters at 0.35 um length, about 200 ps.
-- The skew between up and dn had a sigma of about 1.2 ps in mismatch runs, because the kit draws one length error for each device and small devices match poorly. The pull-up is now 6 um and the set NMOS 4 um, each split into six unit devices, which gives about 0.5 ps.
+- The skew between up and dn had a sigma of about 1.2 ps in mismatch runs, because the kit draws one length error for each device and small devices match poorly. The pull-up is now 6 um and the set NMOS 4 um, each split into six unit devices, which gives about 0.5 ps. That figure rests on the kit drawing an independent length error for each unit, so the split must also be drawn as separate devices in the layout.
 - Arbiter kickback disturbed the Vernier line until each stage got its own tap inverter for the arbiter. A held latch enable then latched the arbiter flipping after stop fell and gave codes that were too large, so the grant now drives the latch directly with no hold.
 - At a 50 ps largest time step the p2d bench gave non-monotonic codes, so it runs at 20 ps.
 
@@ -82,4 +82,4 @@ Whole loop
 - The clock input pairs of cml_div2 and out_gate, which the loop needs, cost the ring bench its operating point at 19 bands at tt and at many bands at ss, where it previously converged at every band. Starting each band with the ring held instead of balanced made ss worse (66 failed runs), so that change was dropped. The ring rows stand in ``signoff/pending`` until the ring bench finds its operating point the way the loop bench now does.
 - In the mismatch run of the p2d bench, sample 12 finds no operating point (Newton loses node refd) and samples 6 and 7 lose their sign_fall measure, which voids them. The nine valid samples lie within 1.9 ps. The row stands in ``signoff/pending``.
 - At ff the restart put the divided edge 207 ps after refd at mid code. The align line covers only 194 ps there (0.376 ps a step), so the null lies outside its range and the loop bench stops before the loop run. The divider latency falls to 295 ps at ff while the align line's insertion falls to 161 ps, so the two no longer cancel as they do at tt.
-- At ss the ten-cycle loop run stopped at 33 ns with a vanishing time step in the replica's HBT, after the restart and presets had run normally. The loop at tt ran to the end and locked (edge error 0.59 ps, spur -39.8 dBc, 23.3 mW, 45.8 CPU minutes).
+- At ss the ten-cycle loop run stopped at 33 ns with a vanishing time step in the replica's HBT, after the restart and presets had run normally. The loop at tt ran to the end and locked (edge error 0.59 ps, spur -39.8 dBc, 23.3 mW, 45.8 CPU minutes). The injection after the 10 ps reference step corrected the ring by -15.0 ps, more than the step itself, so one injection there removes about 1.5 times the error. The injection factor has not been fitted from a transistor bench yet.

@@ -39,7 +39,7 @@ Every figure below comes from the schematics (no block is drawn yet), from one `
 
 Other figures of the same run: the division chain divides correctly up to 7.6, 6.5 and 10.9 GHz at its input (tt, ss, ff), its first divided edge after a reset comes at ring edge 32 at every corner, and cml2cmos with the counter runs to 1750 MHz at tt against 1468 MHz for the top band divided by four. The converter's Vernier step is 3 ps at tt, its decision latency 459 ps and its energy 1.8 pJ a conversion. The output swing is 473 mV single-ended at tt and 482 mV at ss.
 
-A ring-bench run is void when any of its band points finds no operating point, because signoff voids a run on any ngspice error. The loop run at tt took 45.8 CPU minutes, and the reference delayed by 10 ps at its second edge was pulled back by a correction of -15.0 ps, of the right sign.
+A ring-bench run is void when any of its band points finds no operating point, because signoff voids a run on any ngspice error. The loop run at tt took 45.8 CPU minutes, and the reference delayed by 10 ps at its second edge was pulled back by a correction of -15.0 ps. Its sign is right, but it is larger than the step, so one injection there overcorrects by about half.
 
 The model, the logic bench, the reset test, the flow, the jitter estimate, relock and ratio change are not built yet and have no figures.
 
