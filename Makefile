@@ -1,5 +1,6 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := build/venv
+SHELL := /bin/bash
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all rtl unit test signoff loop loop-half-step bench-% clean
@@ -26,8 +27,10 @@ signoff: rtl $(VENV)/.done
 	@status=0; for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
+	    code=$${PIPESTATUS[0]}; \
 	    verdict=$$(tail -n 1 build/signoff-$$name.log); \
-	    case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF OPEN") ;; *) status=1 ;; esac; \
+	    case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF PASS "*|"SIGNOFF OPEN"|"SIGNOFF OPEN "*) ;; *) status=1 ;; esac; \
+	    [ "$$code" -eq 0 ] || status=1; \
 	done; exit $$status
 
 # The transistor loop at typical, printing its figures
