@@ -84,9 +84,19 @@ XMc2c iref_c2c iref_c2c 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8
 XMbuf iref_buf iref_buf 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 XMdiv2 iref_div2 iref_div2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 
+* BANDGAP CLAMP
+* Newton loses the bandgap core (xbias.xq1) at some bands and corners, so each run's operating point
+* is found with the bandgap's nodes held by .ic at the bias block's own operating point, found first
+* with the ring, replica and DAC unpowered. The clamp is released at t = 0.
+.param bias_na=0 bias_nb=0 bias_nb2=0 bias_pg=0 bias_nx=0 bias_nxa=0 bias_pga=0
+.param bias_ntail=0 bias_nbn=0 bias_nst=0 bias_nk=0 bias_nqs=0 bias_enb=0 bias_nsw=0
+.ic v(xbias.na)={bias_na} v(xbias.nb)={bias_nb} v(xbias.nb2)={bias_nb2} v(xbias.pg)={bias_pg}
+.ic v(xbias.nx)={bias_nx} v(xbias.nxa)={bias_nxa} v(xbias.pga)={bias_pga} v(xbias.ntail)={bias_ntail}
+.ic v(xbias.nbn)={bias_nbn} v(xbias.nst)={bias_nst} v(xbias.nk)={bias_nk} v(xbias.nqs)={bias_nqs}
+.ic v(xbias.enb)={bias_enb} v(xbias.nsw)={bias_nsw}
+
 .control
 set num_threads=1
-option method=trap
 setplot const
 let vddv = 0
 let vccv = 0
@@ -99,14 +109,26 @@ let fmid = vector(64)*0
 let flo = vector(64)*0
 let fhi = vector(64)*0
 
-* SUPPLY LEVELS
+* SUPPLY LEVELS AND BIAS POINT
+* The reset that loads the clamp values also undoes these alters.
+let bias = 0
+alter vvcco dc = 0
+alter vvddo dc = 0
+alter vinjp dc = 0
+alter vinjn dc = 0
 op
 set run = $curplot
 let vddv = v(vdd)
 let vccv = v(vcc)
 let half = vddv/2
+foreach node na nb nb2 pg nx nxa pga ntail nbn nst nk nqs enb nsw
+  let bias = v(xbias.$node)
+  alterparam bias_$node = $&bias
+end
 setplot const
 destroy {$run}
+reset
+option method=trap
 
 * FINE 1024 IN EVERY BAND
 * Each run starts from the held state at its own operating point and times two periods after

@@ -79,7 +79,7 @@ Whole loop
 - The first closed ten-cycle run at tt (restart at the preset codes, logic in d_cosim) locked: 32 ring edges in every cycle, the logic's lock flag high, 22.8 mW. Every injection still corrected about 6.6 ps, and the one after each skip 13.5 ps, because the tuning runs, where the ring sees lighter loads, put the ring 0.064% slow in the whole section (312.70 against 312.50 ps). The bench now trims the fine code from the free-running period measured in the restart before the loop run.
 - The plan's single transistor run of 20 cycles at 200 time steps a ring cycle would take well over an hour a corner at about 40 ms of CPU a step for 1450 devices (the restart of the section alone took 9 minutes for 52 ns). The bench uses the two-run form instead, and the settling run with behavioural oscillator and dividers is still to be built.
 - The converter's Vernier step came out at about 3 ps rather than 4 ps, so the tracking logic's proportional steps (written for 4 ps a stage) are a third larger than the error they answer while acquiring. They still converge, because the gain stays below two.
-- The clock input pairs of cml_div2 and out_gate, which the loop needs, cost the ring bench its operating point at 19 bands at tt and at many bands at ss, where it previously converged at every band. Starting each band with the ring held instead of balanced made ss worse (66 failed runs), so that change was dropped. The ring rows stand in ``signoff/pending`` until the ring bench finds its operating point the way the loop bench now does.
+- The clock input pairs of cml_div2 and out_gate, which the loop needs, cost the ring bench its operating point at some bands (19 at tt, 67 at ss, 1 at ff), with Newton failing at the bandgap's core transistor after gmin and source stepping. Starting each band with the ring held made ss worse (66 failed runs). Looser iteration limits, a transient operating point and a .nodeset of the bias nodes also failed at ss. The ring bench now finds the bias block's operating point first, with the ring, replica and DAC unpowered, and holds the bandgap's nodes there with .ic while each run finds its own point. Every band point then converged at tt, ss and ff (ring bench, ``signoff sim`` at each corner), and the bias nodes and frequencies matched unclamped runs at three codes within a microvolt and 2 ppm.
 - In the mismatch run of the p2d bench, sample 12 finds no operating point (Newton loses node refd) and samples 6 and 7 lose their sign_fall measure, which voids them. The nine valid samples lie within 1.9 ps. The row stands in ``signoff/pending``.
 - At ff the restart put the divided edge 207 ps after refd at mid code. The align line covers only 194 ps there (0.376 ps a step), so the null lies outside its range and the loop bench stops before the loop run. The divider latency falls to 295 ps at ff while the align line's insertion falls to 161 ps, so the two no longer cancel as they do at tt.
 - At ss the ten-cycle loop run stopped at 33 ns with a vanishing time step in the replica's HBT, after the restart and presets had run normally. The loop at tt ran to the end and locked (edge error 0.59 ps, spur -39.8 dBc, 23.3 mW, 45.8 CPU minutes). The injection after the 10 ps reference step corrected the ring by -15.0 ps, more than the step itself, so one injection there removes about 1.5 times the error. The injection factor has not been fitted from a transistor bench yet.
