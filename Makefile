@@ -3,7 +3,7 @@ VENV := build/venv
 SHELL := /bin/bash
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl unit test signoff loop loop-half-step bench-% clean
+.PHONY: all rtl unit test signoff loop loop-half-step bench-% restart clean
 
 all: rtl $(VENV)/.done
 
@@ -43,6 +43,10 @@ loop-half-step: rtl $(VENV)/.done
 
 bench-%: $(VENV)/.done
 	signoff sim signoff/pemtick.toml $* --corner tt
+
+# The section restarted from each state of the two dividers, at typical
+restart: rtl $(VENV)/.done
+	signoff sim signoff/pemtick.toml restart --corner tt
 
 clean:
 	rm -rf build
