@@ -68,4 +68,4 @@ Port table
      - ``clk_p clk_n in_p in_n iref vcc vss``
      - Emitter-follower output stage for 100 fF on each side, at least 300 mV single-ended swing.
 
-The converter parent ``p2d`` has the ports ``sign mag0 .. mag5 update refd div vdd vss``, where ``mag`` is the thermometer code of the six Vernier stages and ``update`` is a pulse of about 0.4 ns from a seventh stage, once both edges have arrived. The tracking logic reads ``sign`` and ``mag`` on the falling reference edge and does not use ``update``. Until the first conversion ``sign`` and ``mag`` hold an arbitrary state.
+The converter parent ``p2d`` has the ports ``sign mag0 .. mag5 update refd div vdd vss``, where ``mag`` is the thermometer code of the six Vernier stages and ``update`` is a pulse from a seventh stage once both edges have arrived (at tt it rises 1.55 ns after the divided edge and lasts 0.68 ns, restart bench). The tracking logic reads ``sign`` and ``mag`` on the falling reference edge and does not use ``update``. Until the first conversion ``sign`` and ``mag`` hold an arbitrary state.

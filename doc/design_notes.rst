@@ -83,3 +83,6 @@ Whole loop
 - In the mismatch run of the p2d bench, sample 12 finds no operating point (Newton loses node refd) and samples 6 and 7 lose their sign_fall measure, which voids them. The nine valid samples lie within 1.9 ps. The row stands in ``signoff/pending``.
 - At ff the restart put the divided edge 207 ps after refd at mid code. The align line covers only 194 ps there (0.376 ps a step), so the null lies outside its range and the loop bench stops before the loop run. The divider latency falls to 295 ps at ff while the align line's insertion falls to 161 ps, so the two no longer cancel as they do at tt.
 - At ss the ten-cycle loop run stopped at 33 ns with a vanishing time step in the replica's HBT, after the restart and presets had run normally. The loop at tt ran to the end and locked (edge error 0.59 ps, spur -39.8 dBc, 23.3 mW, 45.8 CPU minutes). The injection after the 10 ps reference step corrected the ring by -15.0 ps, more than the step itself, so one injection there removes about 1.5 times the error. The injection factor has not been fitted from a transistor bench yet.
+- The restart bench at tt put the first divided edge at ring edge 32 from all four divider states, but 92 ps after refd, with fine trimmed and align set from an earlier restart. The ring's first period after release is 415 ps and the next ones 313 to 322 ps, against 312.4 ps in lock, so the first two readings saturate at magnitude 6 and only the third (1.1 ps, magnitude 2) lies in range. This is not fixed yet. The release must be retimed to the ring's start-up (``restart_retime``), and until then the tracking logic must not take the first two readings after a restart as a frequency error.
+- The restart bench first stopped its transients 3 ns after the last reference edge. That left 0.11 ns after the third reading at tt, because ``update`` rises 1.55 ns after the divided edge and is 0.68 ns wide. The bench now runs 4.5 ns past the last reference edge.
+- Halving the loop bench's time step at tt (``make loop-half-step``, 101 CPU minutes) moved the edge error from 0.59 ps to 0.47 ps, by 0.12 ps, within the 0.2 ps that the plan allows. The other figures moved by less than 0.3 ps and 0.1 dB.
