@@ -1,8 +1,18 @@
 .subckt pulse_gen inj_p inj_n ref skip iref en vcc vdd vss
 
+* INPUT DELAY
+* Two unit inverters put the pulse 46 ps later at ff and 98 ps later at ss. After hold falls the ring's
+* first period runs about 70 ps long and the next ten about 1% slow. Without the delay its 32nd edge
+* reached the ff injection half a period late, the first injections pulled the count one edge late and
+* the divided edge fell outside the align range.
+XMD1N refx_b ref vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1 ; unit, the one gate on ref
+XMD1P refx_b ref vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1 ; unit
+XMD2N refx refx_b vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1 ; unit, drives the twice-unit input gate
+XMD2P refx refx_b vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1 ; unit
+
 * INPUT AND GATING
-XMI1N refb ref vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 ad=5.032e-13 as=5.032e-13 pd=3.64e-06 ps=3.64e-06 m=1 ; the one gate on ref, twice unit for the NOR stack
-XMI1P refb ref vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=7.616e-13 as=7.616e-13 pd=5.16e-06 ps=5.16e-06 m=1 ; twice unit
+XMI1N refb refx vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 ad=5.032e-13 as=5.032e-13 pd=3.64e-06 ps=3.64e-06 m=1 ; twice unit for the NOR stack
+XMI1P refb refx vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=7.616e-13 as=7.616e-13 pd=5.16e-06 ps=5.16e-06 m=1 ; twice unit
 XMI2N refi refb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1 ; unit inverter
 XMI2P refi refb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1 ; unit inverter
 XMENN enb en vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1 ; unit, static path

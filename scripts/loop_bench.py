@@ -332,6 +332,10 @@ class Bench:
             *(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in list(state.items())[start:start + 8])
               for start in range(0, len(state), 8)),
             ".save " + " ".join(saved),
+            # Forty Newton iterations a time point instead of ten. At ss the replica's HBT (125 C, self-heating)
+            # once failed its convergence test ten iterations running and the step then collapsed. The
+            # tolerances keep their defaults.
+            ".options itl4=40",
             f".tran {self.step:.4e} {stop:.6e} 0 {self.step:.4e}",
             ".control",
             "set filetype=binary",
