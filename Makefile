@@ -3,7 +3,7 @@ VENV := build/venv
 SHELL := /bin/bash
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl unit test signoff loop loop-half-step bench-% restart clean
+.PHONY: all rtl unit test signoff loop loop-half-step bench-% restart settling clean
 
 all: rtl $(VENV)/.done
 
@@ -51,6 +51,10 @@ bench-%: $(VENV)/.done
 # The section restarted from each state of the two dividers, at typical
 restart: rtl $(VENV)/.done
 	signoff sim signoff/pemtick.toml restart --corner tt
+
+# The settling run with behavioural oscillator and dividers, 200 reference cycles at typical
+settling: rtl $(VENV)/.done
+	signoff sim signoff/pemtick.toml settling --corner tt
 
 clean:
 	rm -rf build
