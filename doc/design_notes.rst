@@ -86,3 +86,17 @@ Whole loop
 - The restart bench at tt put the first divided edge at ring edge 32 from all four divider states, but 92 ps after refd, with fine trimmed and align set from an earlier restart. The ring's first period after release is 415 ps and the next ones 313 to 322 ps, against 312.4 ps in lock, so the first two readings saturate at magnitude 6 and only the third (1.1 ps, magnitude 2) lies in range. This is not fixed yet. The release must be retimed to the ring's start-up (``restart_retime``), and until then the tracking logic must not take the first two readings after a restart as a frequency error.
 - The restart bench first stopped its transients 3 ns after the last reference edge. That left 0.11 ns after the third reading at tt, because ``update`` rises 1.55 ns after the divided edge and is 0.68 ns wide. The bench now runs 4.5 ns past the last reference edge.
 - Halving the loop bench's time step at tt (``make loop-half-step``, 101 CPU minutes) moved the edge error from 0.59 ps to 0.47 ps, by 0.12 ps, within the 0.2 ps that the plan allows. The other figures moved by less than 0.3 ps and 0.1 dB.
+- At ff the restart counted the ring edge at the injection instead of the one before it, so the divided edge came 207 ps after refd at mid code, outside the align range. After hold falls the ring's first period runs about 70 ps long and the next ten about 1% slow, and the first injection stretches it by another 30 ps, so the 32nd edge lands 110 to 150 ps after the null of the edge before injection, near half a ring period. At tt (pulse 203 ps after ref) the injections pulled it back, but at ff (148 ps) they pulled it on to the next null. Two unit inverters at the input of pulse_gen now delay the pulse by 46 ps at ff and 98 ps at ss. The ff restart then counts the edge before injection with the null 33 ps before mid code, and the ff loop locks (loop bench at ff). The margin is thin: at ff the 32nd edge still lands about 115 ps late, and at ss the null now sits at align code 482 of 511. The lasting cure is the retiming of the release (``restart_retime``).
+- At ss the loop run stopped at 33.18 ns with a vanishing time step in the replica's HBT, although nothing moved in the replica and no code changed in the nanosecond before. The loop deck now allows 40 Newton iterations a time point instead of 10, with the tolerances unchanged, and the ss loop runs to the end. That run also carried the delayed pulse, so it does not show which change removed the failure.
+
+Settling run
+------------
+
+- The restart saves only its last 5.5 ns, so it shows one injection, which cannot separate the injection strength from the null, and one divided edge with no fall. The fit therefore adds a transistor run of the same section from the restart's snapshot, with three reference edges and the second 40 ps late (5.5 CPU minutes at tt), which gives pulses on both sides of the null and the chain latency stage by stage.
+- A phase model pulled continuously toward its null can never overcorrect, because a first-order system cannot cross its own fixed point, while the transistor ring answered a 10 ps step with -15 ps. The pull now takes its phase from a copy of the phase that is held while the pulse lasts.
+- The logic's outputs come up about 1 ns into a run. Until then the model read fine code 0, which is 208 MHz slow, and started the ring 68 ps from the null. The model now counts the fine code only from 1.5 ns.
+- The held phase node lost all its conductance at the operating point, which ngspice reported as a singular matrix. The hold now keeps 1e-6 of its tracking conductance.
+- With the phase near 0.33 cycles, the relative tolerance allowed about 0.1 ps of error in each step of a pulse, so pulses with the same error got corrections up to 1.5 ps apart. Both models now take the locked phase as a parameter, and settled corrections repeat to 0.1 ps.
+- The restart loads refd with a kit inverter in place of the converter. With the real converter refd arrives 9.7 ps later, so the preset align left div 9.3 ps early and the first reading was three stages. The logic removed it within three cycles. The ten-cycle transistor run starts with the same offset.
+- The run costs about 10 CPU seconds a reference cycle at tt, almost all in the converter's 280 time points and 1900 Newton iterations a cycle. A largest step of 500 ps instead of 50 ps removed the idle points but hardly any iterations, and Gear integration needed 35% more iterations. At a 20 ps largest step single corrections scatter by about 1 ps from cycle to cycle, while their mean agrees with the 500 ps run within 0.15 ps, so a settled edge error carries about 1 ps of numerical uncertainty.
+- The loop was first closed on transistors. The behavioural loop came after it, so the bring-up order of closing the loop on models first and then swapping one block at a time was not followed. The settling run keeps the behavioural pieces.

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - After standby or any restart the two CML dividers and the counter start in any state, so the terminal count can fall on any of 32 ring cycles and most wake-ups start far outside the converter's and the align range.
      - critical
      - Dividers and counter reset to the state just after terminal count while the ring is held, and the ring is released at a reference edge. Every restart uses this step. The loop bench starts from this restart.
-     - ``divider.first_edge_count`` (divider bench), the restart of the oscillator and divider section inside the loop bench, whose node voltages start the ten-cycle loop run, and the restart bench of the four prescaler states (not built yet, pending as ``restart_bench``)
+     - ``divider.first_edge_count`` (divider bench), the restart of the oscillator and divider section inside the loop bench, whose node voltages start the ten-cycle loop run, and the restart bench (``make restart``), which restarts the section with the converter from each of the four states of the two dividers. At tt every state gave its first divided edge at ring edge 32 and the same first three readings. ss and ff are not run yet (``restart_bench``)
    * - R2
      - A band search over 64 cycles leaves up to 156 ps of drift per reference period, far beyond what injection and tracking can pull, so start-up and a first ratio change cannot lock.
      - critical
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - At 50 points a ring cycle trap integration shifts the ring by 13 ps a reference period, and 30 cycles hold only three tracking decisions.
      - major
      - 200 points a ring cycle, a start in lock with a 40 ps phase error at a known edge, 20 cycles, figures over the last 8, and the two-run form where a corner takes over 30 minutes.
-     - ``loop`` bench at every corner with its CPU minutes. A whole-loop run costs about 40 ms of CPU a time step, so the bench uses the two-run form's ten transistor cycles started in lock; the settling run and the half-step repeat (``make loop-half-step``) are not run yet and stand in ``signoff/pending``
+     - ``loop`` bench at every corner with its CPU minutes. A whole-loop run costs about 40 ms of CPU a time step, so the bench uses the two-run form's ten transistor cycles started in lock. Halving the step at tt (``make loop-half-step``) moved the edge error from 0.59 to 0.47 ps. The settling run with behavioural oscillator and dividers over 200 cycles is the ``settling`` bench (``make settling``), run at tt only and not yet part of the loop bench's figures (``settling_run``)
    * - R5
      - The edge-error budget missed the larger correction after a skip and the limit cycle of a coarse align step.
      - major
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The logic's delay in releasing hold can leave the divider whole ring periods off the reference, beyond what align and the converter can absorb.
      - major
      - Retime hold and divider reset from the raw reference in a transistor block matched to the pulse generator.
-     - Not built yet. The loop bench releases hold through a kit buffer on the reference edge; the retiming block and its bench stand in ``signoff/pending`` as ``restart_retime``
+     - Not built yet. The loop bench releases hold through a kit buffer on the reference edge. The restart bench shows the ring's first period after release running about 100 ps long at tt, so the first two readings saturate, and at ff the same start-up delay made the restart count the wrong ring edge until the injection was delayed. The retiming block and its bench stand in ``signoff/pending`` as ``restart_retime``
    * - S2
      - After a lost reference the codes stay frozen until lock, while a temperature change since the loss can keep lock from returning.
      - major
