@@ -10,6 +10,7 @@ import numpy as np
 
 from pemtick import measure
 from pemtick.loop_figures import LOCK_LIMIT, injection_centres
+from pemtick.netlist import top_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 RATIO = 32
@@ -46,22 +47,6 @@ class SettlingError(ValueError):
 
 def bits(name, value, count):
     return {f"{name}{index}": (value >> index) & 1 for index in range(count)}
-
-
-def cell_body():
-    """Lines of the pemtick subcircuit, continuations joined and comments dropped."""
-    lines = []
-    for line in (ROOT / "circuits" / "pemtick.sp").read_text().splitlines():
-        line = line.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    if not lines or not lines[0].lower().startswith(".subckt pemtick ") or lines[-1].lower() != ".ends pemtick":
-        raise SettlingError("circuits/pemtick.sp does not hold the subcircuit pemtick")
-    return lines[1:-1]
 
 
 def reference_points(edges):
@@ -372,7 +357,7 @@ def settling_deck(bench, band, fine, align, fit, cycles):
     index = (number + fit["index"]) % RATIO
     origin = locked_origin(theta)
 
-    body = cell_body()
+    _, body = top_cell()
     kept = [line for line in body if line.split()[0].lower() in KEPT
             or (line.lower().startswith("xw_") and line.split()[1] in KEPT_WIRES)]
     if len(kept) != len(KEPT) + len(KEPT_WIRES):

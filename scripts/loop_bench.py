@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from pemtick import measure  # noqa: E402
 from pemtick.loop_figures import injection_centres, loop_figures, refd_to_div  # noqa: E402
+from pemtick.netlist import top_cell  # noqa: E402
 from pemtick.raw import read_operating_point, read_raw  # noqa: E402
 
 RATIO = 32
@@ -345,22 +346,6 @@ class Bench:
             ".end",
         ])
         return self.run("loop", deck), edges
-
-
-def top_cell():
-    """Ports and body of circuits/pemtick.sp, with continuation lines joined and comments dropped."""
-    lines = []
-    for line in (ROOT / "circuits" / "pemtick.sp").read_text().splitlines():
-        line = line.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    if not lines or not lines[0].lower().startswith(".subckt pemtick ") or lines[-1].lower() != ".ends pemtick":
-        raise BenchError("circuits/pemtick.sp does not hold the subcircuit pemtick")
-    return lines[0].split()[2:], lines[1:-1]
 
 
 def node_state(waves, ports, body):
