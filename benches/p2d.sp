@@ -128,6 +128,11 @@ xmag4 mag4_logic mag4 vdd_logic 0 sg13g2_inv_1
 xmag5 mag5_logic mag5 vdd_logic 0 sg13g2_inv_1
 xupdate update_logic update vdd_logic 0 sg13g2_inv_1
 
+* START-UP
+* The PFD starts from its reset state. Both of its latches otherwise sit balanced at the operating
+* point, which in some mismatch samples Newton cannot solve.
+.ic v(xdut.up)=0 v(xdut.dn)=0
+
 .control
 tran 10n 985n 0 20p
 
@@ -139,10 +144,12 @@ let energy = sweep_energy / 95 * 1e12
 echo "energy_pj = $&energy"
 
 * LATENCY
-* Conversion 1 has refd later and sign falling, conversion 2 has div later and sign rising.
+* Conversion 2 has div later and sign rising, conversion 3 has refd later and sign falling. A PFD
+* edge left over from power-up can make conversion 0 decide the other way, so conversion 1 may
+* not move the sign.
 let half = v(vdd_converter)[0] / 2
-meas tran refd_late when v(refd)=$&half rise=1 from=15n to=25n
-meas tran sign_fall when v(sign)=$&half fall=1 from=15n to=25n
+meas tran refd_late when v(refd)=$&half rise=1 from=35n to=45n
+meas tran sign_fall when v(sign)=$&half fall=1 from=35n to=45n
 meas tran div_late when v(div)=$&half rise=1 from=25n to=35n
 meas tran sign_rise when v(sign)=$&half rise=1 from=25n to=35n
 meas tran update_rise when v(update)=$&half rise=1 from=25n to=35n

@@ -69,6 +69,9 @@ Converter
 - The skew between up and dn had a sigma of about 1.2 ps in mismatch runs, because the kit draws one length error for each device and small devices match poorly. The pull-up is now 6 um and the set NMOS 4 um, each split into six unit devices, which gives about 0.5 ps. That figure rests on the kit drawing an independent length error for each unit, so the split must also be drawn as separate devices in the layout.
 - Arbiter kickback disturbed the Vernier line until each stage got its own tap inverter for the arbiter. A held latch enable then latched the arbiter flipping after stop fell and gave codes that were too large, so the grant now drives the latch directly with no hold.
 - At a 50 ps largest time step the p2d bench gave non-monotonic codes, so it runs at 20 ps.
+- In the mismatch run of the p2d bench sample 12 found no operating point. Both PFD latches sit balanced at DC (up and dn near 0.65 V at tt), and with that sample's mismatch Newton failed even with gmin and source stepping. The bench now starts the PFD from its reset state with .ic on up and dn, released at t = 0, and sample 12 converges at once.
+- Samples 6 and 7 lost the sign_fall measure, which voided their runs. The PFD left its balanced start with dn set, so conversion 0 saw dn 5 ns early and set the sign low, and conversion 1 had no falling sign edge to time. The latency is now timed on conversions 2 and 3, after the presetting conversions.
+- Under mismatch the magnitudes are poor even where the sign is right. Sample 7 reads -6 at -5 ps and 0 at +5 ps (0.9 ps step), and sample 1 shows 32 thermometer bubbles. No row covers the magnitude yet, and the mux delay chains and Vernier stages still need a matching check.
 
 Whole loop
 ----------
