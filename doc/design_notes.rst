@@ -102,4 +102,5 @@ Settling run
 - With the phase near 0.33 cycles, the relative tolerance allowed about 0.1 ps of error in each step of a pulse, so pulses with the same error got corrections up to 1.5 ps apart. Both models now take the locked phase as a parameter, and settled corrections repeat to 0.1 ps.
 - The restart loads refd with a kit inverter in place of the converter. With the real converter refd arrives 9.7 ps later, so the preset align left div 9.3 ps early and the first reading was three stages. The logic removed it within three cycles. The ten-cycle transistor run starts with the same offset.
 - The run costs about 10 CPU seconds a reference cycle at tt, almost all in the converter's 280 time points and 1900 Newton iterations a cycle. A largest step of 500 ps instead of 50 ps removed the idle points but hardly any iterations, and Gear integration needed 35% more iterations. At a 20 ps largest step single corrections scatter by about 1 ps from cycle to cycle, while their mean agrees with the 500 ps run within 0.15 ps, so a settled edge error carries about 1 ps of numerical uncertainty.
+- In the settling run at tt the fine code reaches its best value by cycle 42 and then keeps cycling over 982 to 984 with a period of 48 reference cycles, so the tracking loop has a limit cycle of one LSB either way. The edge error over the last 8 cycles is 1.22 ps, within the budget, but a window that holds a step of the fine code can show more. This is not changed yet.
 - The loop was first closed on transistors. The behavioural loop came after it, so the bring-up order of closing the loop on models first and then swapping one block at a time was not followed. The settling run keeps the behavioural pieces.
