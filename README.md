@@ -41,6 +41,7 @@ Every figure below comes from the schematics, because no block is drawn yet. Eac
 Notes on the runs:
 
 - The divider and gate figures come from the whole `signoff run` of an earlier commit whose divider, counter, gate and buffer circuits are the ones here.
+- The 12 mismatch samples of the converter ran one at a time in ngspice, from the sample deck that signoff writes, with its seed set to each sample's number.
 - The ff loop run was made before the loop deck allowed 40 Newton iterations a time point. The ss run carries that option.
 - The restart bench ran before two inverters were added at the input of pulse_gen, which moves the injection about 60 ps later at tt.
 - The ss spur meets its limit by 0.2 dB, and at ss the align code sits at 482 of 511, 20 ps from the end of its range.
