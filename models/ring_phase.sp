@@ -27,6 +27,7 @@ bdetune detune vss v = ({f_code} - {f_nominal} + {gain}*(v(count,vss) - {code}))
 * INJECTION
 * The pull follows the current that the transistor pair steers into the ring (inj_p above inj_n).
 bpull pull vss v = 1/(1 + exp(-v(inj_p,inj_n)/{vt}))
+* held follows theta with a 20 ps time constant and freezes once 2% of the tail is steered in
 bhold vss held i = 1e-9*max(1e-6, 1 - v(pull,vss)/0.02)*(v(theta,vss) - v(held,vss))/20e-12
 chold held vss 1e-9
 

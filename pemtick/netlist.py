@@ -3,6 +3,11 @@ from pathlib import Path
 TOP = Path(__file__).resolve().parents[1] / "circuits" / "pemtick.sp"
 
 
+def bits(name, value, count):
+    """Code bits as nets name0, name1, ... with their levels, least significant first."""
+    return {f"{name}{index}": (value >> index) & 1 for index in range(count)}
+
+
 def top_cell(path=TOP):
     """Ports and body of the pemtick subcircuit, with continuation lines joined and comments dropped."""
     lines = []

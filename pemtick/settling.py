@@ -10,7 +10,7 @@ import numpy as np
 
 from pemtick import measure
 from pemtick.loop_figures import LOCK_LIMIT, injection_centres
-from pemtick.netlist import top_cell
+from pemtick.netlist import bits, top_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 RATIO = 32
@@ -43,10 +43,6 @@ UNUSED_BIAS = ("iref_dac", "iref_rep", "iref_div1", "iref_div2", "iref_c2c", "ir
 
 class SettlingError(ValueError):
     pass
-
-
-def bits(name, value, count):
-    return {f"{name}{index}": (value >> index) & 1 for index in range(count)}
 
 
 def reference_points(edges):

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from pemtick import measure  # noqa: E402
 from pemtick.loop_figures import injection_centres, loop_figures, refd_to_div  # noqa: E402
-from pemtick.netlist import top_cell  # noqa: E402
+from pemtick.netlist import bits, top_cell  # noqa: E402
 from pemtick.raw import read_operating_point, read_raw  # noqa: E402
 
 RATIO = 32
@@ -38,10 +38,6 @@ COSIM = ROOT / "rtl" / "build" / "pemtick_track_cosim.vvp"
 
 class BenchError(RuntimeError):
     pass
-
-
-def bits(name, value, count):
-    return {f"{name}{index}": (value >> index) & 1 for index in range(count)}
 
 
 class Bench:
@@ -333,9 +329,9 @@ class Bench:
             *(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in list(state.items())[start:start + 8])
               for start in range(0, len(state), 8)),
             ".save " + " ".join(saved),
-            # Forty Newton iterations a time point instead of ten. At ss the replica's HBT (125 C, self-heating)
-            # once failed its convergence test ten iterations running and the step then collapsed. The
-            # tolerances keep their defaults.
+            # Forty Newton iterations a time point instead of ten, tolerances unchanged. At ss the run once
+            # stopped at 33 ns with a vanishing time step at the replica's HBT. With this option it ran through,
+            # in a run that also carried the delayed injection, so which change cured it is not known.
             ".options itl4=40",
             f".tran {self.step:.4e} {stop:.6e} 0 {self.step:.4e}",
             ".control",

@@ -52,7 +52,10 @@ def main():
 
     # SETTLING
     for name, value in settling.settling_run(bench, band, best, align, fit).items():
-        print(f"{name} = {value}")
+        if isinstance(value, str):
+            print(f"{name.replace('_', ' ')}: {value}")
+        else:
+            print(f"{name} = {value}")
 
 if __name__ == "__main__":
     try:

@@ -24,3 +24,9 @@ def test_missing_or_garbled_file_fails(tmp_path):
     path.write_text(".subckt other a\n.ends other\n")
     with pytest.raises(ValueError):
         top_cell(path)
+
+
+def test_bits_are_least_significant_first():
+    from pemtick.netlist import bits
+    assert bits("fine", 6, 4) == {"fine0": 0, "fine1": 1, "fine2": 1, "fine3": 0}
+    assert bits("band", 1, 2) == {"band0": 1, "band1": 0}
