@@ -124,5 +124,8 @@ let err = abs(i(Vm1)/i1-1)
 meas tran tlast when err=0.01 cross=last from=1u to=5.9u
 let startup_ns = 1e9*(tlast-1u)
 print startup_ns
+
+* CPU
+shell python3 $ROOT/pemtick/cpu.py --deck
 .endc
 .end
