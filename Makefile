@@ -3,7 +3,7 @@ VENV := build/venv
 SHELL := /bin/bash
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all rtl unit test signoff loop loop-half-step bench-% restart settling clean
+.PHONY: all rtl unit test signoff loop loop-half-step bench-% restart clean
 
 all: rtl $(VENV)/.done
 
@@ -33,7 +33,7 @@ signoff: rtl $(VENV)/.done
 	    [ "$$code" -eq 0 ] || status=1; \
 	done; exit $$status
 
-# The transistor loop at typical, printing its figures
+# The settling and transistor runs of the loop at typical, printing their figures
 # signoff sim exits non-zero while model_agreement, a row of this bench, has no model to give its figure,
 # so a finished run is told by the bench's last figure.
 loop: rtl $(VENV)/.done
@@ -48,13 +48,12 @@ loop-half-step: rtl $(VENV)/.done
 bench-%: $(VENV)/.done
 	signoff sim signoff/pemtick.toml $* --corner tt
 
-# The section restarted from each state of the two dividers, at typical
+# The section restarted through the release block at N = 20 and 32: from each state of the two dividers
+# at typical, from one state at the slow and fast corners
 restart: rtl $(VENV)/.done
-	signoff sim signoff/pemtick.toml restart --corner tt
-
-# The settling run with behavioural oscillator and dividers, 200 reference cycles at typical
-settling: rtl $(VENV)/.done
-	signoff sim signoff/pemtick.toml settling --corner tt
+	signoff sim signoff/pemtick.toml restart --corner tt --out build/restart-tt
+	signoff sim signoff/pemtick.toml restart --corner ss --out build/restart-ss
+	signoff sim signoff/pemtick.toml restart --corner ff --out build/restart-ff
 
 clean:
 	rm -rf build

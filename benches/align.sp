@@ -10,20 +10,22 @@ vpulse ref_b 0 pulse({vdd} 0 1n 50p 50p 4.95n 10n)
 xref ref ref_b vdd 0 sg13g2_inv_1
 
 * CODE SEQUENCE
-* Two reference cycles at each code: 0 511 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 256 510 511.
+* Two reference cycles at each code: 0 511 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 256 510 511,
+* all at mod 3 (N = 32). Then codes 0 and 511 at mod 0, 1 and 2, two cycles each, for the range at
+* each modulus.
 * Each code changes 0.25 ns after a falling ref edge, as it leaves the logic's flip-flops,
 * so at high codes it lands on the slow rise of the loaded node. The jumps from 0 to 511
 * and back switch every unit at once. The code edges sit 0.7 ps off the time grid
 * because ngspice can abort with a vanishing time step at a breakpoint that lies on it.
-vcode0 code0 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 56.2507n 0 56.3007n {vdd} 76.2507n {vdd} 76.3007n 0 96.2507n 0 96.3007n {vdd} 116.2507n {vdd} 116.3007n 0 136.2507n 0 136.3007n {vdd} 156.2507n {vdd} 156.3007n 0 176.2507n 0 176.3007n {vdd} 196.2507n {vdd} 196.3007n 0 216.2507n 0 216.3007n {vdd} 236.2507n {vdd} 236.3007n 0 256.2507n 0 256.3007n {vdd} 276.2507n {vdd} 276.3007n 0 296.2507n 0 296.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 396.2507n 0 396.3007n {vdd})
-vcode1 code1 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 76.2507n 0 76.3007n {vdd} 116.2507n {vdd} 116.3007n 0 136.2507n 0 136.3007n {vdd} 156.2507n {vdd} 156.3007n 0 176.2507n 0 176.3007n {vdd} 196.2507n {vdd} 196.3007n 0 216.2507n 0 216.3007n {vdd} 236.2507n {vdd} 236.3007n 0 256.2507n 0 256.3007n {vdd} 276.2507n {vdd} 276.3007n 0 296.2507n 0 296.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd})
-vcode2 code2 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 116.2507n 0 116.3007n {vdd} 156.2507n {vdd} 156.3007n 0 176.2507n 0 176.3007n {vdd} 196.2507n {vdd} 196.3007n 0 216.2507n 0 216.3007n {vdd} 236.2507n {vdd} 236.3007n 0 256.2507n 0 256.3007n {vdd} 276.2507n {vdd} 276.3007n 0 296.2507n 0 296.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd})
-vcode3 code3 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 156.2507n 0 156.3007n {vdd} 196.2507n {vdd} 196.3007n 0 216.2507n 0 216.3007n {vdd} 236.2507n {vdd} 236.3007n 0 256.2507n 0 256.3007n {vdd} 276.2507n {vdd} 276.3007n 0 296.2507n 0 296.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd})
-vcode4 code4 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 196.2507n 0 196.3007n {vdd} 236.2507n {vdd} 236.3007n 0 256.2507n 0 256.3007n {vdd} 276.2507n {vdd} 276.3007n 0 296.2507n 0 296.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd})
-vcode5 code5 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 236.2507n 0 236.3007n {vdd} 276.2507n {vdd} 276.3007n 0 296.2507n 0 296.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd})
-vcode6 code6 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 276.2507n 0 276.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd})
-vcode7 code7 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 316.2507n 0 316.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd})
-vcode8 code8 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 356.2507n 0 356.3007n {vdd})
+vcode0 code0 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 56.2507n 0 56.3007n {vdd} 76.2507n {vdd} 76.3007n 0 96.2507n 0 96.3007n {vdd} 116.2507n {vdd} 116.3007n 0 136.2507n 0 136.3007n {vdd} 156.2507n {vdd} 156.3007n 0 176.2507n 0 176.3007n {vdd} 196.2507n {vdd} 196.3007n 0 216.2507n 0 216.3007n {vdd} 236.2507n {vdd} 236.3007n 0 256.2507n 0 256.3007n {vdd} 276.2507n {vdd} 276.3007n 0 296.2507n 0 296.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 396.2507n 0 396.3007n {vdd} 416.2507n {vdd} 416.3007n 0 436.2507n 0 436.3007n {vdd} 456.2507n {vdd} 456.3007n 0 476.2507n 0 476.3007n {vdd} 496.2507n {vdd} 496.3007n 0 516.2507n 0 516.3007n {vdd})
+vcode1 code1 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 76.2507n 0 76.3007n {vdd} 116.2507n {vdd} 116.3007n 0 136.2507n 0 136.3007n {vdd} 156.2507n {vdd} 156.3007n 0 176.2507n 0 176.3007n {vdd} 196.2507n {vdd} 196.3007n 0 216.2507n 0 216.3007n {vdd} 236.2507n {vdd} 236.3007n 0 256.2507n 0 256.3007n {vdd} 276.2507n {vdd} 276.3007n 0 296.2507n 0 296.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd} 416.2507n {vdd} 416.3007n 0 436.2507n 0 436.3007n {vdd} 456.2507n {vdd} 456.3007n 0 476.2507n 0 476.3007n {vdd} 496.2507n {vdd} 496.3007n 0 516.2507n 0 516.3007n {vdd})
+vcode2 code2 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 116.2507n 0 116.3007n {vdd} 156.2507n {vdd} 156.3007n 0 176.2507n 0 176.3007n {vdd} 196.2507n {vdd} 196.3007n 0 216.2507n 0 216.3007n {vdd} 236.2507n {vdd} 236.3007n 0 256.2507n 0 256.3007n {vdd} 276.2507n {vdd} 276.3007n 0 296.2507n 0 296.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd} 416.2507n {vdd} 416.3007n 0 436.2507n 0 436.3007n {vdd} 456.2507n {vdd} 456.3007n 0 476.2507n 0 476.3007n {vdd} 496.2507n {vdd} 496.3007n 0 516.2507n 0 516.3007n {vdd})
+vcode3 code3 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 156.2507n 0 156.3007n {vdd} 196.2507n {vdd} 196.3007n 0 216.2507n 0 216.3007n {vdd} 236.2507n {vdd} 236.3007n 0 256.2507n 0 256.3007n {vdd} 276.2507n {vdd} 276.3007n 0 296.2507n 0 296.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd} 416.2507n {vdd} 416.3007n 0 436.2507n 0 436.3007n {vdd} 456.2507n {vdd} 456.3007n 0 476.2507n 0 476.3007n {vdd} 496.2507n {vdd} 496.3007n 0 516.2507n 0 516.3007n {vdd})
+vcode4 code4 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 196.2507n 0 196.3007n {vdd} 236.2507n {vdd} 236.3007n 0 256.2507n 0 256.3007n {vdd} 276.2507n {vdd} 276.3007n 0 296.2507n 0 296.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd} 416.2507n {vdd} 416.3007n 0 436.2507n 0 436.3007n {vdd} 456.2507n {vdd} 456.3007n 0 476.2507n 0 476.3007n {vdd} 496.2507n {vdd} 496.3007n 0 516.2507n 0 516.3007n {vdd})
+vcode5 code5 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 236.2507n 0 236.3007n {vdd} 276.2507n {vdd} 276.3007n 0 296.2507n 0 296.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd} 416.2507n {vdd} 416.3007n 0 436.2507n 0 436.3007n {vdd} 456.2507n {vdd} 456.3007n 0 476.2507n 0 476.3007n {vdd} 496.2507n {vdd} 496.3007n 0 516.2507n 0 516.3007n {vdd})
+vcode6 code6 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 276.2507n 0 276.3007n {vdd} 316.2507n {vdd} 316.3007n 0 336.2507n 0 336.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd} 416.2507n {vdd} 416.3007n 0 436.2507n 0 436.3007n {vdd} 456.2507n {vdd} 456.3007n 0 476.2507n 0 476.3007n {vdd} 496.2507n {vdd} 496.3007n 0 516.2507n 0 516.3007n {vdd})
+vcode7 code7 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 316.2507n 0 316.3007n {vdd} 356.2507n {vdd} 356.3007n 0 376.2507n 0 376.3007n {vdd} 416.2507n {vdd} 416.3007n 0 436.2507n 0 436.3007n {vdd} 456.2507n {vdd} 456.3007n 0 476.2507n 0 476.3007n {vdd} 496.2507n {vdd} 496.3007n 0 516.2507n 0 516.3007n {vdd})
+vcode8 code8 0 pwl(0n 0 16.2507n 0 16.3007n {vdd} 36.2507n {vdd} 36.3007n 0 356.2507n 0 356.3007n {vdd} 416.2507n {vdd} 416.3007n 0 436.2507n 0 436.3007n {vdd} 456.2507n {vdd} 456.3007n 0 476.2507n 0 476.3007n {vdd} 496.2507n {vdd} 496.3007n 0 516.2507n 0 516.3007n {vdd})
 
 xbuf0 align0 code0 vdd 0 sg13g2_buf_1
 xbuf1 align1 code1 vdd 0 sg13g2_buf_1
@@ -35,19 +37,24 @@ xbuf6 align6 code6 vdd 0 sg13g2_buf_1
 xbuf7 align7 code7 vdd 0 sg13g2_buf_1
 xbuf8 align8 code8 vdd 0 sg13g2_buf_1
 
+vmod0 mod0_in 0 pwl(0n {vdd} 416.2507n {vdd} 416.3007n 0 456.2507n 0 456.3007n {vdd} 496.2507n {vdd} 496.3007n 0)
+vmod1 mod1_in 0 pwl(0n {vdd} 416.2507n {vdd} 416.3007n 0 496.2507n 0 496.3007n {vdd})
+xbufm0 mod0 mod0_in vdd 0 sg13g2_buf_1
+xbufm1 mod1 mod1_in vdd 0 sg13g2_buf_1
+
 * DEVICE UNDER TEST
-xdut refd ref align0 align1 align2 align3 align4 align5 align6 align7 align8 vdd_align 0 align_delay
+xdut refd ref align0 align1 align2 align3 align4 align5 align6 align7 align8 mod0 mod1 vdd_align 0 align_delay
 
 * CONVERTER INPUT
 xload load refd vdd 0 sg13g2_inv_1
-xwire refd 0 cparasitic c=5f
+xwire refd 0 cparasitic c=10f ; the block's wire estimate in the IP
 
 .control
-tran 1p 413n 0 2p
+tran 1p 533n 0 2p
 
 * An aborted run prints no figures.
 let stop = time[length(time) - 1]
-if stop lt 412.9e-9
+if stop lt 532.9e-9
   echo "transient aborted at $&stop s"
 else
   * DELAY AT EACH EDGE
@@ -128,6 +135,32 @@ else
     let extra_edges = extra_edges + abs(mean(turn_refd - turn_ref) * (points - 1))
   end
 
+  * RANGE AT EACH MODULUS
+  meas tran low_mod0 trig v(ref) val=0.6 td=430.5n rise=1 targ v(refd) val=0.6 td=430.5n rise=1
+  meas tran high_mod0 trig v(ref) val=0.6 td=450.5n rise=1 targ v(refd) val=0.6 td=450.5n rise=1
+  meas tran low_mod1 trig v(ref) val=0.6 td=470.5n rise=1 targ v(refd) val=0.6 td=470.5n rise=1
+  meas tran high_mod1 trig v(ref) val=0.6 td=490.5n rise=1 targ v(refd) val=0.6 td=490.5n rise=1
+  meas tran low_mod2 trig v(ref) val=0.6 td=510.5n rise=1 targ v(refd) val=0.6 td=510.5n rise=1
+  meas tran high_mod2 trig v(ref) val=0.6 td=530.5n rise=1 targ v(refd) val=0.6 td=530.5n rise=1
+  let low_mod3 = delay[0]
+  let high_mod3 = delay[last]
+  let insertion_ps_mod0 = low_mod0 * 1e12
+  let range_ps_mod0 = (high_mod0 - low_mod0) * 1e12
+  let step_ps_mod0 = range_ps_mod0 / 511
+  let offset_ps_mod0 = (low_mod0 - low_mod0) * 1e12
+  let insertion_ps_mod1 = low_mod1 * 1e12
+  let range_ps_mod1 = (high_mod1 - low_mod1) * 1e12
+  let step_ps_mod1 = range_ps_mod1 / 511
+  let offset_ps_mod1 = (low_mod1 - low_mod0) * 1e12
+  let insertion_ps_mod2 = low_mod2 * 1e12
+  let range_ps_mod2 = (high_mod2 - low_mod2) * 1e12
+  let step_ps_mod2 = range_ps_mod2 / 511
+  let offset_ps_mod2 = (low_mod2 - low_mod0) * 1e12
+  let insertion_ps_mod3 = low_mod3 * 1e12
+  let range_ps_mod3 = (high_mod3 - low_mod3) * 1e12
+  let step_ps_mod3 = range_ps_mod3 / 511
+  let offset_ps_mod3 = (low_mod3 - low_mod0) * 1e12
+
   * POWER AND DUTY AT CODE 511
   let drawn = -v(vdd_align) * i(valign)
   meas tran supply avg drawn from=400.5n to=410.5n
@@ -146,7 +179,26 @@ else
   echo "extra_edges = $&extra_edges"
   echo "power_uw = $&power_uw"
   echo "duty_pct = $&duty_pct"
+  echo "insertion_ps_mod0 = $&insertion_ps_mod0"
+  echo "range_ps_mod0 = $&range_ps_mod0"
+  echo "step_ps_mod0 = $&step_ps_mod0"
+  echo "offset_ps_mod0 = $&offset_ps_mod0"
+  echo "insertion_ps_mod1 = $&insertion_ps_mod1"
+  echo "range_ps_mod1 = $&range_ps_mod1"
+  echo "step_ps_mod1 = $&step_ps_mod1"
+  echo "offset_ps_mod1 = $&offset_ps_mod1"
+  echo "insertion_ps_mod2 = $&insertion_ps_mod2"
+  echo "range_ps_mod2 = $&range_ps_mod2"
+  echo "step_ps_mod2 = $&step_ps_mod2"
+  echo "offset_ps_mod2 = $&offset_ps_mod2"
+  echo "insertion_ps_mod3 = $&insertion_ps_mod3"
+  echo "range_ps_mod3 = $&range_ps_mod3"
+  echo "step_ps_mod3 = $&step_ps_mod3"
+  echo "offset_ps_mod3 = $&offset_ps_mod3"
 end
+
+* CPU
+shell python3 $ROOT/pemtick/cpu.py --deck
 .endc
 
 .end

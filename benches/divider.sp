@@ -298,5 +298,8 @@ if fpass > 0
 else
   echo "counter fails at every trial frequency"
 end
+
+* CPU
+shell python3 $ROOT/pemtick/cpu.py --deck
 .endc
 .end

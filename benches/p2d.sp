@@ -1,119 +1,69 @@
-p2d converter, decision offset, transfer curve, latency and energy
+p2d converter, decision offset, magnitude symmetry, transfer curve, latency and energy
 
 .include ../circuits/p2d.sp
 
+* A truncation-error tolerance of 1 with no step limit costs a fifth of the CPU time of a 5 ps step
+* limit. Against runs with 5 ps and 2 ps limits it moves the sign by 2 ps and pin edges by up to 1 ps.
+.options trtol=1 klu
+
 * SUPPLIES
 vconverter vdd_converter 0 {vdd}
+vdrive vdd_drive 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
 * INPUT EDGES
-* Conversion k starts at 5 ns + k x 10 ns. The divided edge is moved against the reference by
-* +30, -30 and +30 ps to set every latch, then ramps from -30 to +30 ps in 1 ps steps, then from
-* +2 down to -2 ps and back up to +2 ps in 0.25 ps steps. Both inputs get the same 30 ps ramp and
-* source resistance.
+* Conversion k starts at 5 ns + k x 10 ns, and d is the time in ps by which div should follow refd
+* at the converter's pins. A first short run sets skew so that the drivers' own skew cancels.
+.param skew=0
+.func edge(k, d) {5n + k*10n + d*1p + skew}
 vref ref_source 0 pulse(0 {vdd} 5n 30p 30p 4.97n 10n)
 vdiv div_source 0 pwl(
-+ 5.03000n 0 5.06000n {vdd} 10.03000n {vdd} 10.06000n 0
-+ 14.97000n 0 15.00000n {vdd} 19.97000n {vdd} 20.00000n 0
-+ 25.03000n 0 25.06000n {vdd} 30.03000n {vdd} 30.06000n 0
-+ 34.97000n 0 35.00000n {vdd} 39.97000n {vdd} 40.00000n 0
-+ 44.97100n 0 45.00100n {vdd} 49.97100n {vdd} 50.00100n 0
-+ 54.97200n 0 55.00200n {vdd} 59.97200n {vdd} 60.00200n 0
-+ 64.97300n 0 65.00300n {vdd} 69.97300n {vdd} 70.00300n 0
-+ 74.97400n 0 75.00400n {vdd} 79.97400n {vdd} 80.00400n 0
-+ 84.97500n 0 85.00500n {vdd} 89.97500n {vdd} 90.00500n 0
-+ 94.97600n 0 95.00600n {vdd} 99.97600n {vdd} 100.00600n 0
-+ 104.97700n 0 105.00700n {vdd} 109.97700n {vdd} 110.00700n 0
-+ 114.97800n 0 115.00800n {vdd} 119.97800n {vdd} 120.00800n 0
-+ 124.97900n 0 125.00900n {vdd} 129.97900n {vdd} 130.00900n 0
-+ 134.98000n 0 135.01000n {vdd} 139.98000n {vdd} 140.01000n 0
-+ 144.98100n 0 145.01100n {vdd} 149.98100n {vdd} 150.01100n 0
-+ 154.98200n 0 155.01200n {vdd} 159.98200n {vdd} 160.01200n 0
-+ 164.98300n 0 165.01300n {vdd} 169.98300n {vdd} 170.01300n 0
-+ 174.98400n 0 175.01400n {vdd} 179.98400n {vdd} 180.01400n 0
-+ 184.98500n 0 185.01500n {vdd} 189.98500n {vdd} 190.01500n 0
-+ 194.98600n 0 195.01600n {vdd} 199.98600n {vdd} 200.01600n 0
-+ 204.98700n 0 205.01700n {vdd} 209.98700n {vdd} 210.01700n 0
-+ 214.98800n 0 215.01800n {vdd} 219.98800n {vdd} 220.01800n 0
-+ 224.98900n 0 225.01900n {vdd} 229.98900n {vdd} 230.01900n 0
-+ 234.99000n 0 235.02000n {vdd} 239.99000n {vdd} 240.02000n 0
-+ 244.99100n 0 245.02100n {vdd} 249.99100n {vdd} 250.02100n 0
-+ 254.99200n 0 255.02200n {vdd} 259.99200n {vdd} 260.02200n 0
-+ 264.99300n 0 265.02300n {vdd} 269.99300n {vdd} 270.02300n 0
-+ 274.99400n 0 275.02400n {vdd} 279.99400n {vdd} 280.02400n 0
-+ 284.99500n 0 285.02500n {vdd} 289.99500n {vdd} 290.02500n 0
-+ 294.99600n 0 295.02600n {vdd} 299.99600n {vdd} 300.02600n 0
-+ 304.99700n 0 305.02700n {vdd} 309.99700n {vdd} 310.02700n 0
-+ 314.99800n 0 315.02800n {vdd} 319.99800n {vdd} 320.02800n 0
-+ 324.99900n 0 325.02900n {vdd} 329.99900n {vdd} 330.02900n 0
-+ 335.00000n 0 335.03000n {vdd} 340.00000n {vdd} 340.03000n 0
-+ 345.00100n 0 345.03100n {vdd} 350.00100n {vdd} 350.03100n 0
-+ 355.00200n 0 355.03200n {vdd} 360.00200n {vdd} 360.03200n 0
-+ 365.00300n 0 365.03300n {vdd} 370.00300n {vdd} 370.03300n 0
-+ 375.00400n 0 375.03400n {vdd} 380.00400n {vdd} 380.03400n 0
-+ 385.00500n 0 385.03500n {vdd} 390.00500n {vdd} 390.03500n 0
-+ 395.00600n 0 395.03600n {vdd} 400.00600n {vdd} 400.03600n 0
-+ 405.00700n 0 405.03700n {vdd} 410.00700n {vdd} 410.03700n 0
-+ 415.00800n 0 415.03800n {vdd} 420.00800n {vdd} 420.03800n 0
-+ 425.00900n 0 425.03900n {vdd} 430.00900n {vdd} 430.03900n 0
-+ 435.01000n 0 435.04000n {vdd} 440.01000n {vdd} 440.04000n 0
-+ 445.01100n 0 445.04100n {vdd} 450.01100n {vdd} 450.04100n 0
-+ 455.01200n 0 455.04200n {vdd} 460.01200n {vdd} 460.04200n 0
-+ 465.01300n 0 465.04300n {vdd} 470.01300n {vdd} 470.04300n 0
-+ 475.01400n 0 475.04400n {vdd} 480.01400n {vdd} 480.04400n 0
-+ 485.01500n 0 485.04500n {vdd} 490.01500n {vdd} 490.04500n 0
-+ 495.01600n 0 495.04600n {vdd} 500.01600n {vdd} 500.04600n 0
-+ 505.01700n 0 505.04700n {vdd} 510.01700n {vdd} 510.04700n 0
-+ 515.01800n 0 515.04800n {vdd} 520.01800n {vdd} 520.04800n 0
-+ 525.01900n 0 525.04900n {vdd} 530.01900n {vdd} 530.04900n 0
-+ 535.02000n 0 535.05000n {vdd} 540.02000n {vdd} 540.05000n 0
-+ 545.02100n 0 545.05100n {vdd} 550.02100n {vdd} 550.05100n 0
-+ 555.02200n 0 555.05200n {vdd} 560.02200n {vdd} 560.05200n 0
-+ 565.02300n 0 565.05300n {vdd} 570.02300n {vdd} 570.05300n 0
-+ 575.02400n 0 575.05400n {vdd} 580.02400n {vdd} 580.05400n 0
-+ 585.02500n 0 585.05500n {vdd} 590.02500n {vdd} 590.05500n 0
-+ 595.02600n 0 595.05600n {vdd} 600.02600n {vdd} 600.05600n 0
-+ 605.02700n 0 605.05700n {vdd} 610.02700n {vdd} 610.05700n 0
-+ 615.02800n 0 615.05800n {vdd} 620.02800n {vdd} 620.05800n 0
-+ 625.02900n 0 625.05900n {vdd} 630.02900n {vdd} 630.05900n 0
-+ 635.03000n 0 635.06000n {vdd} 640.03000n {vdd} 640.06000n 0
-+ 645.00200n 0 645.03200n {vdd} 650.00200n {vdd} 650.03200n 0
-+ 655.00175n 0 655.03175n {vdd} 660.00175n {vdd} 660.03175n 0
-+ 665.00150n 0 665.03150n {vdd} 670.00150n {vdd} 670.03150n 0
-+ 675.00125n 0 675.03125n {vdd} 680.00125n {vdd} 680.03125n 0
-+ 685.00100n 0 685.03100n {vdd} 690.00100n {vdd} 690.03100n 0
-+ 695.00075n 0 695.03075n {vdd} 700.00075n {vdd} 700.03075n 0
-+ 705.00050n 0 705.03050n {vdd} 710.00050n {vdd} 710.03050n 0
-+ 715.00025n 0 715.03025n {vdd} 720.00025n {vdd} 720.03025n 0
-+ 725.00000n 0 725.03000n {vdd} 730.00000n {vdd} 730.03000n 0
-+ 734.99975n 0 735.02975n {vdd} 739.99975n {vdd} 740.02975n 0
-+ 744.99950n 0 745.02950n {vdd} 749.99950n {vdd} 750.02950n 0
-+ 754.99925n 0 755.02925n {vdd} 759.99925n {vdd} 760.02925n 0
-+ 764.99900n 0 765.02900n {vdd} 769.99900n {vdd} 770.02900n 0
-+ 774.99875n 0 775.02875n {vdd} 779.99875n {vdd} 780.02875n 0
-+ 784.99850n 0 785.02850n {vdd} 789.99850n {vdd} 790.02850n 0
-+ 794.99825n 0 795.02825n {vdd} 799.99825n {vdd} 800.02825n 0
-+ 804.99800n 0 805.02800n {vdd} 809.99800n {vdd} 810.02800n 0
-+ 814.99800n 0 815.02800n {vdd} 819.99800n {vdd} 820.02800n 0
-+ 824.99825n 0 825.02825n {vdd} 829.99825n {vdd} 830.02825n 0
-+ 834.99850n 0 835.02850n {vdd} 839.99850n {vdd} 840.02850n 0
-+ 844.99875n 0 845.02875n {vdd} 849.99875n {vdd} 850.02875n 0
-+ 854.99900n 0 855.02900n {vdd} 859.99900n {vdd} 860.02900n 0
-+ 864.99925n 0 865.02925n {vdd} 869.99925n {vdd} 870.02925n 0
-+ 874.99950n 0 875.02950n {vdd} 879.99950n {vdd} 880.02950n 0
-+ 884.99975n 0 885.02975n {vdd} 889.99975n {vdd} 890.02975n 0
-+ 895.00000n 0 895.03000n {vdd} 900.00000n {vdd} 900.03000n 0
-+ 905.00025n 0 905.03025n {vdd} 910.00025n {vdd} 910.03025n 0
-+ 915.00050n 0 915.03050n {vdd} 920.00050n {vdd} 920.03050n 0
-+ 925.00075n 0 925.03075n {vdd} 930.00075n {vdd} 930.03075n 0
-+ 935.00100n 0 935.03100n {vdd} 940.00100n {vdd} 940.03100n 0
-+ 945.00125n 0 945.03125n {vdd} 950.00125n {vdd} 950.03125n 0
-+ 955.00150n 0 955.03150n {vdd} 960.00150n {vdd} 960.03150n 0
-+ 965.00175n 0 965.03175n {vdd} 970.00175n {vdd} 970.03175n 0
-+ 975.00200n 0 975.03200n {vdd} 980.00200n {vdd} 980.03200n 0
++ {edge(0, 25)} 0 {edge(0, 25) + 30p} {vdd} {edge(0, 25) + 5n} {vdd} {edge(0, 25) + 5.03n} 0
++ {edge(1, -5)} 0 {edge(1, -5) + 30p} {vdd} {edge(1, -5) + 5n} {vdd} {edge(1, -5) + 5.03n} 0
++ {edge(2, 19)} 0 {edge(2, 19) + 30p} {vdd} {edge(2, 19) + 5n} {vdd} {edge(2, 19) + 5.03n} 0
++ {edge(3, 13)} 0 {edge(3, 13) + 30p} {vdd} {edge(3, 13) + 5n} {vdd} {edge(3, 13) + 5.03n} 0
++ {edge(4, 9)} 0 {edge(4, 9) + 30p} {vdd} {edge(4, 9) + 5n} {vdd} {edge(4, 9) + 5.03n} 0
++ {edge(5, 5)} 0 {edge(5, 5) + 30p} {vdd} {edge(5, 5) + 5n} {vdd} {edge(5, 5) + 5.03n} 0
++ {edge(6, 3)} 0 {edge(6, 3) + 30p} {vdd} {edge(6, 3) + 5n} {vdd} {edge(6, 3) + 5.03n} 0
++ {edge(7, 2)} 0 {edge(7, 2) + 30p} {vdd} {edge(7, 2) + 5n} {vdd} {edge(7, 2) + 5.03n} 0
++ {edge(8, 1)} 0 {edge(8, 1) + 30p} {vdd} {edge(8, 1) + 5n} {vdd} {edge(8, 1) + 5.03n} 0
++ {edge(9, 0)} 0 {edge(9, 0) + 30p} {vdd} {edge(9, 0) + 5n} {vdd} {edge(9, 0) + 5.03n} 0
++ {edge(10, -1)} 0 {edge(10, -1) + 30p} {vdd} {edge(10, -1) + 5n} {vdd} {edge(10, -1) + 5.03n} 0
++ {edge(11, -2)} 0 {edge(11, -2) + 30p} {vdd} {edge(11, -2) + 5n} {vdd} {edge(11, -2) + 5.03n} 0
++ {edge(12, -3)} 0 {edge(12, -3) + 30p} {vdd} {edge(12, -3) + 5n} {vdd} {edge(12, -3) + 5.03n} 0
++ {edge(13, -5)} 0 {edge(13, -5) + 30p} {vdd} {edge(13, -5) + 5n} {vdd} {edge(13, -5) + 5.03n} 0
++ {edge(14, -9)} 0 {edge(14, -9) + 30p} {vdd} {edge(14, -9) + 5n} {vdd} {edge(14, -9) + 5.03n} 0
++ {edge(15, -13)} 0 {edge(15, -13) + 30p} {vdd} {edge(15, -13) + 5n} {vdd} {edge(15, -13) + 5.03n} 0
++ {edge(16, -19)} 0 {edge(16, -19) + 30p} {vdd} {edge(16, -19) + 5n} {vdd} {edge(16, -19) + 5.03n} 0
++ {edge(17, -3)} 0 {edge(17, -3) + 30p} {vdd} {edge(17, -3) + 5n} {vdd} {edge(17, -3) + 5.03n} 0
++ {edge(18, -2)} 0 {edge(18, -2) + 30p} {vdd} {edge(18, -2) + 5n} {vdd} {edge(18, -2) + 5.03n} 0
++ {edge(19, -1)} 0 {edge(19, -1) + 30p} {vdd} {edge(19, -1) + 5n} {vdd} {edge(19, -1) + 5.03n} 0
++ {edge(20, 0)} 0 {edge(20, 0) + 30p} {vdd} {edge(20, 0) + 5n} {vdd} {edge(20, 0) + 5.03n} 0
++ {edge(21, 1)} 0 {edge(21, 1) + 30p} {vdd} {edge(21, 1) + 5n} {vdd} {edge(21, 1) + 5.03n} 0
++ {edge(22, 2)} 0 {edge(22, 2) + 30p} {vdd} {edge(22, 2) + 5n} {vdd} {edge(22, 2) + 5.03n} 0
++ {edge(23, 3)} 0 {edge(23, 3) + 30p} {vdd} {edge(23, 3) + 5n} {vdd} {edge(23, 3) + 5.03n} 0
 + )
-rref ref_source refd 300
-rdiv div_source div 300
+rref ref_source ref_in 300
+rdiv div_source div_in 300
+
+* REFD DRIVER
+* align_delay's last two stages and the wire to the converter
+xref_pre_n ref_mid ref_in 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1
+xref_pre_p ref_mid ref_in vdd_drive vdd_drive sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+xref_out_n refd ref_mid 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1
+xref_out_p refd ref_mid vdd_drive vdd_drive sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u m=1
+xw_refd refd 0 cparasitic c=10f
+
+* DIV DRIVER
+* The counter's last flop stage (its pull-down is a stack of two), its output inverter, its own
+* 10 fF and the wire to the converter
+xdiv_pre_p div_mid div_in vdd_drive vdd_drive sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u m=1
+xdiv_pre_n1 div_mid div_in div_stack 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u m=1
+xdiv_pre_n2 div_stack div_in 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u m=1
+xdiv_out_n div div_mid 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u m=1
+xdiv_out_p div div_mid vdd_drive vdd_drive sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08u ps=5.08u m=1
+xc_div div 0 cparasitic c=10f
+xw_div div 0 cparasitic c=10f
 
 * CONVERTER
 xdut sign mag0 mag1 mag2 mag3 mag4 mag5 update refd div vdd_converter 0 p2d
@@ -134,25 +84,77 @@ xupdate update_logic update vdd_logic 0 sg13g2_inv_1
 .ic v(xdut.up)=0 v(xdut.dn)=0
 
 .control
-tran 10n 985n 0 20p
+* DRIVER SKEW
+* Conversions 0 and 1 only, measured on the second, where div should lead by 5 ps. The skew
+* there holds within 0.1 ps from -13 to +5 ps in a run with 2 ps steps.
+tran 10n 15.6n
+let half = v(vdd_converter)[0] / 2
+meas tran refd_first when v(refd)=$&half rise=1 from=14.5n to=15.6n
+meas tran div_first when v(div)=$&half rise=1 from=14.5n to=15.6n
+let shift = -5p - (div_first - refd_first)
+let driver_skew = (div_first - refd_first + 5p) * 1e12
+echo "driver_skew_ps = $&driver_skew"
+alterparam skew = $&shift
+reset
 
-* ENERGY
-* Conversions 3 to 97, each with its 10 ns of standby.
-let power = -v(vdd_converter) * i(vconverter)
-meas tran sweep_energy integ power from=35n to=985n
-let energy = sweep_energy / 95 * 1e12
-echo "energy_pj = $&energy"
+* CONVERSIONS
+* 0 and 1 set every latch both ways. 2 to 16 step d down from +19 to -19 ps, by 1 ps within 3 ps
+* of zero and by 2 to 6 ps beyond, and 17 to 23 step it back up from -3 to +3 ps by 1 ps.
+tran 10n 245n
+let half = v(vdd_converter)[0] / 2
+let count = 24
+let refd_at = vector(24)
+let div_at = vector(24)
+let delta = vector(24)
+let clear = vector(24)
+let sign_at = vector(24)
+let mag_at = vector(24)
+let code_at = vector(24)
+let bubbles = 0
+let k = 0
+while k < count
+  let window_start = 4.5n + k * 10n
+  let window_end = window_start + 2n
+  let reading = 10n + k * 10n
+  meas tran refd_rise when v(refd)=$&half rise=1 from=$&window_start to=$&window_end
+  meas tran div_rise when v(div)=$&half rise=1 from=$&window_start to=$&window_end
+  meas tran up_fall when v(xdut.up)=$&half fall=1 from=$&window_start to=$&window_end
+  meas tran dn_fall when v(xdut.dn)=$&half fall=1 from=$&window_start to=$&window_end
+  meas tran sign_read find v(sign) at=$&reading
+  meas tran bit0 find v(mag0) at=$&reading
+  meas tran bit1 find v(mag1) at=$&reading
+  meas tran bit2 find v(mag2) at=$&reading
+  meas tran bit3 find v(mag3) at=$&reading
+  meas tran bit4 find v(mag4) at=$&reading
+  meas tran bit5 find v(mag5) at=$&reading
+  let refd_at[k] = refd_rise
+  let div_at[k] = div_rise
+  let delta[k] = (div_rise - refd_rise) * 1e12
+  let clear[k] = (up_fall - dn_fall) * 1e12
+  let sign_at[k] = sign_read gt half
+  let b0 = bit0 gt half
+  let b1 = bit1 gt half
+  let b2 = bit2 gt half
+  let b3 = bit3 gt half
+  let b4 = bit4 gt half
+  let b5 = bit5 gt half
+  let mag_at[k] = b0 + b1 + b2 + b3 + b4 + b5
+  let code_at[k] = (2 * sign_at[k] - 1) * mag_at[k]
+  let ordered = b0 ge b1 and b1 ge b2 and b2 ge b3 and b3 ge b4 and b4 ge b5
+  if ordered = 0
+    let bubbles = bubbles + 1
+  end
+  let k = k + 1
+end
+echo "mag_bubbles = $&bubbles"
 
 * LATENCY
-* Conversion 2 has div later and sign rising, conversion 3 has refd later and sign falling. A PFD
-* edge left over from power-up can make conversion 0 decide the other way, so conversion 1 may
-* not move the sign.
-let half = v(vdd_converter)[0] / 2
-meas tran refd_late when v(refd)=$&half rise=1 from=35n to=45n
-meas tran sign_fall when v(sign)=$&half fall=1 from=35n to=45n
-meas tran div_late when v(div)=$&half rise=1 from=25n to=35n
-meas tran sign_rise when v(sign)=$&half rise=1 from=25n to=35n
-meas tran update_rise when v(update)=$&half rise=1 from=25n to=35n
+* Conversion 1 has refd later and sign falling, conversion 2 has div later and sign rising.
+let refd_late = refd_at[1]
+let div_late = div_at[2]
+meas tran sign_fall when v(sign)=$&half fall=1 from=14.5n to=24.5n
+meas tran sign_rise when v(sign)=$&half rise=1 from=24.5n to=34.5n
+meas tran update_rise when v(update)=$&half rise=1 from=24.5n to=34.5n
 let fall_latency = (sign_fall - refd_late) * 1e12
 let rise_latency = (sign_rise - div_late) * 1e12
 let latency = fall_latency
@@ -163,111 +165,134 @@ let update_latency = (update_rise - div_late) * 1e12
 echo "latency_ps = $&latency"
 echo "update_latency_ps = $&update_latency"
 
-* CODES READ ON THE FALLING REFERENCE EDGE
-* Sample k + 1 of the 10 ns grid is 5 ns after the reference edge of conversion k.
-set level = $&half
-linearize v(sign) v(mag0) v(mag1) v(mag2) v(mag3) v(mag4) v(mag5)
-let sign = v(sign) gt $level
-let bit0 = v(mag0) gt $level
-let bit1 = v(mag1) gt $level
-let bit2 = v(mag2) gt $level
-let bit3 = v(mag3) gt $level
-let bit4 = v(mag4) gt $level
-let bit5 = v(mag5) gt $level
-let mag = bit0 + bit1 + bit2 + bit3 + bit4 + bit5
-let code = (2 * sign - 1) * mag
+* SELECT MARGIN
+* A new sign must reach the mux before the earlier delayed edge does, or the magnitude reads 0.
+meas tran dn_late_fall_case when v(xdut.xmux.dn_late)=$&half rise=1 from=14.5n to=24.5n
+meas tran up_late_rise_case when v(xdut.xmux.up_late)=$&half rise=1 from=24.5n to=34.5n
+let fall_margin = (dn_late_fall_case - sign_fall) * 1e12
+let rise_margin = (up_late_rise_case - sign_rise) * 1e12
+let select_margin = fall_margin
+if rise_margin < fall_margin
+  let select_margin = rise_margin
+end
+echo "select_margin_ps = $&select_margin"
 
-* THERMOMETER CHECK
-let bubbles = 0
-let k = 3
-while k < 98
-  let i = k + 1
-  let ordered = bit0[i] ge bit1[i] and bit1[i] ge bit2[i] and bit2[i] ge bit3[i] and bit3[i] ge bit4[i] and bit4[i] ge bit5[i]
-  if ordered = 0
-    let bubbles = bubbles + 1
+* ENERGY
+* Conversions 2 to 23, each with its 10 ns of standby
+let power = -v(vdd_converter) * i(vconverter)
+meas tran sweep_energy integ power from=24.5n to=244.5n
+let energy = sweep_energy / 22 * 1e12
+echo "energy_pj = $&energy"
+
+* PFD CLEAR
+* The pdc's arbiter flips if one of up and dn falls first while the other is still high.
+let clear_skew = 0
+let k = 2
+while k < count
+  let size = abs(clear[k])
+  if size > clear_skew
+    let clear_skew = size
   end
   let k = k + 1
 end
-echo "bubbles = $&bubbles"
+echo "pfd_clear_skew_ps = $&clear_skew"
+meas tran up_rise_zero when v(xdut.up)=$&half rise=1 from=94.5n to=96.5n
+meas tran up_fall_zero when v(xdut.up)=$&half fall=1 from=94.5n to=96.5n
+let pfd_width = (up_fall_zero - up_rise_zero) * 1e12
+echo "pfd_output_ps = $&pfd_width"
 
 * DECISION OFFSET
-* Each ramp should flip sign once, midway between the two conversions around the flip. The offset
-* is the mean of the flips on the fine ramps down and up, and their difference is the hysteresis.
-let coarse_flips = 0
-let coarse_flip = 0
-let k = 4
-while k < 64
-  if sign[k + 1] ne sign[k]
-    let coarse_flips = coarse_flips + 1
-    let coarse_flip = k - 33.5
-  end
-  let k = k + 1
-end
+* Each flip lies midway between the two conversions around it, so it is known to half the step
+* there. The offset is the mean of the flips on the way down and up, and their difference is the
+* hysteresis.
 let down_flips = 0
 let down_flip = 0
-let k = 65
-while k < 81
-  if sign[k + 1] ne sign[k]
+let down_step = 0
+let k = 2
+while k < 16
+  if sign_at[k + 1] ne sign_at[k]
     let down_flips = down_flips + 1
-    let down_flip = 2 - 0.25 * (k - 64) + 0.125
+    let down_flip = (delta[k] + delta[k + 1]) / 2
+    let down_step = delta[k] - delta[k + 1]
   end
   let k = k + 1
 end
 let up_flips = 0
 let up_flip = 0
-let k = 82
-while k < 98
-  if sign[k + 1] ne sign[k]
+let up_step = 0
+let k = 16
+while k < 23
+  if sign_at[k + 1] ne sign_at[k]
     let up_flips = up_flips + 1
-    let up_flip = -2 + 0.25 * (k - 81) - 0.125
+    let up_flip = (delta[k] + delta[k + 1]) / 2
+    let up_step = delta[k + 1] - delta[k]
   end
   let k = k + 1
 end
-echo "coarse_flips = $&coarse_flips"
+let first_sign = sign_at[2]
+let last_sign = sign_at[16]
 echo "down_flips = $&down_flips"
 echo "up_flips = $&up_flips"
-let found = 0
-if coarse_flips = 1 and down_flips = 1 and up_flips = 1
-  let offset = (down_flip + up_flip) / 2
-  let hysteresis = up_flip - down_flip
-  echo "hysteresis_ps = $&hysteresis"
-  let found = 1
-end
-if coarse_flips = 1 and down_flips = 0 and up_flips = 0
-  let offset = coarse_flip
-  let found = 1
-end
-if found = 1
+if down_flips = 1 and up_flips = 1 and first_sign = 1 and last_sign = 0
+  let offset = floor((down_flip + up_flip) * 50 + 0.5) / 100
   let offset_size = abs(offset)
+  let hysteresis = floor((up_flip - down_flip) * 100 + 0.5) / 100
+  let resolution = down_step
+  if up_step > resolution
+    let resolution = up_step
+  end
+  let resolution = floor(resolution * 100 + 0.5) / 100
   echo "offset_signed_ps = $&offset"
   echo "offset_ps = $&offset_size"
+  echo "offset_resolution_ps = $&resolution"
+  echo "offset_hysteresis_ps = $&hysteresis"
 else
-  echo "offset_signed_ps = failed"
   echo "offset_ps = failed"
+  echo "offset_resolution_ps = failed"
+  echo "offset_hysteresis_ps = failed"
+end
+
+* MAGNITUDE SYMMETRY
+* Conversions 5 and 13, at d = +5 and -5 ps
+let delta_p5 = delta[5]
+let delta_m5 = delta[13]
+let code_p5 = code_at[5]
+let code_m5 = code_at[13]
+let asymmetry = abs(mag_at[5] - mag_at[13])
+echo "delta_at_p5_ps = $&delta_p5"
+echo "delta_at_m5_ps = $&delta_m5"
+echo "code_at_p5 = $&code_p5"
+echo "code_at_m5 = $&code_m5"
+let sign_p5 = sign_at[5]
+let sign_m5 = sign_at[13]
+if sign_p5 = 1 and sign_m5 = 0
+  echo "mag_asymmetry_stages = $&asymmetry"
+else
+  echo "mag_asymmetry_stages = failed"
 end
 
 * TRANSFER CURVE
-* Magnitude j is first reached midway between two conversions of the coarse ramp, on each side.
-* A threshold beyond 30 ps is not printed, and the step is the mean over those that are.
+* Magnitude j is first reached midway between two conversions, on each side of zero. A threshold
+* beyond 19 ps is not printed, and the step is the mean over those that are.
 let span = 0
 let gaps = 0
 let j = 1
 while j < 7
   let rise = 100
-  let k = 63
-  while k > 32
-    if code[k + 1] ge j
-      let rise = k - 33.5
-    end
-    let k = k - 1
-  end
-  let fall = -100
-  let k = 3
-  while k < 34
-    if code[k + 1] le -j
-      let fall = k - 32.5
+  let k = 2
+  while k < 9
+    if code_at[k] ge j
+      let rise = (delta[k] + delta[k + 1]) / 2
     end
     let k = k + 1
+  end
+  let fall = -100
+  let k = 16
+  while k > 9
+    if code_at[k] le -j
+      let fall = (delta[k] + delta[k - 1]) / 2
+    end
+    let k = k - 1
   end
   if rise < 100
     echo "threshold_ps_p$&j = $&rise"
@@ -293,16 +318,19 @@ if gaps > 1
 else
   echo "lsb_ps = failed"
 end
-let code_m20 = code[14]
-let code_m10 = code[24]
-let code_m5 = code[29]
-let code_p5 = code[39]
-let code_p10 = code[44]
-let code_p20 = code[54]
-echo "code_at_m20 = $&code_m20"
-echo "code_at_m10 = $&code_m10"
-echo "code_at_m5 = $&code_m5"
-echo "code_at_p5 = $&code_p5"
-echo "code_at_p10 = $&code_p10"
-echo "code_at_p20 = $&code_p20"
+let code_m19 = code_at[16]
+let code_m9 = code_at[14]
+let code_m3 = code_at[12]
+let code_p3 = code_at[6]
+let code_p9 = code_at[4]
+let code_p19 = code_at[2]
+echo "code_at_m19 = $&code_m19"
+echo "code_at_m9 = $&code_m9"
+echo "code_at_m3 = $&code_m3"
+echo "code_at_p3 = $&code_p3"
+echo "code_at_p9 = $&code_p9"
+echo "code_at_p19 = $&code_p19"
+
+* CPU
+shell python3 $ROOT/pemtick/cpu.py --deck
 .endc

@@ -116,5 +116,8 @@ meas tran poff avg ppg from=80n to=100n
 let power_uw = 1e6*pon
 let off_power_uw = 1e6*poff
 print power_uw off_power_uw
+
+* CPU
+shell python3 $ROOT/pemtick/cpu.py --deck
 .endc
 .end

@@ -108,6 +108,8 @@ let tper = 1e-9
 let fmid = vector(64)*0
 let flo = vector(64)*0
 let fhi = vector(64)*0
+let swing = vector(64)*0
+let swingtop = 0
 
 * SUPPLY LEVELS AND BIAS POINT
 * The reset that loads the clamp values also undoes these alters.
@@ -155,6 +157,9 @@ while b < 64
   if length(tb) > 0
     let fmid[b] = 2/(tb-ta)
     let tper = (tb-ta)/2
+    meas tran hib max v(op2) from=$&ta to=$&tb
+    meas tran lob min v(op2) from=$&ta to=$&tb
+    let swing[b] = (hib - lob)*1e3
   else
     let fails = fails + 1
   end
@@ -215,6 +220,11 @@ while b <= last
         let flo[b] = 2/(tb-ta)
       else
         let fhi[b] = 2/(tb-ta)
+        if b = 63
+          meas tran hib max v(op2) from=$&ta to=$&tb
+          meas tran lob min v(op2) from=$&ta to=$&tb
+          let swingtop = (hib - lob)*1e3
+        end
       end
     else
       let fails = fails + 1
@@ -254,6 +264,9 @@ while n < 2
         let flo[0] = 2/(tb-ta)
       else
         let fhi[63] = 2/(tb-ta)
+        meas tran hib max v(op2) from=$&ta to=$&tb
+        meas tran lob min v(op2) from=$&ta to=$&tb
+        let swingtop = (hib - lob)*1e3
       end
     else
       let fails = fails + 1
@@ -358,10 +371,13 @@ while b < 64
   if fmid[b] > 0
     let fg = fmid[b]/1e9
     set bs = "$&b"
+    let sw = swing[b]
     if b < 10
       echo "f_b0{$bs}_ghz = $&fg"
+      echo "swing_b0{$bs}_mv = $&sw"
     else
       echo "f_b{$bs}_ghz = $&fg"
+      echo "swing_b{$bs}_mv = $&sw"
     end
   end
   let b = b + 1
@@ -374,6 +390,7 @@ end
 if fhi[63] > 0
   let fg = fhi[63]/1e9
   echo "f_max_ghz = $&fg"
+  echo "swing_top_mv = $&swingtop"
 end
 
 let minov = 1e9
@@ -399,5 +416,8 @@ if (pairs > 0) & (missing = 0)
 end
 echo "overlap_pairs = $&pairs"
 echo "failed_runs = $&fails"
+
+* CPU
+shell python3 $ROOT/pemtick/cpu.py --deck
 .endc
 .end

@@ -9,6 +9,9 @@ xvdl3 start4 stop4 mag3 start3 stop3 vdd vss vdl_stage
 xvdl4 start5 stop5 mag4 start4 stop4 vdd vss vdl_stage
 xvdl5 start6 stop6 mag5 start5 stop5 vdd vss vdl_stage
 
+* div carries the counter's own 10 fF besides a wire like that of refd.
+XC1 refd vss cparasitic c=10f $ evens the edges at the two PFD inputs
+
 * Update comes from a seventh stage, so the last measuring stage keeps equal loads.
 xvdl6 start7 update spare start6 stop6 vdd vss vdl_stage
 .ends

@@ -21,7 +21,7 @@ xcount div tc ck4 mod0 mod1 rst vdd vss tspc_counter
 * CONVERTER
 * The align line's insertion delay (CMOS) stands against the CMOS part of the divider's latency, so the
 * null lands near mid-code at every corner.
-xalign refd ref align0 align1 align2 align3 align4 align5 align6 align7 align8 vdd vss align_delay
+xalign refd ref align0 align1 align2 align3 align4 align5 align6 align7 align8 mod0 mod1 vdd vss align_delay
 xp2d sign mag0 mag1 mag2 mag3 mag4 mag5 update refd div vdd vss p2d
 
 * OUTPUT

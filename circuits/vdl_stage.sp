@@ -6,7 +6,7 @@ XMN2 start_o start_mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e
 XMP2 start_o start_mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u m=1 $ same as the stop path
 XMN3 start_tap start_mid vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16u ps=2.16u m=1 $ own tap for the arbiter, so its kickback stays off the line
 XMP3 start_tap start_mid vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92u ps=2.92u m=1 $ own tap for the arbiter, so its kickback stays off the line
-XMN4 vss start_mid vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u m=1 $ gate load that makes the start path about 4 ps slower
+XMN4 vss start_mid vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u m=1 $ gate load that makes the start path about 3 ps slower, the magnitude step
 
 * FAST STOP PATH
 XMN5 stop_mid stop vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u m=1 $ same as the start path

@@ -32,7 +32,7 @@ The control logic is one SystemVerilog top, ``pemtick_ctrl`` in ``rtl/``, with o
 Clocks and reset
 ----------------
 
-The logic takes the converter's result on the falling reference edge, so every register of the loop moves on that edge and a new code acts at the next rising edge. The register bus, the wake-up flag and the reference toggle of the lost-reference detector are the only rising-edge registers. The band-search counter and the lost-reference detector run on the divided clock. Signals between the two domains cross through two flip-flops, and the band count is read only after its enable has been low for eight reference cycles.
+The logic takes the converter's result on the falling reference edge, so every register of the loop moves on that edge and a new code acts at the next rising edge. The register bus, the wake-up flag and the reference toggle of the lost-reference detector are the only rising-edge registers. The band-search counter, the lost-reference detector and the flag of a divided edge since the release run on the divided clock. Signals between the two domains cross through two flip-flops, and the band count is read only after its enable has been low for eight reference cycles.
 
 ``rst_n`` is asserted asynchronously and released through two flip-flops on the falling edge. While it is low, and for the first cycle after, the strap codes drive ``band``, ``fine``, ``align`` and ``mod``, and ``arm``, ``inj_en`` and ``analog_en`` follow ``test_preset``, so the DACs never see an undefined code.
 
@@ -191,14 +191,14 @@ Start-up
 
 After reset the sequencer waits for ``enable``, raises ``analog_en`` and gives the bias 64 cycles. It then calibrates every ratio that is neither calibrated nor failed, lowest first:
 
-- Band search with injection off. The modulus is set while ``arm`` is low, then the ring runs free. Divided edges are counted over 256 reference cycles against a target of 256, in a binary search that starts at band 32 and ends at the highest band that counts slow. The band above or below is taken, whichever count lies nearer the target. A count that falls while the band rises is a counting fault (status bit 3) and is taken as fast. A search that ends at band 63 counting slow, or at band 0 counting fast, marks the ratio failed.
+- Band search with injection off. The modulus is set while ``arm`` is low, then the ring runs free. Divided edges are counted over 256 reference cycles against a target of 256, in a binary search that starts at band 32 and ends at the highest band that counts slow. The band above or below is taken, whichever count lies nearer the target. A count that falls while the band rises is a counting fault (status bit 3) and is taken as fast. Every probe that counts slow is therefore checked by counting the band above it, and the probe is taken as fast when that count is lower. A divider that drops pulses above its rating gives such a falling count, and without the check the search would walk up to band 63. A search that ends at band 63 counting slow, or at band 0 counting fast, marks the ratio failed.
 - Fine search at that band, a successive approximation over 1024 reference cycles a step. A result at code 0 or 2047 marks the ratio failed.
 - The common restart, then align search with injection at every edge and fine held at its counted code, starting from align 256, until four successive zero readings.
 - Acquisition and tracking until the lock detector and the integrator both report lock, then 256 cycles of tracking.
 - If the settled fine code lies more than half a band from 1024, the band is stepped once towards it, the fine code is counted again at the new band, and acquisition runs again from the align already found.
 - Band, fine and align are stored for the ratio.
 
-Once every ratio is done the drift is set to 1.0, the requested ratio is restarted, and the gate opens after lock. Start-up took 54551 reference cycles to the open gate in the testbench, and every stored code lay within 60 ppm of N times the reference. A second device whose targets for N = 20 and 28 lie midway between two bands calibrated both within 26 ppm. A third, whose fine DAC has half the gain that the logic assumes, found band 7 for N = 20, stepped once to band 8 and stored every ratio within 27 ppm.
+Once every ratio is done the drift is set to 1.0, the requested ratio is restarted, and the gate opens after lock. Start-up took 57021 reference cycles to the open gate in the testbench, and every stored code lay within 60 ppm of N times the reference. A second device whose targets for N = 20 and 28 lie midway between two bands calibrated both within 26 ppm. A third, whose fine DAC has half the gain that the logic assumes, found band 7 for N = 20, stepped once to band 8 and stored every ratio within 27 ppm.
 
 With ``test_preset`` high the logic skips all of this. It stores the strap codes as the calibration of ``test_ratio``, holds ``arm``, ``inj_en`` and ``analog_en`` high from reset, tracks from the strap codes and opens the gate after lock, 10 cycles after reset in the testbench. The other ratios are calibrated when first requested.
 
@@ -207,12 +207,12 @@ The common restart
 
 Every restart takes the same step. The gate closes, ``arm`` falls for 4 cycles while the integrator loads its codes and the lost-reference detector and the lock detector clear, and ``arm`` rises on a falling edge. The release block then frees the ring at the next rising edge.
 
-An acquisition fails when a reference edge goes missing (the divided clock slipped) or when 4096 cycles pass without lock. After four failures in a row the gate stays closed, injection stops and the fine code is counted again at the present band, as at start-up. Four more failures mark the ratio failed. In the testbench a sudden 2% shift of a locked ring went this way and locked again after 11741 cycles within 75 ppm.
+An acquisition fails when a reference edge goes missing (the divided clock slipped) or when 4096 cycles pass without lock. After four failures in a row the gate stays closed, injection stops and the fine code is counted again at the present band, as at start-up. Four more failures mark the ratio failed. A failed acquisition with fine within 1% of a rail goes to the band step described under Fine near a rail instead. In the testbench a sudden 2% shift of a locked ring went this way and locked again after 11741 cycles within 75 ppm.
 
 Acquisition and tracking
 ------------------------
 
-A reading is the sign with the number of magnitude stages set, taken as a signed count of half stages with a zero reading worth half a stage of its sign. The first reading after a release has no divided edge and is ignored.
+A reading is the sign with the number of magnitude stages set, taken as a signed count of half stages with a zero reading worth half a stage of its sign. A reading counts only once a divided edge has come since ``arm`` rose. A flag set by the divided clock and cleared while ``arm`` is low is read on the falling reference edge together with sign and mag, so it costs no reading. Until then the converter still shows its last reading from before the release. The first reading after a release is ignored as well.
 
 - Acquisition skips every second injection. The reading after a skip minus the injected reading before it holds the drift alone, and fine steps by two codes for each half stage of that difference. Align steps from the injected reading by 6 codes a stage (at least 1), applied after the pair so that both readings of a pair see the same refd. The first fine correction comes at the second reading.
 - Tracking takes over after four successive zero readings. One injection in eight is skipped. Fine steps by one code only when two successive post-skip readings agree in sign, and a reading taken across a fine step starts a new pair. Align steps by one code from every injected reading, or 6 codes a stage from two stages up.
@@ -233,11 +233,13 @@ In the testbench gaps of 1, 3 and 100 reference edges (the last returning 3.7 ns
 Standby
 -------
 
-Writing standby closes the gate, then 2 cycles later drops ``inj_en``, ``arm`` and ``analog_en``, and a cycle after that holds the gated clock high. The code store, the drift value and the register block are kept. Clearing standby restarts the clock, raises ``analog_en`` for 2 cycles and runs the common restart with the codes of the requested ratio with the drift applied.
+Writing standby closes the gate, then 2 cycles later drops ``inj_en``, ``arm`` and ``analog_en``, and a cycle after that holds the gated clock high. The code store, the drift value and the register block are kept. Clearing standby restarts the clock, raises ``analog_en`` for 27 cycles and runs the common restart with the codes of the requested ratio with the drift applied.
 
 The drift value is the live tail current over the stored one for the ratio in use, band steps included, updated all the time while in lock. The tail current is taken as proportional to (16 + band)(11776 + fine), from the tail DAC's 16 fixed and 1 to 63 switched units and its fine range of 0.92 to 1.08. Between requests the code store multiplies every ratio's stored current by the drift and solves for band and fine, so a wake-up or a ratio change waits for no arithmetic. Each multiply and divide takes 54 cycles, one bit a cycle, so that no path between flip-flops holds more than one adder, and a round of the drift and the four ratios takes about 500 cycles.
 
-With the ring 0.3% faster than at calibration the drift read 32668 against 32768 / 1.003 = 32670. A further 0.1% shift during standby was corrected in one fine step at the second reading after the release, and the gate opened 23 cycles after the write that cleared standby. With the ring unchanged it opened after 15 cycles: 9 until the release (wake-up flag, tails, restart hold), the ignored first reading, four zero readings and the gate.
+With the ring 0.3% faster than at calibration the drift read 32668 against 32768 / 1.003 = 32670. A further 0.1% shift during standby was corrected at the second reading after the release, and the gate opened 51 cycles after the write that cleared standby. With the ring unchanged the ring was released 34 cycles after the write (wake-up flag, tails, selection, restart hold) and the gate opened 6 cycles after the release.
+
+The wait for the tails is set by their wake-up time of 256 ns at tt from the model bench (schematic), with a quarter to spare for the other corners. The relock from standby can therefore not meet 16 reference cycles while the tails take that long. The logic bench (edge-by-edge model with the typical parameters at tt) measured 40 cycles from the wake-up write to the settled loop.
 
 Ratio change
 ------------
@@ -260,7 +262,7 @@ Timing constants
    * - Bias settling after power-up
      - 64
    * - Tails after wake-up, before the restart
-     - 2
+     - 27
    * - ``arm`` low in a restart
      - 4
    * - Tracking after lock before the calibration is stored
@@ -306,7 +308,7 @@ The netlist has 4876 cells and 622 flip-flops (73600 um2 of cells in the tt Libe
 Testbench and d_cosim wrapper
 -----------------------------
 
-The testbench drives five copies of ``pemtick_ctrl``, each with a behavioural ring, divider and converter in ps: the ring frequency follows the tail-current law above, the first divided edge comes N ring periods after the release, each injection removes half of the error from a null 200 ps after the reference edge, and the converter reads 6 stages of 3 ps. One copy has a ring too slow for N = 32 and a divider that drops pulses above 2.85 GHz, one sits at band 63 for N = 20 with no other ratio in range, one has a fine DAC at half its assumed gain, and one starts from the preset straps. It also compares the d_cosim wrapper with the top on every cycle of the main copy. It printed 94 passed, 0 failed.
+The testbench drives five copies of ``pemtick_ctrl``, each with a behavioural ring, divider and converter in ps: the ring frequency follows the tail-current law above, the first divided edge comes N ring periods after the release, each injection removes half of the error from a null 200 ps after the reference edge, and the converter reads 6 stages of 3 ps. One copy has a ring too slow for N = 32 and a divider that drops pulses above 2.85 GHz, one sits at band 63 for N = 20 with no other ratio in range, one has a fine DAC at half its assumed gain, and one starts from the preset straps. It also compares the d_cosim wrapper with the top on every cycle of the main copy. It printed 95 passed, 0 failed.
 
 The reset test holds ``rst_n`` low for 100 ns with both clocks running, releases it and counts every output bit of two d_cosim wrappers (product and preset straps, bus idle) that is X or Z 200 ns later. It printed ``unknown_outputs = 0``.
 

@@ -69,3 +69,56 @@ def loop_figures(waves, vcc, vdd, f_ref, ratio, cycles, window=8, hold=4):
         "spur_dbc": measure.spur_dbc(time, waves["v(clk_p)"] - waves["v(clk_n)"], f_ref, start, window),
         "power": power,
     }
+
+
+def tie_pp(edges, ref_edges, ratio):
+    """Largest peak-to-peak time-interval error of the edges over one reference cycle.
+
+    In each cycle the ideal edges lie on the reference's own grid, period over ratio, so a constant
+    offset drops out and only the spread of the edges within the cycle counts.
+    """
+    edges = measure._increasing(edges, "edges", ratio)
+    ref = measure._increasing(ref_edges, "ref_edges", 2)
+    ratio = measure._count(ratio, "ratio", 1)
+    worst = 0.0
+    for start, stop in zip(ref[:-1], ref[1:]):
+        inside = edges[(edges >= start) & (edges < stop)]
+        if inside.size != ratio:
+            raise ValueError(f"{inside.size} edges in the reference cycle from {start:.6e} s where {ratio} were expected")
+        error = inside - np.arange(ratio) * (stop - start) / ratio
+        worst = max(worst, float(np.ptp(error)))
+    return worst
+
+
+def step_response(corrections, cycle_of, step_cycle, step):
+    """Correction at the edge that brought a reference delayed by step, against the edge before it.
+
+    A late reference must pull the ring later, so both the correction and its change from the edge
+    before must be negative. share is the part of the step that the one pulse removed.
+    """
+    corrections = measure._vector(corrections, "corrections", 2)
+    cycle_of = np.asarray(cycle_of)
+    step = measure._positive(step, "step")
+    if cycle_of.shape != corrections.shape:
+        raise ValueError(f"{cycle_of.size} cycle numbers for {corrections.size} corrections")
+    at = corrections[cycle_of == step_cycle]
+    before = corrections[cycle_of == step_cycle - 1]
+    if at.size != 1 or before.size != 1:
+        raise ValueError(f"{at.size} injections at the stepped edge and {before.size} at the one before, one each expected")
+    change = float(at[0] - before[0])
+    return {
+        "correction": float(at[0]),
+        "baseline": float(before[0]),
+        "share": -change / step,
+        "right_sign": bool(at[0] < 0 and change < 0),
+    }
+
+
+def model_error(model, transistor, step):
+    """Largest difference between the model's and the transistors' corrections after a step, in percent of it."""
+    model = measure._vector(model, "model corrections", 1)
+    transistor = measure._vector(transistor, "transistor corrections", 1)
+    step = measure._positive(step, "step")
+    if model.size < transistor.size:
+        raise ValueError(f"the model gave {model.size} corrections for {transistor.size} transistor ones")
+    return float(np.max(np.abs(model[:transistor.size] - transistor))) / step * 100

@@ -101,3 +101,23 @@ def conversions(time, vdd, refd, div, update, sign, magnitude, release, count, s
             "refd_to_div": float(edge - nearest),
         })
     return readings
+
+
+def null_in_line(low, high, delay, offset, codes=512):
+    """Where the converter's null lies in the align line.
+
+    low and high are the line's ref-to-refd delays at its first and last code, delay the one at the code
+    the restart ran with, and offset the settled refd-to-div time there (positive: div late). The null is
+    the delay at which refd would meet div. Margins are negative outside the line.
+    """
+    values = {"low": low, "high": high, "delay": delay, "offset": offset}
+    for name, value in values.items():
+        if not isinstance(value, (int, float, np.floating)) or not np.isfinite(value):
+            raise ValueError(f"{name} is not a finite number: {value!r}")
+    codes = measure._count(codes, "codes", 2)
+    if high <= low:
+        raise ValueError(f"the line's last code ({high:.4e} s) is not later than its first ({low:.4e} s)")
+    null = delay + offset
+    step = (high - low) / (codes - 1)
+    return {"delay": float(null), "code": float((null - low) / step), "step": float(step),
+            "margin_low": float(null - low), "margin_high": float(high - null)}

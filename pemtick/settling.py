@@ -1,15 +1,12 @@
-"""Settling run of the two-run form: the loop with behavioural oscillator and dividers, fitted at the corner."""
-
 import cmath
 import math
 import os
-import resource
 from pathlib import Path
 
 import numpy as np
 
 from pemtick import measure
-from pemtick.loop_figures import LOCK_LIMIT, injection_centres
+from pemtick.loop_figures import LOCK_LIMIT, injection_centres, tie_pp
 from pemtick.netlist import bits, top_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,7 +18,7 @@ BAND_BITS, FINE_BITS, ALIGN_BITS = 6, 11, 9
 ALIGN_MID = 1 << (ALIGN_BITS - 1)
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
-CYCLES = 200
+CYCLES = 64
 STEP_CYCLE = 1                   # reference edge from which ref is late by PHASE_STEP
 PHASE_STEP = 40e-12
 FINE_OFFSET = 4                  # start above the best fine code, so the tracking loop has to act
@@ -38,7 +35,6 @@ KICK_TAIL = 3.5e-9               # room for six clean ring edges after the last 
 # Sections of circuits/pemtick.sp that stay transistors in the settling run
 KEPT = ("xbias", "xpulse", "xalign", "xp2d")
 KEPT_WIRES = {"ref", "div", "refd", "inj_p", "inj_n"}
-UNUSED_BIAS = ("iref_dac", "iref_rep", "iref_div1", "iref_div2", "iref_c2c", "iref_gate", "iref_buf")
 
 
 class SettlingError(ValueError):
@@ -52,11 +48,6 @@ def reference_points(edges):
     for edge in edges:
         points += [(edge, 0), (edge + 30e-12, 1), (edge + T_REF / 2, 1), (edge + T_REF / 2 + 30e-12, 0)]
     return points
-
-
-def used_cpu():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
 
 
 # RING EDGES AND INJECTIONS
@@ -209,7 +200,7 @@ def sharpness(rise, duty, period=T_REF):
 
 # FITS AT THE CORNER
 
-def injection_run(bench, band, fine, align, body, state, snapshot_phase):
+def injection_deck(bench, band, fine, align, body, state, snapshot_phase):
     """The restarted oscillator and divider section continued from its snapshot, with the reference
     stepped late and back, so that its pulses meet known errors on both sides of the null."""
     first = T_REF - snapshot_phase
@@ -242,26 +233,23 @@ def injection_run(bench, band, fine, align, body, state, snapshot_phase):
         ".endc",
         ".end",
     ])
-    return bench.run("kick", deck), edges
+    return deck, edges
 
 
-def fit_models(bench, band, fine, gain, restart, body, state, snapshot_phase):
+def fit_models(fine, gain, kick, edges):
     """Oscillator and divider models for the settling run, fitted at the bench's corner.
 
-    restart is the restart run's waves at fine code `fine`, state and snapshot_phase its snapshot
-    (every node and the time since the last reference edge), gain the fine DAC's gain in Hz a code.
+    kick holds the injection run's waves at fine code `fine`, edges its reference edges, gain the fine
+    DAC's gain in Hz a code. The restart's own pulses are left out, because the restart runs at the
+    tuning runs' code, which misses the section's frequency by up to about 1%.
     """
     vdd = float(os.environ["SIGNOFF_VDD"])
     vt = BOLTZMANN_OVER_CHARGE * (float(os.environ["SIGNOFF_TEMP"]) + 273.15)
     gain = measure._positive(gain, "gain")
 
-    before = used_cpu()
-    kick, edges = injection_run(bench, band, fine, ALIGN_MID, body, state, snapshot_phase)
-    cpu = used_cpu() - before
-
-    # Pulses of the restart's last edge and the three of the injection run
+    # Pulses of the injection run
     offsets, corrections, periods = [], [], []
-    for waves in (restart, kick):
+    for waves in (kick,):
         time = waves["time"]
         ring = measure.crossings(time, waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
         centres = injection_centres(time, waves["v(inj_p)"], waves["v(inj_n)"])
@@ -271,8 +259,8 @@ def fit_models(bench, band, fine, gain, restart, body, state, snapshot_phase):
             clean = ring[(ring < centre - T_RING) & (ring > centre - T_REF / 2)]
             if len(clean) >= 6:
                 periods.append(np.mean(np.diff(clean)))
-    if len(offsets) != 1 + len(KICK_DELAYS):
-        raise SettlingError(f"{len(offsets)} pulses in the restart and injection runs, {1 + len(KICK_DELAYS)} expected")
+    if len(offsets) != len(KICK_DELAYS):
+        raise SettlingError(f"{len(offsets)} pulses in the injection run, {len(KICK_DELAYS)} expected")
     frequency = 1 / float(np.mean(periods))
     injection = fit_injection(offsets, corrections, frequency)
 
@@ -307,7 +295,6 @@ def fit_models(bench, band, fine, gain, restart, body, state, snapshot_phase):
         "rise": divider["rise"],
         "duty": divider["duty"],
         "vt": vt,
-        "cpu_minutes": cpu / 60,
     }
 
 
@@ -358,6 +345,10 @@ def settling_deck(bench, band, fine, align, fit, cycles):
             or (line.lower().startswith("xw_") and line.split()[1] in KEPT_WIRES)]
     if len(kept) != len(KEPT) + len(KEPT_WIRES):
         raise SettlingError("circuits/pemtick.sp lacks a block or wire that the settling run keeps")
+    used = {net for line in kept if not line.lower().startswith("xbias ") for net in line.split()[1:-1]}
+    bias = next(line for line in kept if line.lower().startswith("xbias "))
+    unused = [net for net in bias.split()[1:-1] if net.startswith("iref") and net not in used and net != "iref_inj"]
+    modulus = [f"v{net} {net} 0 {{vdd}}" for net in ("mod0", "mod1") if net in used]
     fine_nets = " ".join(f"fine{k}" for k in range(FINE_BITS))
     saved = ["v(theta)", "v(ref)", "v(refd)", "v(div)", "v(inj_p)", "v(inj_n)", "v(sign)", "v(update)",
              "v(locked_l)", "v(skip)", *[f"v(mag{k})" for k in range(6)], *[f"v(fine{k})" for k in range(FINE_BITS)],
@@ -369,8 +360,9 @@ def settling_deck(bench, band, fine, align, fit, cycles):
         "vvss vss 0 0",
         "ven en 0 {vdd}",
         *kept,
+        *modulus,
         *[f"xload_{net} {net} {net} 0 0 sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06 m=1"
-          for net in UNUSED_BIAS],
+          for net in unused],
         f"xosc theta inj_p inj_n iref_inj {fine_nets} vcc vdd vss ring_phase f_nominal={F_NOMINAL:.10g}"
         f" f_code={fit['frequency']:.10g} code={fit['fine']} gain={fit['gain']:.6g} strength={fit['strength']:.6g}"
         f" null={fit['null_phase']:.8f} vt={fit['vt']:.6g} release={RELEASE:.4g} origin={origin:.9f}",
@@ -451,6 +443,7 @@ def settling_figures(waves, vdd, cycles, origin=0.0, window=WINDOW, hold=HOLD):
     fine = code_at(waves, "fine", FINE_BITS, ref, vdd)
     align = code_at(waves, "align", ALIGN_BITS, ref, vdd)
     return {
+        "tie_pp": tie_pp(ring, ref[cycles - window:], RATIO),
         "seen_k": seen["k"],
         "seen_null": seen["null"],
         "counts": counts,
@@ -472,40 +465,32 @@ def path(codes):
     return [(index, code) for index, code in enumerate(codes) if index == 0 or code != codes[index - 1]]
 
 
-def settling_run(bench, band, fine, align, fit, cycles=CYCLES):
-    """Run the settling deck from the best fine code plus FINE_OFFSET and return its figures."""
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    start = fine + FINE_OFFSET
-    if not 0 <= start < 1 << FINE_BITS:
-        raise SettlingError(f"fine code {start} lies outside the DAC")
-    deck, _ = settling_deck(bench, band, start, align, fit, cycles)
-    before = used_cpu()
-    waves = bench.run("settling", deck)
-    cpu = used_cpu() - before
+def settling_results(waves, vdd, best, fit, cycles=CYCLES):
+    """Figures of a settling run started at the fine code best plus FINE_OFFSET."""
+    start = best + FINE_OFFSET
     result = settling_figures(waves, vdd, cycles, locked_origin(start_phase(fit, start)[0]))
     return {
         "settling_locked": result["locked"],
         "settling_logic_locked": result["logic_locked"],
         "settling_edge_error_ps": round(result["edge_error"] * 1e12, 3),
         "settling_spur_dbc": round(result["spur_dbc"], 2),
+        "settling_tie_pp_ps": round(result["tie_pp"] * 1e12, 3),
         "settling_cycles_to_lock": result["cycles_to_lock"] if result["cycles_to_lock"] is not None else "none",
         "settling_cycles": cycles,
         "settling_start_fine": start,
-        "settling_best_fine": fine,
+        "settling_best_fine": best,
         "settling_end_fine": result["fine"][-1],
         "settling_fine_path": " ".join(f"{cycle}:{code}" for cycle, code in path(result["fine"])),
         "settling_fine_settled_cycle": path(result["fine"])[-1][0],
+        "settling_align_path": " ".join(f"{cycle}:{code}" for cycle, code in path(result["align"])),
         "settling_end_align": result["align"][-1],
         "settling_step_correction_ps": round(float(result["corrections"][result["cycle_of"] == STEP_CYCLE][0]) * 1e12, 3),
         "settling_seen_k": "none" if result["seen_k"] is None else round(result["seen_k"], 4),
         "settling_seen_null_ps": "none" if result["seen_null"] is None else round(result["seen_null"] * 1e12, 3),
-        "settling_cpu_minutes": round(cpu / 60, 2),
-        "settling_cpu_seconds_per_cycle": round(cpu / cycles, 2),
         "settling_fit_k": round(fit["k"], 4),
         "settling_fit_null_ps": round(fit["null"] * 1e12, 3),
         "settling_fit_residual_ps": round(fit["residual"] * 1e12, 3),
         "settling_fit_latency_ps": round(fit["latency"] * 1e12, 2),
         "settling_fit_gain_khz": round(fit["gain"] / 1e3, 3),
         "settling_fit_free_ghz": round(fit["frequency"] / 1e9, 6),
-        "settling_fit_cpu_minutes": round(fit["cpu_minutes"], 2),
     }

@@ -62,6 +62,10 @@ module pemtick_band_search (
   logic [12:0] count_high;
   logic [3:0]  bit_index;
 
+  logic        checking;             // the band above a slow probe is counted
+  logic [5:0]  probe_band;
+  logic [12:0] count_probe;
+
   logic [12:0] target;
   logic [10:0] window;
   logic        slow;
@@ -77,25 +81,37 @@ module pemtick_band_search (
 
   assign target = stage == STAGE_FINE ? FINE_TARGET : BAND_TARGET;
   assign window = stage == STAGE_FINE ? 11'd1023 : 11'd255;
-  assign counting_fault = stage == STAGE_BAND && have_low && band > low && count < count_low;
-  assign slow   = count < target && !counting_fault;
+  // A divider that drops pulses above its rating makes the count fall as the
+  // band rises, so a slow probe is trusted only when the band above it counts
+  // no less. Otherwise the search would walk up to the top band.
+  logic        check_next;
+  logic [5:0]  probe;
+  logic [12:0] probe_count;
+
+  assign check_next  = stage == STAGE_BAND && !checking && count < target && band != 6'd63;
+  assign probe       = checking ? probe_band : band;
+  assign probe_count = checking ? count_probe : count;
+
+  assign counting_fault = stage == STAGE_BAND
+                       && (checking ? count < count_probe : have_low && band > low && count < count_low);
+  assign slow     = probe_count < target && !counting_fault;
   assign fine_bit = 11'd1 << bit_index;
 
   // NEXT SEARCH INTERVAL
 
   always_comb begin
     if (slow) begin
-      low_next        = band;
+      low_next        = probe;
       high_next       = high;
       have_low_next   = 1'b1;
-      count_low_next  = count;
+      count_low_next  = probe_count;
       count_high_next = count_high;
     end else begin
       low_next        = low;
-      high_next       = band - 6'd1;
+      high_next       = probe - 6'd1;
       have_low_next   = have_low;
       count_low_next  = count_low;
-      count_high_next = count;
+      count_high_next = probe_count;
     end
     if (stage == STAGE_BAND_ZERO)
       count_low_next = count;
@@ -117,6 +133,9 @@ module pemtick_band_search (
       count_low    <= '0;
       count_high   <= '0;
       bit_index    <= 4'd10;
+      checking     <= 1'b0;
+      probe_band   <= '0;
+      count_probe  <= '0;
       count_enable <= 1'b0;
       count_clear  <= 1'b0;
       done         <= 1'b0;
@@ -139,6 +158,7 @@ module pemtick_band_search (
             high        <= 6'd63;
             have_low    <= 1'b0;
             bit_index   <= 4'd10;
+            checking    <= 1'b0;
             failed      <= 1'b0;
             fault       <= 1'b0;
             count_clear <= 1'b1;
@@ -180,7 +200,13 @@ module pemtick_band_search (
           case (stage)
 
             // binary search for the highest band that counts slow
-            STAGE_BAND: begin
+            STAGE_BAND: if (check_next && !counting_fault) begin
+              checking    <= 1'b1;
+              probe_band  <= band;
+              count_probe <= count;
+              band        <= band + 6'd1;
+            end else begin
+              checking   <= 1'b0;
               low        <= low_next;
               high       <= high_next;
               have_low   <= have_low_next;

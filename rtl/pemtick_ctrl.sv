@@ -50,6 +50,21 @@ module pemtick_ctrl
       magnitude = magnitude + {2'd0, mag[i]};
   end
 
+  // DIVIDED EDGE SINCE THE RELEASE
+  // The flag is read on the falling reference edge like sign and mag, whose
+  // timing it shares, because a synchronizer would cost the first reading.
+  logic seq_arm;
+  logic divider_release_n;
+  logic edge_seen;
+
+  assign divider_release_n = reset_n && seq_arm;
+
+  always_ff @(posedge div_clk or negedge divider_release_n)
+    if (!divider_release_n)
+      edge_seen <= 1'b0;
+    else
+      edge_seen <= 1'b1;
+
   // INTERNAL NETS
   logic        run;
   logic        gated_clk;            // held high in standby
@@ -65,7 +80,6 @@ module pemtick_ctrl
   logic        strap_load;
   logic [1:0]  seq_ratio;
   logic [5:0]  seq_band;
-  logic        seq_arm;
   logic        seq_analog_en;
   logic        gate_request;
   logic        inj_request;
@@ -250,6 +264,7 @@ module pemtick_ctrl
     .load_mode     (load_mode),
     .freeze        (seq_freeze || override_enable),
     .active        (seq_arm && inj_request),
+    .edge_seen     (edge_seen),
     .sign          (sign),
     .magnitude     (magnitude),
     .fine          (track_fine),

@@ -53,7 +53,9 @@ package pemtick_pkg;
 
   // TIMING, IN REFERENCE CYCLES
   localparam int POWER_UP_CYCLES = 64;
-  localparam int WAKE_CYCLES     = 2;                  // the restart hold adds four more
+  // The wake-up wait and the restart hold that follows it (five cycles with the
+  // selection) cover the tail wake-up of 256 ns at tt with a quarter to spare.
+  localparam int WAKE_CYCLES     = 27;
   localparam int HOLD_CYCLES     = 4;
   localparam int SETTLE_CYCLES   = 256;
   localparam int LOSS_CYCLES     = 4;

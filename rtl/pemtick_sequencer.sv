@@ -337,11 +337,21 @@ module pemtick_sequencer
 
         // after four acquisitions without lock the fine code is counted again
         // at the present band, and after four more the ratio is failed
+        // a failed acquisition with fine near a rail steps the band instead,
+        // and the solver fails the ratio when fine stays at the rail
         SEQ_ACQUIRE:
           if (miss || lost || timer == 12'(ACQUIRE_CYCLES - 1)) begin
             timer    <= '0;
             attempts <= attempts + 2'd1;
-            if (attempts != 2'd3) begin
+            if (near_rail) begin
+              attempts     <= attempts;
+              solve_band   <= band;
+              solve_fine   <= live_fine;
+              solve_offset <= 2'd0;
+              target_align <= live_align;
+              target_mode  <= MODE_ACQUIRE;
+              state        <= SEQ_SOLVE;
+            end else if (attempts != 2'd3) begin
               state <= SEQ_RESTART;
             end else if (!searched_again) begin
               searched_again   <= 1'b1;

@@ -11,6 +11,7 @@ module pemtick_tracking
   input  track_mode_t load_mode,
   input  logic        freeze,
   input  logic        active,        // ring released with injection in use
+  input  logic        edge_seen,     // a divided edge came since the release
   input  logic        sign,
   input  logic [2:0]  magnitude,
   output logic [10:0] fine,
@@ -29,7 +30,7 @@ module pemtick_tracking
   logic       drift_valid;
   logic       drift_sign;
 
-  assign reading_valid = !load && !first && active;
+  assign reading_valid = !load && !first && active && edge_seen;
 
   // SIGNED READING
   // A zero reading still carries its sign, so it counts as half a stage.
@@ -126,6 +127,11 @@ module pemtick_tracking
       end else if (first) begin
         first <= 1'b0;
         skip  <= mode == MODE_ACQUIRE;
+
+      // the ring is not running yet, so the converter still shows an old reading
+      end else if (!edge_seen) begin
+        injected_valid <= 1'b0;
+        drift_valid    <= 1'b0;
       end else begin
         post_skip <= skip;
 

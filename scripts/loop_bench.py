@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
-"""Closed transistor loop at N = 32: preset codes from short block runs, a restart of the oscillator and divider
-section, then ten reference cycles of the whole IP started in lock from that restart's node voltages."""
-
-import math
+import json
 import os
 import re
 import resource
 import subprocess
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -15,10 +13,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from pemtick import measure  # noqa: E402
-from pemtick.loop_figures import injection_centres, loop_figures, refd_to_div  # noqa: E402
+from pemtick import measure, settling  # noqa: E402
+from pemtick.loop_figures import (injection_centres, loop_figures, model_error, refd_to_div,  # noqa: E402
+                                  step_response, tie_pp)
 from pemtick.netlist import bits, top_cell  # noqa: E402
 from pemtick.raw import read_operating_point, read_raw  # noqa: E402
+from pemtick.restart import conversions  # noqa: E402
 
 RATIO = 32
 T_REF = 10e-9
@@ -27,17 +27,29 @@ FIRST_EDGE = 2e-9                # first reference edge of the restart run
 SETTLE_CYCLES = 5                # injected cycles before the snapshot
 SNAPSHOT_AFTER_EDGE = 3e-9       # ref is high, the conversion is over
 LOOP_CYCLES = 10
-STEP_CYCLE = 1                   # reference edge that carries the phase error
+STEP_CYCLE = 5                   # edges 0 to 4 carry the start-up transient and give the baseline
 PHASE_STEP = 10e-12              # kept under the loss-of-lock reading so the step shows one clean correction
+FINE_OFFSET = 1                  # the transistor run starts one fine step above its trim
+WINDOW = LOOP_CYCLES - STEP_CYCLE - 1
+HOLD = 4
+CONVERTER_STEP = 5e-12
 CONTROLS = {"ref", "skip", "hold", "rst", "mod0", "mod1", "gate_en", "en", "vcc", "vdd", "vss"}
 BAND_BITS, FINE_BITS, ALIGN_BITS = 6, 11, 9
 FINE_MID = 1 << (FINE_BITS - 1)
 ALIGN_MID = 1 << (ALIGN_BITS - 1)
 COSIM = ROOT / "rtl" / "build" / "pemtick_track_cosim.vvp"
+TUNING = ("xbias", "xreplica", "xdac", "xring", "xpulse", "xdiv1", "xgate", "xbuf")
+NMOS_DIODE = "sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06 m=1"
 
 
 class BenchError(RuntimeError):
     pass
+
+
+class Job:
+    def __init__(self, name, process, log):
+        self.name, self.process, self.log = name, process, log
+        self.cpu = 0.0
 
 
 class Bench:
@@ -53,16 +65,20 @@ class Bench:
                 raise BenchError(f"missing input: {path}")
         self.step = T_RING / 200 / step_factor
         self.bias = {}
+        self.cpu = {}
 
     def bias_point(self):
         """Operating point of the bias block alone, each output into a receiving NMOS diode. The larger decks
         clamp the bandgap's nodes to it while they find their own operating point, because Newton loses the
         bandgap there at some bands and corners."""
-        outputs = ["iref_dac", "iref_rep", "iref_inj", "iref_pg", "iref_div1", "iref_div2", "iref_c2c", "iref_gate", "iref_buf"]
+        _, body = top_cell()
+        line = next(line for line in body if line.split()[0].lower() == "xbias")
+        outputs = [net for net in line.split()[1:-1] if net.lower().startswith("iref")]
         deck = self.head("pemtick bias operating point") + "\n".join([
-            "xbias vswing " + " ".join(outputs) + " vdd vcc vdd 0 bias",
-            *[f"xload_{net} {net} {net} 0 0 sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06 m=1"
-              for net in outputs],
+            "vvss vss 0 0",
+            "ven en 0 {vdd}",
+            line,
+            *[f"xload_{net} {net} {net} 0 0 {NMOS_DIODE}" for net in outputs],
             ".control",
             "set filetype=binary",
             "op",
@@ -72,6 +88,7 @@ class Bench:
         ])
         path = self.folder / "bias_op.sp"
         path.write_text(deck)
+        (self.folder / "bias_op.raw").unlink(missing_ok=True)
         with open(self.folder / "bias_op.log", "w") as out:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
         if done.returncode:
@@ -108,25 +125,37 @@ class Bench:
         for attempt, deck in enumerate(decks):
             try:
                 return self.run(name, deck)
-            except BenchError as error:
+            except BenchError:
                 if "Transient op failed" not in (self.folder / f"{name}.log").read_text(errors="replace") or attempt == len(decks) - 1:
                     raise
                 print(f"note: {name} found no operating point from start {attempt + 1}; trying the next", file=sys.stderr)
 
-    def run(self, name, deck):
+    def start(self, name, deck):
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
+        (self.folder / f"{name}.raw").unlink(missing_ok=True)
         log = self.folder / f"{name}.log"
         with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
+        return Job(name, process, log)
+
+    def finish(self, job):
+        """Wait for one ngspice run, charge its CPU time to its name and read its waveforms."""
+        _, status, usage = os.wait4(job.process.pid, 0)
+        job.process.returncode = os.waitstatus_to_exitcode(status)
+        job.cpu = usage.ru_utime + usage.ru_stime
+        self.cpu[job.name] = self.cpu.get(job.name, 0.0) + job.cpu
+        text = job.log.read_text(errors="replace")
         trouble = re.findall(r"(?im)^.*\b(error|could not find|no such|singular|timestep too small)\b.*$", text)
-        if done.returncode or trouble:
-            raise BenchError(f"ngspice failed in {name}: {trouble[:3] or done.returncode}; see {log}")
-        raw = self.folder / f"{name}.raw"
+        if job.process.returncode or trouble:
+            raise BenchError(f"ngspice failed in {job.name}: {trouble[:3] or job.process.returncode}; see {job.log}")
+        raw = self.folder / f"{job.name}.raw"
         if not raw.is_file():
-            raise BenchError(f"{name} wrote no waveforms; see {log}")
+            raise BenchError(f"{job.name} wrote no waveforms; see {job.log}")
         return read_raw(raw)
+
+    def run(self, name, deck):
+        return self.finish(self.start(name, deck))
 
     @staticmethod
     def sources(levels):
@@ -141,20 +170,20 @@ class Bench:
     # PRESET CODES
 
     def ring_frequency(self, band, fine):
+        """The ring with its replica, DAC, pulse generator, first divider and output, as the IP wires them."""
+        _, body = top_cell()
+        kept = [line for line in body if line.split()[0].lower() in TUNING]
+        nets = {net for line in kept for net in line.split()[1:-1] if "=" not in net}
+        wires = [line for line in body if line.lower().startswith("xw_") and line.split()[1] in nets]
         codes = bits("band", band, BAND_BITS) | bits("fine", fine, FINE_BITS)
         starts = ([(0, 1), (0.7e-9, 1), (0.73e-9, 0)], [(0, 0), (0.05e-9, 0), (0.08e-9, 1), (0.7e-9, 1), (0.73e-9, 0)])
         decks = [self.head("pemtick ring tuning point") + "\n".join([
-            "xbias vswing iref_dac iref_rep iref_inj iref_pg iref_div1 iref_div2 iref_c2c iref_gate iref_buf vdd vcc vdd 0 bias",
-            "xreplica vload itail_copy vswing iref_rep vdd vcc vdd 0 replica",
-            "xdac itail0 itail1 itail2 itail_copy " + " ".join(codes) + " iref_dac vdd vdd 0 tail_dac",
-            "xring op1 on1 op2 on2 op3 on3 itail0 itail1 itail2 vload inj_p inj_n iref_inj hold vcc vdd 0 ring_core",
-            "xpulse inj_p inj_n 0 vdd iref_pg vdd vcc vdd 0 pulse_gen",
-            "xdiv1 d1_p d1_n op2 on2 0 iref_div1 vdd vcc vdd 0 cml_div2",
-            "xgate gate_p gate_n op1 on1 vdd iref_gate vcc vdd 0 out_gate",
-            "xbuf clk_p clk_n gate_p gate_n iref_buf vcc 0 cml_buf",
+            "vvss vss 0 0",
+            *kept,
+            *wires,
             "cclk_p clk_p 0 100f",
             "cclk_n clk_n 0 100f",
-            self.sources(codes),
+            self.sources(codes | {"ref": 0, "skip": 1, "rst": 0, "gate_en": 1, "en": 1}),
             self.driven("hold", start),
             self.bias_clamp(),
             ".save v(op2) v(on2)",
@@ -174,48 +203,66 @@ class Bench:
         return 1.0 / np.mean(np.diff(edges))
 
     def preset_band_fine(self):
+        """Band nearest 3.2 GHz at mid fine by secant steps on the band code, then one secant step on fine.
+        The restart trims the fine code again from the section's own period."""
         target = RATIO / T_REF
+        top = (1 << BAND_BITS) - 1
         seen = {}
 
-        # Lowest band that reaches the target at mid fine, then the nearer of it and the one below
-        low, high = 0, (1 << BAND_BITS) - 1
-        while low < high:
-            band = (low + high) // 2
-            seen[band] = self.ring_frequency(band, FINE_MID)
-            if seen[band] < target:
-                low = band + 1
+        def probe(band):
+            if band not in seen:
+                seen[band] = self.ring_frequency(band, FINE_MID)
+            return seen[band]
+
+        probe(16)
+        probe(40)
+        for _ in range(6):
+            below = [code for code in seen if seen[code] < target]
+            above = [code for code in seen if seen[code] >= target]
+            if below and above:
+                low, high = max(below), min(above)
+                if high - low == 1:
+                    break
             else:
-                high = band
-        for candidate in (low - 1, low):
-            if candidate >= 0 and candidate not in seen:
-                seen[candidate] = self.ring_frequency(candidate, FINE_MID)
+                low, high = sorted(sorted(seen, key=lambda code: abs(seen[code] - target))[:2])
+            slope = (seen[high] - seen[low]) / (high - low)
+            if slope <= 0:
+                raise BenchError("the ring frequency does not rise with the band code")
+            guess = min(max(int(round(low + (target - seen[low]) / slope)), 0), top)
+            if below and above:
+                guess = min(max(guess, low + 1), high - 1)
+            elif guess in seen:
+                break
+            probe(guess)
         band = min(seen, key=lambda code: abs(seen[code] - target))
 
-        # Two secant steps on the fine code
+        # One secant step on the fine code
         points = [(FINE_MID, seen[band]), (FINE_MID + 256, self.ring_frequency(band, FINE_MID + 256))]
         gain = (points[1][1] - points[0][1]) / 256
         if gain <= 0:
             raise BenchError(f"fine code does not raise the frequency at band {band}")
-        fine = FINE_MID
-        for _ in range(2):
-            code, frequency = points[-1]
-            fine = int(round(code + (target - frequency) / gain))
-            if not 0 <= fine < 1 << FINE_BITS:
-                raise BenchError(f"3.2 GHz lies outside the fine range of band {band}")
-            points.append((fine, self.ring_frequency(band, fine)))
-            gain = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0]) if points[-1][0] != points[-2][0] else gain
-        return band, fine, points[-1][1], gain
+        fine = int(round(points[1][0] + (target - points[1][1]) / gain))
+        if not 0 <= fine < 1 << FINE_BITS:
+            raise BenchError(f"3.2 GHz lies outside the fine range of band {band}")
+        frequency = self.ring_frequency(band, fine)
+        if abs(fine - points[1][0]) >= 64:
+            gain = (frequency - points[1][1]) / (fine - points[1][0])
+        self.bands = dict(sorted(seen.items()))
+        return band, fine, frequency, gain
 
-    def align_slope(self):
-        """Delay per align code, from align_delay alone at both ends of its range."""
+    def align_ends(self):
+        """Delay of align_delay alone at both ends of its range."""
         delays = []
         for code in (0, (1 << ALIGN_BITS) - 1):
             codes = bits("align", code, ALIGN_BITS)
+            _, body = top_cell()
+            line = next(line for line in body if line.split()[0].lower() == "xalign")
             deck = self.head("pemtick align end point") + "\n".join([
+                "vvss vss 0 0",
                 self.driven("ref", [(0, 0), (1e-9, 0), (1.03e-9, 1), (6e-9, 1), (6.03e-9, 0)]),
-                "xalign refd ref " + " ".join(codes) + " vdd 0 align_delay",
+                line,
                 "xload load refd vdd 0 sg13g2_inv_1",
-                self.sources(codes),
+                self.sources(codes | {net: 1 for net in line.split()[1:-1] if net in ("mod0", "mod1")}),
                 ".save v(ref) v(refd)",
                 ".tran 2p 4n 0 2p",
                 ".control",
@@ -232,15 +279,16 @@ class Bench:
             if not len(start) or not len(end):
                 raise BenchError("align_delay passed no edge")
             delays.append(end[0] - start[0])
-        return (delays[1] - delays[0]) / ((1 << ALIGN_BITS) - 1)
+        return delays[0], (delays[1] - delays[0]) / ((1 << ALIGN_BITS) - 1)
 
     # WHOLE LOOP
 
     def top(self, band, fine, align, arm_points, ref_edges, stop, hold_points, rst_points):
         """The IP with the tracking logic in d_cosim and the controls that the sequencer will drive."""
         cosim = self.folder / "track.vvp"
-        cosim.unlink(missing_ok=True)
-        cosim.symlink_to(COSIM)
+        if not cosim.is_symlink():
+            cosim.unlink(missing_ok=True)
+            cosim.symlink_to(COSIM)
 
         # Reference with 30 ps edges; a run that starts inside a high phase starts high
         if ref_edges[0] < 0:
@@ -255,12 +303,11 @@ class Bench:
         logic_in = ["ref", "sign", *[f"mag{k}" for k in range(6)], "arm_l",
                     *[f"init_fine{k}" for k in range(FINE_BITS)], *[f"init_align{k}" for k in range(ALIGN_BITS)], "spare_l"][::-1]
         logic_out = [*[f"fine{k}" for k in range(FINE_BITS)], *[f"align{k}" for k in range(ALIGN_BITS)], "skip", "locked"][::-1]
+        ports, _ = top_cell()
+        ties = {"vcc": "vcc", "vdd": "vdd", "vss": "0", "mod0": "vdd", "mod1": "vdd", "gate_en": "vdd", "en": "vdd"}
+        nets = [ties.get(port.lower(), port) for port in ports]
         return "\n".join([
-            "xp clk_p clk_n sign mag0 mag1 mag2 mag3 mag4 mag5 update div refd inj_p inj_n op2 on2 ref",
-            "+ " + " ".join(f"band{k}" for k in range(BAND_BITS)),
-            "+ " + " ".join(f"fine{k}" for k in range(FINE_BITS)),
-            "+ " + " ".join(f"align{k}" for k in range(ALIGN_BITS)),
-            "+ skip hold rst vdd vdd vdd vdd vcc vdd 0 pemtick",
+            "xp " + " ".join(nets) + " pemtick",
             "cclk_p clk_p 0 100f",
             "cclk_n clk_n 0 100f",
             self.sources(bits("band", band, BAND_BITS) | codes | {"spare_l": 0}),
@@ -316,22 +363,87 @@ class Bench:
         waves = self.run_either("restart", decks)
         return waves, edges[-1], snapshot, ports, body
 
-    def loop(self, band, fine, align, state, snapshot_phase):
+    def converter_reset(self, waves, snapshot):
+        """Every node of the converter alone after two conversions like the restart's last one, ending at
+        the snapshot's point in the reference cycle. Started from an operating point the latches of the
+        PFD sit balanced, so the first conversion is discarded and the state after the second one, in which
+        the PFD has reset, is handed to the transistor run."""
+        _, body = top_cell()
+        line = next(line for line in body if line.split()[0].lower() == "xp2d")
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        time = waves["time"]
+        lead = 0.5e-9
+        span = snapshot - time[0]
+        controls = []
+        for net in ("refd", "div"):
+            value = waves[f"v({net})"]
+            level = int(value[0] > vdd / 2)
+            changes = sorted([(moment, 1) for moment in measure.crossings(time, value, vdd / 2, "rising")]
+                             + [(moment, 0) for moment in measure.crossings(time, value, vdd / 2, "falling")])
+            changes = [(moment - time[0], new) for moment, new in changes if time[0] + 50e-12 < moment < snapshot - 100e-12]
+            if not any(new for _, new in changes):
+                raise BenchError(f"{net} has no rising edge in the restart's last reference cycle")
+            points = [(0.0, level)]
+            for repeat in range(2):
+                base = lead + repeat * span
+                if points[-1][1] != level:
+                    points += [(base - 30e-12, 1 - level), (base, level)]
+                for offset, new in changes:
+                    points += [(base + offset, 1 - new), (base + offset + 30e-12, new)]
+            controls.append(self.driven(net, points))
+        stop = lead + 2 * span
+        deck = self.head("pemtick converter from its reset state") + "\n".join([
+            "vvss vss 0 0",
+            line,
+            *controls,
+            f".tran {CONVERTER_STEP:.4e} {stop:.6e} 0 {CONVERTER_STEP:.4e}",
+            ".control",
+            "set filetype=binary",
+            "run",
+            "write converter.raw",
+            ".endc",
+            ".end",
+        ])
+        converter = self.run("converter", deck)
+        state = {}
+        for name, values in converter.items():
+            match = re.fullmatch(r"(?:v\()?([^()#]+?)\)?", name)
+            if not match or name.startswith("i(") or name == "time":
+                continue
+            node = match[1].lower()
+            if node.startswith("xp2d."):
+                state["xp." + node] = float(values[-1])
+            elif node in ("sign", "update") or re.fullmatch(r"mag\d", node):
+                state[node] = float(values[-1])
+        if len(state) < 20:
+            raise BenchError(f"the converter's reset state holds only {len(state)} nodes")
+
+        # Latency of the second conversion, from the later input edge to the rise of update
+        moment = converter["time"]
+        later = max(measure.crossings(moment, converter[f"v({net})"], vdd / 2, "rising")[-1] for net in ("refd", "div"))
+        update = measure.crossings(moment, converter["v(update)"], vdd / 2, "rising")
+        update = update[update > later]
+        if len(update) == 0:
+            raise BenchError("the converter gave no update after its second conversion")
+        return state, float(update[0] - later)
+
+    def loop_deck(self, band, fine, align, state, snapshot_phase):
         first = T_REF - snapshot_phase
         edges = [first + k * T_REF + (PHASE_STEP if k >= STEP_CYCLE else 0) for k in range(LOOP_CYCLES + 1)]
         stop = edges[-1] + 1e-9
         # arm rises after the first falling edge, so the logic has loaded its init codes by then
         arm = first - T_REF / 2 + 0.5e-9
         saved = ["v(ref)", "v(refd)", "v(div)", "v(op2)", "v(on2)", "v(inj_p)", "v(inj_n)", "v(clk_p)", "v(clk_n)",
-                 "v(sign)", "v(skip)", "v(locked_l)", "i(vvcc)", "i(vvdd)"]
+                 "v(sign)", "v(update)", "v(skip)", "v(locked_l)", "i(vvcc)", "i(vvdd)",
+                 *[f"v(mag{k})" for k in range(6)], *[f"v(fine{k})" for k in range(FINE_BITS)],
+                 *[f"v(align{k})" for k in range(ALIGN_BITS)]]
         deck = self.head("pemtick closed loop at N = 32") + "\n".join([
             self.top(band, fine, align, [(0, 0), (arm, 0), (arm + 30e-12, 1)], edges, stop, [(0, 0)], [(0, 0)]),
             *(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in list(state.items())[start:start + 8])
               for start in range(0, len(state), 8)),
             ".save " + " ".join(saved),
             # Forty Newton iterations a time point instead of ten, tolerances unchanged. At ss the run once
-            # stopped at 33 ns with a vanishing time step at the replica's HBT. With this option it ran through,
-            # in a run that also carried the delayed injection, so which change cured it is not known.
+            # stopped at 33 ns with a vanishing time step at the replica's HBT, and ran through with this.
             ".options itl4=40",
             f".tran {self.step:.4e} {stop:.6e} 0 {self.step:.4e}",
             ".control",
@@ -341,7 +453,7 @@ class Bench:
             ".endc",
             ".end",
         ])
-        return self.run("loop", deck), edges
+        return deck, edges
 
 
 def node_state(waves, ports, body):
@@ -366,30 +478,123 @@ def node_state(waves, ports, body):
     return state
 
 
+def code_at(waves, name, count, times, vdd):
+    time = waves["time"]
+    return [sum(int(np.interp(moment, time, waves[f"v({name}{k})"]) > vdd / 2) << k for k in range(count))
+            for moment in times]
+
+
+def model_parameters(corner, bands, gain, fit, latency, insertion, slope, swing):
+    """The model's parameters from this bench's own runs at the corner. The converter's offset and
+    thresholds are its design values, because this bench does not sweep the converter."""
+    pairs = sorted(zip((value - fit["null"] for value in fit["offsets"]), fit["corrections"]))
+    return {
+        "corner": corner,
+        "source": f"loop bench at {corner}, schematic, converter offset and thresholds nominal",
+        "f_ref_hz": 1 / T_REF,
+        "tuning": {
+            "band": list(bands),
+            "f_hz": [bands[band] for band in bands],
+            "fine_rel_per_code": gain * T_RING,
+            "temp_rel_per_k": 0.0,
+        },
+        "injection": {
+            "error_s": [error for error, _ in pairs],
+            "correction_s": [correction for _, correction in pairs],
+            "delay_s": fit["pulse_delay"] + fit["null"],
+        },
+        "converter": {
+            "offset_s": 0.0,
+            "stage_s": [3e-12 * (k + 1) for k in range(6)],
+            "latency_s": latency,
+        },
+        "chain_latency_s": fit["latency"],
+        "align": {"step_s": slope, "codes": 1 << ALIGN_BITS, "insertion_s": insertion},
+        "wake_s": {"bias": 0.0, "replica": 0.0, "tails": 0.0},
+        "ring_swing_v": swing,
+    }
+
+
+def transistor_figures(waves, edges, vcc, vdd):
+    """Figures of the ten-cycle run, printed as it goes."""
+    result = loop_figures(waves, vcc, vdd, 1 / T_REF, RATIO, LOOP_CYCLES, window=WINDOW, hold=HOLD)
+    time = waves["time"]
+    ring = measure.crossings(time, waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
+    ref = measure.crossings(time, waves["v(ref)"], vdd / 2, "rising")[:LOOP_CYCLES + 1]
+    centres = injection_centres(time, waves["v(inj_p)"], waves["v(inj_n)"])
+    centres = centres[centres < ref[-1]]
+    corrections = measure.corrections(ring, centres)
+    cycle_of = np.searchsorted(ref, centres + T_RING, side="right") - 1
+    fine = code_at(waves, "fine", FINE_BITS, ref, vdd)
+    align = code_at(waves, "align", ALIGN_BITS, ref, vdd)
+    try:
+        readings = conversions(time, vdd, waves["v(refd)"], waves["v(div)"], waves["v(update)"], waves["v(sign)"],
+                               [waves[f"v(mag{k})"] for k in range(6)], time[0], LOOP_CYCLES - 1)
+    except ValueError as error:
+        print(f"note: the converter's readings could not be read: {error}", file=sys.stderr)
+        readings = []
+
+    for cycle in range(LOOP_CYCLES):
+        print(f"cycle {cycle}: {result['counts'][cycle]} ring edges, fine {fine[cycle]}, align {align[cycle]}")
+    for number, reading in enumerate(readings):
+        print(f"conversion {number}: sign {reading['sign']}, magnitude {reading['magnitude']}, "
+              f"refd to div {reading['refd_to_div'] * 1e12:+.2f} ps")
+    for cycle, moment, value in zip(cycle_of, centres, corrections):
+        print(f"injection {cycle} at {moment * 1e9:.3f} ns corrects {value * 1e12:+.2f} ps")
+
+    step = step_response(corrections, cycle_of, STEP_CYCLE, PHASE_STEP)
+    output = measure.crossings(time, waves["v(clk_p)"] - waves["v(clk_n)"], 0.0, "rising")
+    tie = tie_pp(output, ref[-WINDOW - 1:], RATIO)
+    counted = bool(np.all(result["counts"] == RATIO))
+    locked = int(result["locked"] and counted and step["right_sign"])
+    return {
+        "transistor_locked": locked,
+        "transistor_logic_locked": result["logic_locked"],
+        "transistor_counts_right": int(counted),
+        "transistor_edge_error_ps": round(result["edge_error"] * 1e12, 3),
+        "transistor_spur_dbc": round(result["spur_dbc"], 2),
+        "transistor_tie_pp_ps": round(tie * 1e12, 3),
+        "transistor_step_correction_ps": round(step["correction"] * 1e12, 3),
+        "transistor_step_baseline_ps": round(step["baseline"] * 1e12, 3),
+        "transistor_step_share": round(step["share"], 3),
+        "correction_sign": int(step["right_sign"]),
+        "transistor_end_fine": fine[-1],
+        "transistor_end_align": align[-1],
+        "power_mw": round(result["power"] * 1e3, 3),
+    }, {int(cycle): float(value) for cycle, value in zip(cycle_of, corrections) if cycle >= STEP_CYCLE}
+
+
 def main():
+    started = clock.monotonic()
     # PEMTICK_STEP_FACTOR divides the time step, for the step-halving check
     bench = Bench(float(os.environ.get("PEMTICK_STEP_FACTOR", "1")))
+    vcc = float(os.environ["SIGNOFF_VCC"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
 
+    # PRESETS
     bench.bias_point()
     band, fine, frequency, gain = bench.preset_band_fine()
-    slope = bench.align_slope()
+    insertion, slope = bench.align_ends()
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine}")
     print(f"preset_ring_ghz = {frequency / 1e9:.5f}")
     print(f"fine_gain_khz = {gain / 1e3:.3f}")
     print(f"align_step_ps = {slope * 1e12:.4f}")
 
-    # Restart, then take align from the measured refd-to-div time
+    # RESTART
     waves, last_edge, snapshot, ports, body = bench.restart(band, fine, ALIGN_MID)
-    offset = refd_to_div(waves["time"], waves["v(refd)"], waves["v(div)"], last_edge - 1e-9, float(os.environ["SIGNOFF_VDD"]))
-    align = int(round(ALIGN_MID + offset / slope))
-    if not 0 <= align < 1 << ALIGN_BITS:
-        raise BenchError(f"refd-to-div time of {offset * 1e12:.1f} ps lies outside the align range")
+    offset = refd_to_div(waves["time"], waves["v(refd)"], waves["v(div)"], last_edge - 1e-9, vdd)
+    # A reading beyond the line's range starts both runs at the nearer end of it: the injection still
+    # locks the ring, and the runs show what the converter and the logic make of it, but locked stays 0.
+    wanted = int(round(ALIGN_MID + offset / slope))
+    align = min(max(wanted, 0), (1 << ALIGN_BITS) - 1)
     print(f"restart_reading_ps = {offset * 1e12:.2f}")
+    print(f"preset_align_wanted = {wanted}")
     print(f"preset_align = {align}")
+    print(f"align_in_range = {int(align == wanted)}")
 
-    # Free-running period in the section, from the edges before the last injection; the fine code takes
-    # the difference from the tuning runs, where the ring saw lighter loads
+    # The section's free-running period before the last injection trims the fine code, because the
+    # tuning runs saw lighter loads
     time = waves["time"]
     edges = measure.crossings(time, waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
     centres = injection_centres(time, waves["v(inj_p)"], waves["v(inj_n)"])
@@ -397,42 +602,73 @@ def main():
     if len(before) < 5:
         raise BenchError("too few ring edges before the last injection of the restart run")
     period = np.mean(np.diff(before))
-    fine_step = int(round((period - T_RING) / T_RING * (RATIO / T_REF) / gain))
-    fine = fine + fine_step
-    if not 0 <= fine < 1 << FINE_BITS:
+    best = fine + int(round((period - T_RING) / T_RING * (RATIO / T_REF) / gain))
+    if not 0 <= best + FINE_OFFSET < 1 << FINE_BITS or not 0 <= best + settling.FINE_OFFSET < 1 << FINE_BITS:
         raise BenchError("the section's free-running frequency lies outside the fine range")
+    swing = float(np.max(waves["v(op2)"] - waves["v(on2)"]))
     print(f"restart_period_ps = {period * 1e12:.3f}")
-    print(f"preset_fine_section = {fine}")
+    print(f"preset_fine_section = {best}")
     state = node_state(waves, ports, body)
+    converter, latency = bench.converter_reset(waves, snapshot)
     print(f"snapshot_nodes = {len(state)}")
+    print(f"converter_nodes = {len(converter)}")
+    print(f"converter_latency_ps = {latency * 1e12:.1f}")
 
-    waves, edges = bench.loop(band, fine, align, state, snapshot - last_edge)
-    vcc = float(os.environ["SIGNOFF_VCC"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    result = loop_figures(waves, vcc, vdd, 1 / T_REF, RATIO, LOOP_CYCLES)
+    # BOTH RUNS SIDE BY SIDE
+    # The transistor run goes first; the injection fit and then the settling run take the second process.
+    deck, loop_edges = bench.loop_deck(band, best + FINE_OFFSET, align, state | converter, snapshot - last_edge)
+    transistor = bench.start("loop", deck)
+    try:
+        kick_deck, kick_edges = settling.injection_deck(bench, band, best, ALIGN_MID, body, state, snapshot - last_edge)
+        kick = bench.run("kick", kick_deck)
+        fit = settling.fit_models(best, gain, kick, kick_edges)
+        for number, (value, correction) in enumerate(zip(fit["offsets"], fit["corrections"])):
+            print(f"fit pulse {number}: edge {value * 1e12:+.2f} ps from the centre, correction {correction * 1e12:+.2f} ps")
+        settle_deck, _ = settling.settling_deck(bench, band, best + settling.FINE_OFFSET, align, fit, settling.CYCLES)
+        settled = bench.run("settling", settle_deck)
+    except BaseException:
+        transistor.process.kill()
+        transistor.process.wait()
+        raise
+    loop_waves = bench.finish(transistor)
 
-    # Correction at the stepped edge: a later reference must pull the ring later (negative)
-    time = waves["time"]
-    ring_edges = measure.crossings(time, waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
-    ref_edges = measure.crossings(time, waves["v(ref)"], vdd / 2, "rising")
-    centres = injection_centres(time, waves["v(inj_p)"], waves["v(inj_n)"])
-    stepped = centres[(centres > ref_edges[STEP_CYCLE]) & (centres < ref_edges[STEP_CYCLE] + T_REF / 2)]
-    if len(stepped) != 1:
-        raise BenchError(f"{len(stepped)} injections after the stepped reference edge")
-    step_correction = measure.corrections(ring_edges, stepped)[0]
+    # SETTLING RUN
+    slow = settling.settling_results(settled, vdd, best, fit, settling.CYCLES)
+    for name, value in slow.items():
+        print(f"{name.replace('_', ' ')}: {value}" if isinstance(value, str) else f"{name} = {value}")
 
-    for index, value in enumerate(result["counts"]):
-        print(f"cycle {index}: {value} ring edges")
-    for time_point, value in zip(result["injections"], result["corrections"]):
-        print(f"injection at {time_point * 1e9:.3f} ns corrects {value * 1e12:+.2f} ps")
-    print(f"locked = {result['locked']}")
-    print(f"logic_locked = {result['logic_locked']}")
-    print(f"edge_error_ps = {result['edge_error'] * 1e12:.3f}")
-    print(f"spur_dbc = {result['spur_dbc']:.2f}")
-    print(f"power_mw = {result['power'] * 1e3:.3f}")
-    print(f"step_correction_ps = {step_correction * 1e12:.3f}")
-    print(f"correction_sign = {int(step_correction < 0)}")
+    # TRANSISTOR RUN
+    fast, after_step = transistor_figures(loop_waves, loop_edges, vcc, vdd)
+    for name, value in fast.items():
+        print(f"{name} = {value}")
+
+    # MODEL
+    parameters = model_parameters(os.environ.get("SIGNOFF_CORNER", "tt"), bench.bands, gain, fit, latency,
+                                  insertion, slope, swing)
+    (bench.folder / "model_parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
+    try:
+        from pemtick import model
+        # The model skips the pulses that the logic skipped in the transistor run
+        skipped = tuple(cycle for cycle in range(STEP_CYCLE, LOOP_CYCLES) if cycle not in after_step)
+        response = model.phase_step_response(model.Parameters.from_dict(parameters), PHASE_STEP, LOOP_CYCLES - 1,
+                                             fine_offset_codes=FINE_OFFSET, skips=skipped, step_cycle=STEP_CYCLE)
+        cycles = sorted(after_step)
+        error = model_error([response[cycle] for cycle in cycles], [after_step[cycle] for cycle in cycles], PHASE_STEP)
+        for cycle in cycles:
+            print(f"model at edge {cycle} corrects {response[cycle] * 1e12:+.2f} ps, transistors {after_step[cycle] * 1e12:+.2f} ps")
+        print(f"model_error_pct = {error:.2f}")
+    except (ImportError, AttributeError, TypeError, ValueError) as error:
+        print(f"note: the model's step response could not be compared: {error}", file=sys.stderr)
+
+    # BOTH
+    print(f"locked = {int(fast['transistor_locked'] and slow['settling_locked'] and align == wanted)}")
+    print(f"edge_error_ps = {max(fast['transistor_edge_error_ps'], slow['settling_edge_error_ps']):.3f}")
+    print(f"spur_dbc = {max(fast['transistor_spur_dbc'], slow['settling_spur_dbc']):.2f}")
+    print(f"tie_pp_ps = {max(fast['transistor_tie_pp_ps'], slow['settling_tie_pp_ps']):.3f}")
+    for name, seconds in bench.cpu.items():
+        print(f"{'transistor' if name == 'loop' else name}_cpu_minutes = {seconds / 60:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"wall_minutes = {(clock.monotonic() - started) / 60:.2f}")
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 

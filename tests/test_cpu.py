@@ -57,11 +57,12 @@ def test_table_reads_the_last_figure_of_each_run(tmp_path, capsys):
     assert "64.75" in capsys.readouterr().out
 
 
-def test_table_fails_on_a_run_without_cpu(tmp_path, capsys):
+def test_table_lists_a_run_without_cpu(tmp_path, capsys):
     write_log(tmp_path, "ring/tt/run.log", "cpu_minutes = 3.0\n")
     write_log(tmp_path, "p2d/tt/sample3/run.log", "offset_ps = 0\n")
-    assert cpu.print_table(tmp_path) == 1
-    assert "p2d tt/sample3" in capsys.readouterr().out
+    assert cpu.run_table(tmp_path)[0] == ("p2d", "tt/sample3", None)
+    cpu.print_table(tmp_path)
+    assert "runs that printed no CPU time: p2d tt/sample3" in capsys.readouterr().out
 
 
 def test_table_fails_on_an_empty_folder(tmp_path):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pemtick.loop_figures import loop_figures, refd_to_div
+from pemtick.loop_figures import loop_figures, model_error, refd_to_div, step_response, tie_pp
 
 F_REF = 100e6
 RATIO = 32
@@ -106,3 +106,79 @@ def test_refd_to_div_without_edge_fails():
     time = np.arange(0, 3e-9, 1e-12)
     with pytest.raises(ValueError):
         refd_to_div(time, np.where(time > 1e-9, VDD, 0.0), np.zeros_like(time), 0.5e-9, VDD)
+
+
+# TIME-INTERVAL ERROR
+
+def kicked_edges(kicks, cycles=4, ratio=RATIO):
+    """Edges on the reference grid, edge k of every cycle moved by kicks.get(k, 0)."""
+    period = 1 / F_REF / ratio
+    ref = FIRST + np.arange(cycles + 1) / F_REF
+    edges = [start + number * period + 20e-12 + kicks.get(number, 0.0) for start in ref[:-1] for number in range(ratio)]
+    return np.array(edges), ref
+
+
+def test_tie_of_a_clean_clock_is_zero():
+    edges, ref = kicked_edges({})
+    assert tie_pp(edges, ref, RATIO) == pytest.approx(0.0, abs=1e-16)
+
+
+def test_tie_reads_a_kick_after_the_pulse():
+    edges, ref = kicked_edges({1: -21e-12, 2: 18e-12})
+    assert tie_pp(edges, ref, RATIO) == pytest.approx(39e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("first, last", [(8e-12, 3e-12), (3e-12, 8e-12)])
+def test_tie_takes_the_worst_cycle(first, last):
+    edges, ref = kicked_edges({})
+    edges[5] += first
+    edges[3 * RATIO + 5] += last
+    assert tie_pp(edges, ref, RATIO) == pytest.approx(8e-12, abs=0.01e-12)
+
+
+def test_tie_fails_on_a_missing_edge_or_garbled_input():
+    edges, ref = kicked_edges({})
+    with pytest.raises(ValueError):
+        tie_pp(np.delete(edges, 40), ref, RATIO)
+    with pytest.raises(ValueError):
+        tie_pp(edges[::-1], ref, RATIO)
+    with pytest.raises(ValueError):
+        tie_pp(edges, ref[:1], RATIO)
+
+
+# STEP RESPONSE
+
+def test_step_pulled_later_is_right():
+    result = step_response([0.4e-12, 0.5e-12, -6e-12, 0.2e-12], [0, 1, 2, 3], 2, 10e-12)
+    assert result["right_sign"]
+    assert result["correction"] == pytest.approx(-6e-12)
+    assert result["baseline"] == pytest.approx(0.5e-12)
+    assert result["share"] == pytest.approx(0.65)
+
+
+@pytest.mark.parametrize("corrections", [[0.0, 0.3e-12, 1.26e-12, 0.0], [0.0, -3e-12, -1e-12, 0.0]])
+def test_step_pushed_the_wrong_way_is_wrong(corrections):
+    assert not step_response(corrections, [0, 1, 2, 3], 2, 10e-12)["right_sign"]
+
+
+def test_step_response_needs_one_pulse_at_each_edge():
+    with pytest.raises(ValueError):
+        step_response([0.0, -5e-12, -1e-12], [0, 2, 2], 2, 10e-12)
+    with pytest.raises(ValueError):
+        step_response([0.0, -5e-12], [0, 1, 2], 1, 10e-12)
+    with pytest.raises(ValueError):
+        step_response([0.0, -5e-12], [0, 1], 1, -10e-12)
+
+
+# MODEL AGREEMENT
+
+@pytest.mark.parametrize("model, expected", [([-4e-12, -2e-12, 0.0], 20.0), ([-6e-12, -1e-12, 2e-12], 20.0), ([-7e-12, -1e-12, 0.0], 10.0)])
+def test_model_error_is_the_largest_gap(model, expected):
+    assert model_error(model, [-6e-12, -1e-12, 0.0], 10e-12) == pytest.approx(expected)
+
+
+def test_model_error_refuses_a_short_or_missing_response():
+    with pytest.raises(ValueError):
+        model_error([-5e-12], [-6e-12, -1e-12], 10e-12)
+    with pytest.raises(ValueError):
+        model_error([None, -5e-12], [-6e-12, -1e-12], 10e-12)

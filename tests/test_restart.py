@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pemtick.restart import conversions, first_divided_edge, steady_state
+from pemtick.restart import conversions, first_divided_edge, null_in_line, steady_state
 
 PS = 1e-12
 T_RING = 312.5 * PS
@@ -161,3 +161,35 @@ def test_conversions_fail_on_missing_edges_or_pulses():
         read(time, stuck, 3)
     with pytest.raises(ValueError):
         read(time, dict(traces, sign=traces["sign"][:-1]), 1)
+
+
+# NULL_IN_LINE
+
+def test_null_in_line_places_a_late_and_an_early_divided_edge():
+    late = null_in_line(200 * PS, 455.5 * PS, 328 * PS, 40 * PS)
+    assert late["code"] == pytest.approx(336.0)
+    assert late["step"] == pytest.approx(0.5 * PS)
+    assert late["margin_low"] == pytest.approx(168 * PS)
+    assert late["margin_high"] == pytest.approx(87.5 * PS)
+    early = null_in_line(200 * PS, 455.5 * PS, 328 * PS, -40 * PS)
+    assert early["code"] == pytest.approx(176.0)
+    assert early["margin_low"] == pytest.approx(88 * PS)
+
+
+def test_null_in_line_gives_negative_margins_outside_the_line():
+    below = null_in_line(200 * PS, 455.5 * PS, 210 * PS, -30 * PS)
+    assert below["margin_low"] == pytest.approx(-20 * PS) and below["code"] < 0
+    above = null_in_line(200 * PS, 455.5 * PS, 450 * PS, 25 * PS)
+    assert above["margin_high"] == pytest.approx(-19.5 * PS) and above["code"] > 511
+
+
+@pytest.mark.parametrize("low, high, delay, offset", [
+    (200 * PS, 200 * PS, 300 * PS, 0.0),
+    (455.5 * PS, 200 * PS, 300 * PS, 0.0),
+    (200 * PS, 455.5 * PS, float("nan"), 0.0),
+    (200 * PS, 455.5 * PS, 300 * PS, None),
+    (200 * PS, 455.5 * PS, "300p", 0.0),
+])
+def test_null_in_line_rejects_garbled_input(low, high, delay, offset):
+    with pytest.raises(ValueError):
+        null_in_line(low, high, delay, offset)

@@ -291,3 +291,21 @@ def test_origin_restores_the_phase():
     moved = settling.settling_figures(shifted, VDD, 12, origin=0.3)
     assert np.allclose(moved["corrections"], plain["corrections"], atol=1e-15)
     assert moved["spur_dbc"] == pytest.approx(plain["spur_dbc"], abs=0.01)
+
+
+def test_settling_results_name_every_figure_by_its_run():
+    fit = {"frequency": 3.2007e9, "gain": 212e3, "fine": 986, "pulse_delay": 80e-12, "null": -25e-12, "k": 1.0,
+           "residual": 0.1e-12, "latency": 400e-12}
+    origin = settling.locked_origin(settling.start_phase(fit, 983)[0])
+    waves = settling_waves([2e-12] * 13)
+    waves["v(theta)"] = waves["v(theta)"] - origin
+    # Reference edges half a sample off the grid, so each crossing lands exactly on its edge
+    time = waves["time"]
+    phase = (time - 2e-9 - 2.5e-12) % T_REF
+    waves["v(ref)"] = np.where((time > 2e-9) & (phase < T_REF / 2), VDD, 0.0)
+    result = settling.settling_results(waves, VDD, 983 - settling.FINE_OFFSET, fit, 12)
+    assert all(name.startswith("settling_") for name in result)
+    assert result["settling_locked"] == 1
+    assert result["settling_edge_error_ps"] == pytest.approx(2.0, abs=0.05)
+    assert result["settling_tie_pp_ps"] < 0.1
+    assert result["settling_start_fine"] == 983 and result["settling_end_fine"] == 983

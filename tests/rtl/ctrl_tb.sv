@@ -435,6 +435,7 @@ module ctrl_tb;
   logic [15:0] word;
   int          taken;
   int          start_cycle;
+  int          release_cycle;
   logic [10:0] fine_before;
   logic [8:0]  align_before;
   logic [5:0]  band_before;
@@ -646,12 +647,20 @@ module ctrl_tb;
     cycles(1000);
     write_register(ADDR_CONTROL, 16'h000f);
     cycles(20);
+    // The ring is released only once the tails have woken (256 ns at tt), and
+    // the loop then has the relock budget of 16 cycles.
     write_register(ADDR_CONTROL, 16'h000d);
     start_cycle = $time / 10000;
+    while (!(arm && inj_en) && $time / 10000 - start_cycle < 100)
+      @(negedge ref_clk);
+    release_cycle = $time / 10000;
+    check(release_cycle - start_cycle >= 26,
+          $sformatf("wake-up with the ring unchanged: ring released %0d cycles after the write",
+                    release_cycle - start_cycle));
     wait_run(2000, taken);
-    check(gate_en && locked && $time / 10000 - start_cycle <= 16,
-          $sformatf("wake-up with the ring unchanged: gate open %0d cycles after the write",
-                    $time / 10000 - start_cycle));
+    check(gate_en && locked && $time / 10000 - release_cycle <= 16,
+          $sformatf("wake-up with the ring unchanged: gate open %0d cycles after the release",
+                    $time / 10000 - release_cycle));
 
     // RATIO CHANGE TO N = 24
     cycles(200);
