@@ -10,7 +10,6 @@ XMT4 hold2_tail iref vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36e-12 as=1.36e-
 XMT5 pre_tail iref vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u m=6 ; 150 uA, clock preamplifier
 XMT6 and_tail iref vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u m=12 ; 300 uA, AND stage drives the buffer input
 XMT7 ckin_tail iref vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u m=12 ; 300 uA, clock input buffer
-XMT8 dly_tail iref vss vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u m=6 ; 150 uA, second latch clock
 
 * CLOCK INPUT BUFFER
 * The ring's taps swing only about 120 mV at 3.2 GHz, centred near vcc - 0.1 V, too little for a
@@ -21,8 +20,6 @@ XQK1 ckb_n ck_p ckin_tail vss npn13G2 Nx=1 ; one finger, least load on the ring
 XQK2 ckb_p ck_n ckin_tail vss npn13G2 Nx=1 ; as XQK1
 XC6 ckb_p vss cparasitic c=4f ; buffer to latches and preamplifier
 XC7 ckb_n vss cparasitic c=4f ; buffer to latches and preamplifier
-XC8 ckd_p vss cparasitic c=3f ; delay pair to the second latch
-XC9 ckd_n vss cparasitic c=3f ; delay pair to the second latch
 
 * ENABLE INPUT STAGE
 XMI1 en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u m=1 ; static inverter, speed not needed
@@ -47,16 +44,6 @@ XQ13 mid_n mid_p hold1_tail vss npn13G2 Nx=1 ; one finger, least capacitance for
 XQ14 mid_p mid_n hold1_tail vss npn13G2 Nx=1 ; as XQ13
 XQ15 top1 ckb_p hold1_tail vss npn13G2 Nx=1 ; as XQ12
 
-* SECOND LATCH CLOCK
-* The second latch takes its clock one stage after the clock buffer, slower than the
-* preamplifier, so stop_n starts to move only after the AND stage's clock has switched. Clocked
-* from ckb directly, stop_n began to rise while the AND clock was still high and cut the last
-* pulse of a burst short by 5 to 10 ps.
-XRD1 vcc ckd_n vss rppd w=0.5u l=4.33u ; 2.33 k, 350 mV swing at 150 uA, slower than the preamplifier
-XRD2 vcc ckd_p vss rppd w=0.5u l=4.33u ; as XRD1
-XQD1 ckd_n ckb_p dly_tail vss npn13G2 Nx=1 ; as XQ12
-XQD2 ckd_p ckb_n dly_tail vss npn13G2 Nx=1 ; as XQ12
-
 * SECOND LATCH, TRANSPARENT WHILE CK IS LOW
 * The 500 mV swing puts stop_n above the shifted clock when high and well below its crossing
 * when low.
@@ -65,10 +52,10 @@ XR21 top2 stop_p vss rppd w=0.5u l=4.65u ; 2.5 k, 500 mV swing at 200 uA
 XR22 top2 stop_n vss rppd w=0.5u l=4.65u ; as XR21
 XQ20 stop_n mid_p track2_tail vss npn13G2 Nx=1 ; one finger, least load on the first latch
 XQ21 stop_p mid_n track2_tail vss npn13G2 Nx=1 ; as XQ20
-XQ22 top2 ckd_p track2_tail vss npn13G2 Nx=1 ; as XQ12
+XQ22 top2 ckb_p track2_tail vss npn13G2 Nx=1 ; as XQ12
 XQ23 stop_n stop_p hold2_tail vss npn13G2 Nx=1 ; one finger, least capacitance on stop_n
 XQ24 stop_p stop_n hold2_tail vss npn13G2 Nx=1 ; as XQ23
-XQ25 top2 ckd_n hold2_tail vss npn13G2 Nx=1 ; as XQ12
+XQ25 top2 ckb_n hold2_tail vss npn13G2 Nx=1 ; as XQ12
 
 * CLOCK PREAMPLIFIER
 * Shifts the clock 360 mV down, below the high level of stop_n.
@@ -90,8 +77,8 @@ XQ42 q_p stop_n and_tail vss npn13G2 Nx=1 ; as XQ40
 XQ43 q_n vss and_tail vss npn13G2 Nx=1 ; held off, matches the load of XQ42 on q_p against duty-cycle skew
 
 * WIRE ESTIMATES
-XC1 ck_p vss cparasitic c=8f ; route from the ring tap
-XC2 ck_n vss cparasitic c=8f ; route from the ring tap
+XC1 ck_p vss cparasitic c=8f ; route from ring stage 1
+XC2 ck_n vss cparasitic c=8f ; route from ring stage 1
 XC3 stop_n vss cparasitic c=3f ; latch to AND stage
 XC4 cks_p vss cparasitic c=3f ; preamplifier to AND stage
 XC5 cks_n vss cparasitic c=3f ; preamplifier to AND stage

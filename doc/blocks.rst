@@ -47,8 +47,11 @@ Port table
      - ``div tc ck mod0 mod1 rst vdd vss``
      - Divides ``ck`` by 5, 6, 7 or 8 for ``mod`` 0 to 3. While ``rst`` is high the counter sits just after its terminal count, so ``div`` rises at the ``(5 + mod)``-th rising ``ck`` edge after ``rst`` falls. ``tc`` marks the terminal count, and a new modulus takes effect only there.
    * - align_delay
-     - ``refd ref align0 .. align8 vdd vss``
-     - Delays ``ref`` by a fixed insertion delay plus 0.5 ps for each code step, over at least 160 ps.
+     - ``refd ref align0 .. align8 mod0 mod1 vdd vss``
+     - Delays ``ref`` by a fixed insertion delay plus 0.5 ps for each code step, over at least 160 ps, plus a coarse offset chosen by the modulus (at tt about +323, +183 and +79 ps at N = 20, 24 and 28 against N = 32).
+   * - release
+     - ``hold rst ref arm en mod0 mod1 vdd vss``
+     - While ``arm`` is low, ``hold`` and ``rst`` are high. After ``arm`` rises, ``hold`` falls at a delayed ``ref`` edge, the delay set by the modulus, and ``rst`` follows it through two inverters. Used by the restart bench only, not yet placed in the IP.
    * - pfd
      - ``up dn refd div vdd vss``
      - Latch-based PFD. ``up`` rises with ``refd`` and ``dn`` with ``div``, and both clear about 300 ps after the later one.

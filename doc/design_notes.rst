@@ -104,3 +104,75 @@ Settling run
 - The run costs about 10 CPU seconds a reference cycle at tt, almost all in the converter's 280 time points and 1900 Newton iterations a cycle. A largest step of 500 ps instead of 50 ps removed the idle points but hardly any iterations, and Gear integration needed 35% more iterations. At a 20 ps largest step single corrections scatter by about 1 ps from cycle to cycle, while their mean agrees with the 500 ps run within 0.15 ps, so a settled edge error carries about 1 ps of numerical uncertainty.
 - In the settling run at tt the fine code reaches its best value by cycle 42 and then keeps cycling over 982 to 984 with a period of 48 reference cycles, so the tracking loop has a limit cycle of one LSB either way. The edge error over the last 8 cycles is 1.22 ps, within the budget, but a window that holds a step of the fine code can show more. This is not changed yet.
 - The loop was first closed on transistors. The behavioural loop came after it, so the bring-up order of closing the loop on models first and then swapping one block at a time was not followed. The settling run keeps the behavioural pieces.
+
+Logic
+-----
+
+- In acquisition align stepped between the injected and the post-skip reading, so their difference lost the align step and the first fine correction slipped to cycle 5. Align now moves after the pair, and the first correction comes at the second reading (``make -C rtl ctrl``).
+- The 5-bit align step wrapped at six stages (36 codes became 4), so a 100 ps null move took 93 cycles to relock. With 6 bits it takes 21 (``make -C rtl ctrl``).
+- The integrator kept stepping on stale readings while the ring was held in standby, wake-up and the code solve. It now holds unless the ring is released with injection on.
+- Register enables alone left every clock pin toggling in standby, 1.50 mA estimated at tt from the Yosys netlist and the kit's Liberty. An OR gate on the clock, whose control changes on the rising edge, brings the estimate to 19.5 uA. The flow will need an OR-type clock-gating check on it.
+- A one-cycle 22 by 16 multiply chained behind a 7 by 14 multiply would not meet 10 ns at the slow corner. The multiply now takes one bit a cycle, and the cell area fell from 89400 to 73600 um2 (Yosys at tt).
+- Solving the codes at wake-up took about 100 cycles, far over the relock budget. The code store now refreshes every ratio's codes in the background.
+- With a fine DAC at half its assumed gain, the band step at calibration landed about 2% off and the sequencer restarted without end. Calibration now counts fine again after the step, and four failed acquisitions start a counted fine search.
+- The ring was released 8 cycles after ``analog_en`` rose, but the tails need 256 ns to wake at tt (model bench at tt, schematic). With no divided edge, sign and mag held their last zero reading, so lock rose and the gate opened before the ring ran (logic bench, case ``standby_keeps_codes``). The release now waits 27 cycles, and a reading counts only after a divided edge since ``arm`` rose. Relock from standby then takes 40 cycles in the logic bench, against the specification's 16. The tails' wake-up time, not the logic, sets that figure.
+- With the counter rated to 840 MHz in the logic bench's divider model, the count fell as the band rose past the rating, and the binary search read that as a slow band and walked to the top (case ``divider_drops_fast_bands``). Every slow probe is now checked by counting the band above it, and a lower count there is taken as a counting fault. The case passes.
+- Near a fine rail a failed acquisition now steps the band through the code solver, and the solver fails the ratio if fine stays at the rail. Case ``fine_beyond_band_reach`` still fails, because stepping the band with its equal-current fine code leaves the ring as slow as before, and only the counted fine search (about 11500 cycles) moves fine far enough.
+- A step of fine by 26 or 8 codes after eight pairs of readings saturated the same way was tried for the wake-up after a temperature change (S2, S6). No case passed that failed without it, and with 26 codes the first change to N = 20 (R2) failed at 400 cycles instead of settling in 113. The rule was removed. Why the wake after a 10 K change does not relock is not found yet.
+
+Model
+-----
+
+- The model moves the ring phase over the pulse width, starting at the null, so an edge at the null is not moved by its own pulse. With the kick centred on the null instead, the counted edge carried half its own correction and start-up failed to acquire. Acquisition is that sensitive to this choice, so a transistor run must decide it.
+- The parameter file has no measured figure for how far the counted ring edge leads the injection null. The model infers it from align's coarse offsets, which put the null at align codes 4 to 34 with the typical case, near the bottom rail at N = 20.
+- The injection fit of the typical case spans only -46 to +13 ps. Outside it the model holds the end values, so it undercorrects late errors above 13 ps. The injection run needs steps of about 60 ps each way.
+
+Model bench
+-----------
+
+- The ``.noise`` decks of the ring found no operating point from the bias clamp as node sets, because the bias nodes went to NaN. Bounding the search with gmin and source steps failed even from a good start. Every node is now set from the end of the wake-up run with the default search.
+- At the tuning deck's 3.2 GHz code (fine 833) the restarted section ran 0.8% fast, so the first injection run drifted 112 ps a cycle and no null could be fitted. A one-cycle free-running run of the section now trims fine first (fine 708 at tt).
+- ``.options temp`` does not override the header's ``.temp``, so the bench writes a copy of the header for each temperature of the tuning coefficient.
+- The transistors draw 815 uA in standby at tt, against the 100 uA stretch row. The TSPC counter draws 667 uA while it is reset with its clock stopped, and align_delay 137 uA because ref still toggles it. The counter's cause is not found yet. Gating ref in standby would remove align_delay's share.
+- The random jitter estimate weights the tail DAC, bias and replica by the switched share of the cycle, and the loads, HBTs and next stages by the whole cycle, because only the held bias point could be simulated. Stages 2 and 3 are taken to have stage 1's sensitivity.
+- The planted circuit fault narrows the bias block's injection reference from 24 to 2 um. Every pulse then corrects 2 to 4.5 ps whatever the error, the injection fit stops with no stable null, and no jitter figure is printed, so the row goes unmeasured rather than past its limit. A crash is no catch, so the fault is not entered yet.
+
+Converter repairs
+-----------------
+
+- With a 20 ps step limit, 98 conversions of 10 ns took about 22 CPU minutes a run, because every conversion needs 500 points although most of it is idle. The bench now runs 24 conversions with no step limit, trtol of 1 and KLU, and a run takes 3.7 to 4.0 CPU minutes (p2d bench, tt, ss, ff and 12 samples). Against runs with a 5 ps and a 2 ps step limit this moved the sign by 2 ps and the pin edges by up to 1 ps. Its effect on the decision itself was not checked against a tight step limit.
+- Driven from the IP's own stages, refd carries 10 fF and div 20 fF, and the first run put the sign flip 6 to 9 ps from zero at the pins. A 10 fF balancing capacitor on refd inside p2d brings it to 0.22 ps at tt.
+- The 565 ps set pulses of the PFD outlasted its reset, so each output fell when its own pulse ended, 28 ps apart at a 30 ps input offset. This is the error case of "An Offset and Deadzone-Free Constant-Resolution Phase-to-Digital Converter for All-Digital PLLs" (section III, Fig. 4). The set pulse is now three fast inverters (about 185 ps), the reset delay four inverters, and six clear units on each output are driven from one reset node. up and dn now fall within 0.94 to 1.3 ps of each other at the corners and 1.7 to 4.3 ps in the mismatch samples.
+- Six mux stages (403 ps) were shorter than the PDC's sign rise (520 ps), so when the sign changed between conversions the magnitude read 0. Eight stages leave 75 to 135 ps of select margin at the corners, and every chain device is four separate units.
+- The drivers' own skew depends on the conversion before by about 0.8 ps, so the bench measures it on the second conversion, at -5 ps.
+- The magnitude still skews under mismatch: codes at +5 and -5 ps differ by 2 or 3 stages in samples 4, 5, 8 and 11, and samples 8, 9 and 10 show bubbles. The select gates and the Vernier arbiters are still single devices.
+
+Output gate on the ring
+-----------------------
+
+- Clocked by the ring's stage 3 taps (about 110 mV), the last pulse of each burst came out 7 to 8 ps shorter than the clock's high phase (gate bench, tt). The second latch took its clock straight from the clock buffer, so stop_n began to rise while the AND stage's preamplified clock was still high. Taking its clock from its own 150 uA pair with 2.33 kOhm loads cut the loss to about 5 ps (47.2% against the measured period, tt). That pair then stopped 54 of the ring bench's runs at tt with a vanishing time step at its HBT (``xgate.xq10``) at hold release, in the CI run of the tree with the change, which voided the tt range figures. The change was reverted, so the last pulse of a burst is again about 7 ps short on the ring-clocked bench.
+- At ss the first pulse after the gate opens in a 2.0 GHz segment, one reference cycle after a change, is 110 ps wide, 22% of the nominal period (gate bench, ss; 7.3% with the earlier out_gate). The replica has not settled one cycle after the change (vload slews about 14 mV/ns), so the ring runs at 418 ps with a reduced swing and the first latch resolves the enable slowly. This is not fixed. The first periods after a change ran 325.6 and 477.5 ps at tt, 373.3 and 417.7 ps at ss, 318.7 and 509.3 ps at ff, against 312.5 and 500 ps, so the release must hold the ring several reference cycles after a code change.
+- The ring-clocked divider deck lost its operating point at ff (gmin and source stepping fail), so the committed stand-in divider bench was kept for counter_800mhz. At tt and ss the ring-clocked chain divided at band 63 and at the 3.2 GHz code, with the first edge from ring edge 32 and latencies of 401.5 and 542 ps.
+
+Align line and release
+----------------------
+
+- The restart settles wherever the release timing puts it, in steps of one ring period, so the align line cannot be centred apart from the release. With the release block's delays (about 200 to 420 ps) the settled place ran from 630 to 1110 ps after ref (restart bench at N = 20, tt, ss and ff). The coarse offset was sized from those runs, so refd now comes later at lower N (+323, +183 and +79 ps at N = 20, 24 and 28 against N = 32, tt), the opposite direction from the loop bench's restart, whose N = 32 reading was -533 ps at mid code.
+- The release delay, sized from early restarts whose tuning was biased by the ring's slow first periods, leaves the first divided edge 28 to 223 ps from its settled place. At ss and N = 32 the divider counted 33 edges, because rst falls 87 to 130 ps after hold. rst must be freed before hold.
+- The ring runs slow for about 10 periods after hold falls, so a frequency taken right after release set fine about 1.3% high (fine 950 against 799 at N = 20, tt). The restart bench measures after 12 periods.
+
+Injection and spur
+------------------
+
+- Each pulse lands around stage 1's rising crossing. It pulls that crossing early, and the charge left on on1 shifts the next crossings, rising and falling differently. The committed design gives k of 0.96 and 15.3 ps of output TIE peak to peak at tt (injection bench, tt, -36.9 dBc).
+- The TIE follows the pulse's charge, about 22 ps per unit of k at the old tap. Doubling the pulse generator's discharge current shortened the pulse only from about 97 to 84 ps, because gate delays and the steering pair's load set most of it.
+- The kick differs between the ring's crossings by about a factor of two, and taking stage 3 with on3 on the gate's positive input puts the output's rising edges on the quietest ones. With that tap and an injection tail of a fifth of a ring tail mirrored from the DAC (the attempt kept as v4), k is 0.39 at tt and 0.54 at ss, the TIE 4.4 ps at tt and 7.2 ps at ss, and the spur on the injection bench -41.6 and -38.9 dBc. The remaining spread of k comes from the pulse width (84 ps at tt, 110 ps at ss). Earlier attempts gave 9.6 ps (v1, a fifth of a tail with the old pulse, N = 8), 15.9 ps (v2, two fifths, 84 ps pulse) and 4.9 and 8.7 ps at tt and ss (v3, a quarter of a tail).
+- Moving the larger load capacitors to stage 1 in v4 made the tt ring runs at bands 56 to 63 lose convergence at hold release in the replica's HBT, so v4 is not installed. Keeping stage 3's larger capacitors avoided it in short runs.
+
+Two-run loop bench
+------------------
+
+- The loop bench now runs the settling run (behavioural oscillator and dividers, 64 cycles, 40 ps phase error and fine four steps off) beside the ten-cycle transistor run, one fine step off its trim, from a restart whose converter state comes from a converter run that replays the restart's last timing with the PFD reset.
+- In its first run at tt (``build/loop/tt-3``, tracking logic ``pemtick_track``) the restart read -533 ps at mid align code, so the null lay outside the line and both runs were started at its end. The restart ran at the tuning deck's fine code (1144) while the section's own trim was 982, so it ran about 1% fast and settled one ring period off, and the first draft of the coarse offset added 212 ps at N = 32. The run was stopped before its figures, because under a load of about 11 on 8 cores it would not have finished in time.
+- A 3-cycle smoke run with the reading forced to zero made 32 ring edges in every cycle, but corrected -47.8, -24.4 and -18.3 ps as the fast restart decayed, so the 10 ps step read as the wrong share (-0.61) and the step needs to come later. The withdrawn claim that the stepped edge overcorrects by half came from the same start-up transient: the fitted k is 0.98 to 1.04 at tt.
+- ``.options klu`` saved 7% on a ring deck but raised a singular-matrix warning at the gate's clock pair, which the bench counts as a failure, so it is not used.
