@@ -542,9 +542,22 @@ def transistor_figures(waves, edges, vcc, vdd):
     for cycle, moment, value in zip(cycle_of, centres, corrections):
         print(f"injection {cycle} at {moment * 1e9:.3f} ns corrects {value * 1e12:+.2f} ps")
 
-    step = step_response(corrections, cycle_of, STEP_CYCLE, PHASE_STEP)
+    # A run that slips a ring edge is not locked, and its step and TIE have no meaning, but its power
+    # and corrections still stand, so they are printed and the missing figures named.
+    figures = {}
+    try:
+        step = step_response(corrections, cycle_of, STEP_CYCLE, PHASE_STEP)
+        figures |= {"transistor_step_correction_ps": round(step["correction"] * 1e12, 3),
+                    "transistor_step_baseline_ps": round(step["baseline"] * 1e12, 3),
+                    "transistor_step_share": round(step["share"], 3)}
+    except ValueError as error:
+        print(f"note: no step response in the transistor run: {error}")
+        step = {"right_sign": False}
     output = measure.crossings(time, waves["v(clk_p)"] - waves["v(clk_n)"], 0.0, "rising")
-    tie = tie_pp(output, ref[-WINDOW - 1:], RATIO)
+    try:
+        figures["transistor_tie_pp_ps"] = round(tie_pp(output, ref[-WINDOW - 1:], RATIO) * 1e12, 3)
+    except ValueError as error:
+        print(f"note: no output TIE in the transistor run: {error}")
     counted = bool(np.all(result["counts"] == RATIO))
     locked = int(result["locked"] and counted and step["right_sign"])
     return {
@@ -553,10 +566,7 @@ def transistor_figures(waves, edges, vcc, vdd):
         "transistor_counts_right": int(counted),
         "transistor_edge_error_ps": round(result["edge_error"] * 1e12, 3),
         "transistor_spur_dbc": round(result["spur_dbc"], 2),
-        "transistor_tie_pp_ps": round(tie * 1e12, 3),
-        "transistor_step_correction_ps": round(step["correction"] * 1e12, 3),
-        "transistor_step_baseline_ps": round(step["baseline"] * 1e12, 3),
-        "transistor_step_share": round(step["share"], 3),
+        **figures,
         "correction_sign": int(step["right_sign"]),
         "transistor_end_fine": fine[-1],
         "transistor_end_align": align[-1],
@@ -633,7 +643,11 @@ def main():
     loop_waves = bench.finish(transistor)
 
     # SETTLING RUN
-    slow = settling.settling_results(settled, vdd, best, fit, settling.CYCLES)
+    try:
+        slow = settling.settling_results(settled, vdd, best, fit, settling.CYCLES)
+    except ValueError as error:
+        print(f"note: the settling run gave no figures: {error}")
+        slow = {"settling_locked": 0}
     for name, value in slow.items():
         print(f"{name.replace('_', ' ')}: {value}" if isinstance(value, str) else f"{name} = {value}")
 
@@ -662,9 +676,13 @@ def main():
 
     # BOTH
     print(f"locked = {int(fast['transistor_locked'] and slow['settling_locked'] and align == wanted)}")
-    print(f"edge_error_ps = {max(fast['transistor_edge_error_ps'], slow['settling_edge_error_ps']):.3f}")
-    print(f"spur_dbc = {max(fast['transistor_spur_dbc'], slow['settling_spur_dbc']):.2f}")
-    print(f"tie_pp_ps = {max(fast['transistor_tie_pp_ps'], slow['settling_tie_pp_ps']):.3f}")
+    # The worse of the two runs, printed only where both runs gave the figure
+    for name, unit in (("edge_error", "ps"), ("spur", "dbc"), ("tie_pp", "ps")):
+        pair = [run.get(f"{side}_{name}_{unit}") for run, side in ((fast, "transistor"), (slow, "settling"))]
+        if None in pair:
+            print(f"note: {name}_{unit} not printed: a run gave no figure")
+        else:
+            print(f"{name}_{unit} = {max(pair):.3f}")
     for name, seconds in bench.cpu.items():
         print(f"{'transistor' if name == 'loop' else name}_cpu_minutes = {seconds / 60:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -677,4 +695,6 @@ if __name__ == "__main__":
         main()
     except (BenchError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
         sys.exit(1)

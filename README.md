@@ -1,6 +1,6 @@
 # pemtick
 
-pemtick is a clock multiplier IP for each receive channel of a SiGe radar transceiver on IHP SG13G2. It multiplies a shared 100 MHz reference by 20, 24, 28 or 32 to give 2.0 to 3.2 GHz for the channel's ADC and serializer. The oscillator is a three-stage differential npn13G2 CML ring with replica-biased PMOS loads, pulled into phase by an injection pair at every reference edge, so it relocks in a few reference cycles. A digital frequency-tracking loop keeps the ring's free-running frequency at N times the reference, so each injection has almost nothing to correct. It reads an offset- and deadzone-free phase-to-digital converter once a cycle, and one injection in eight is skipped so that the reading after the skip shows the ring's own drift.
+pemtick is a clock multiplier IP for each receive channel of a SiGe radar transceiver on IHP SG13G2. It multiplies a shared 100 MHz reference by 20, 24, 28 or 32 to give 2.0 to 3.2 GHz for the channel's ADC and serializer. The oscillator is a three-stage differential npn13G2 CML ring with replica-biased PMOS loads, pulled into phase by an injection pair at every reference edge, so it relocks in a few reference cycles. A digital frequency-tracking loop keeps the ring's free-running frequency at N times the reference, so each injection has almost nothing to correct. It reads an offset- and deadzone-free phase-to-digital converter once a cycle, and one injection in eight is skipped so that the reading after the skip shows the ring's own drift. The control logic calibrates every ratio at start-up, parks the IP in standby with its codes kept and changes ratio on request.
 
 ## Block diagram
 
@@ -12,72 +12,110 @@ pemtick is a clock multiplier IP for each receive channel of a SiGe radar transc
        │    band[5:0] fine[10:0]└──────┬───────┘
        │                               ▼
        │              cml_div2 ► cml_div2 ► cml2cmos ► tspc_counter (5..8) ──div──┐
-       └─► align_delay[8:0] ──refd────────────────────────────────────────────┐  │
+       └─► align_delay[8:0], mod ──refd───────────────────────────────────────┐  │
                                                                               ▼  ▼
-             pemtick_track (SystemVerilog) ◄── sign, mag[5:0] ◄── p2d: pfd ► pdc ► p2d_mux ► vdl_stage x6
+             pemtick_ctrl (SystemVerilog) ◄── sign, mag[5:0] ◄── p2d: pfd ► pdc ► p2d_mux ► vdl_stage x6
 ```
 
-Every analog block is a hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device. `doc/blocks.rst` lists the ports, `doc/design_review.rst` the faults found in the plan and what covers each, and `doc/design_notes.rst` the design failures met on the way.
+Every analog block is a hand-written SPICE subcircuit in `circuits/`, with the reason for each size beside the device. `doc/blocks.rst` lists the ports, `doc/logic.rst` the control logic with its ports and registers, `doc/design_review.rst` the faults found in the plan and in the first loop and what covers each, and `doc/design_notes.rst` the design failures met on the way.
 
 ## Results
 
-Every figure below comes from the schematics, because no block is drawn yet. Each was printed by `signoff sim signoff/pemtick.toml BENCH --corner C`, one bench at one corner, on the circuits committed with this table, except where a note under the table says otherwise. CI's `signoff run` repeats every bench that a row uses. Rows of the specification that are not met or not built yet stand in `signoff/pending`.
+No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. Unless a note says otherwise, each figure was printed in the CI run of commit d0a4575 (`signoff run` whole, on eight cores), which is the run that the CPU table below also comes from. Rows of the specification that are not met or not built yet stand in `signoff/pending`.
 
-| Row of the specification | Limit | tt | ss | ff | Bench |
+| Row of the specification | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 and fine 0 (range_low) | at most 2.0 GHz | 1.266 GHz | 0.931 GHz | 1.791 GHz | ring |
-| Highest frequency, band 63 and fine 2047 (range_high) | at least 3.2 GHz | 5.872 GHz | 4.241 GHz | 8.271 GHz | ring |
-| Least overlap of adjacent bands (band_overlap) | at least 20% | 71.5% | 79.6% | 65.6% | ring |
-| Decision offset, untrimmed (decision_offset) | at most 3 ps | 0 ps | 0 ps | 0 ps | p2d |
-| Decision offset in 12 mismatch samples at tt (decision_offset_mismatch) | at most 3 ps | 1.875 ps, worst of the 12 samples | | | p2d |
-| TSPC counter, highest input frequency for 5 to 8 (counter_800mhz) | at least 800 MHz | 1750 MHz | 1500 MHz | 3250 MHz | divider |
-| Narrowest output pulse across a period change (gate_min_pulse) | at least 45% | 48.7% | 48.1% | 48.8% | gate |
-| Whole transistor loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop |
-| Largest injection correction over the last 8 cycles (edge_error) | at most 5 ps | 0.58 ps | 0.73 ps | 2.75 ps | loop |
-| Largest reference spur at the output (reference_spur) | at most -35 dBc | -39.8 dBc | -35.2 dBc | -40.9 dBc | loop |
-| Power from both supplies at 3.2 GHz (power) | at most 30 mW | 23.3 mW | 21.8 mW | 25.9 mW | loop |
-| First divided edge after a restart from each state of the two dividers | ring edge 32 from every state | 32 from states 00, 01, 10 and 11 | not run | not run | restart |
+| Lowest frequency, band 0 and fine 0 (range_low) | at most 2.0 GHz | 1.266 GHz | 0.931 GHz | 1.792 GHz | ring, schematic |
+| Highest frequency, band 63 and fine 2047 (range_high) | at least 3.2 GHz | 5.872 GHz | 4.242 GHz | 8.272 GHz | ring, schematic |
+| Least overlap of adjacent bands (band_overlap) | at least 20% | 71.5% | 79.6% | 65.6% | ring, schematic |
+| Decision offset, untrimmed (decision_offset) | at most 3 ps | 0.22 ps | 0.19 ps | 0.12 ps | p2d, schematic |
+| Decision offset in 12 mismatch samples at tt (decision_offset_mismatch) | at most 3 ps | 2.65 ps, worst of 12 | | | p2d, schematic |
+| Magnitude codes at +5 and -5 ps, in 12 samples (magnitude_symmetry, own row) | at most 1 stage apart | 3 stages, worst of 12 (samples 4 and 8); 0 at the corners | | | p2d, schematic |
+| Thermometer bubbles, in 12 samples (magnitude_bubbles, own row) | none | 7 in sample 8, 1 in samples 9 and 10; none at the corners | | | p2d, schematic |
+| TSPC counter, highest input frequency for 5 to 8 (counter_800mhz) | at least 800 MHz | 1750 MHz | 1500 MHz | 3250 MHz | divider (stand-in clock), schematic |
+| Narrowest output pulse across a ratio change (gate_min_pulse) | at least 45% | 45.52% | 7.26% | 47.26% | gate (ring-clocked), schematic, one-bench runs |
+| Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | no figure: the transistor run slipped to 31 ring edges in a cycle and the bench stopped | no figure: the code search lost the ring at band 16 | no figure: the settling run stopped with a vanishing time step in the converter | loop, schematic |
+| Largest injection correction after settling (edge_error) | at most 5 ps | no figure | no figure | no figure | loop |
+| Largest reference spur at the output (reference_spur) | at most -35 dBc | no figure | no figure | no figure | loop |
+| Power from both supplies at 3.2 GHz (power) | at most 30 mW, tt | no figure (23.4 mW in a 3-cycle run of the bench at tt, outside CI) | | | loop |
+| Model against transistors after a phase step (model_agreement) | at most 20% | no figure (99.5% in the same 3-cycle run) | | | loop |
+| Integrated jitter, 100 kHz to 50 MHz at 3.2 GHz (jitter) | at most 5 ps, tt | 1.63 ps (1.62 random, 0.23 deterministic) | | | model bench, an estimate from device noise and simulated sensitivities |
+| Relock from standby (relock) | at most 16 cycles | not measured | not measured | not measured | model bench: start-up on the RTL never opened the gate |
+| Ratio change settled (ratio_change) | at most 32 cycles | not measured | not measured | not measured | model bench, as relock |
+| Narrowest pulse in a ratio change (ratio_change_pulse) | at least 45% | not measured | not measured | not measured | model bench, as relock |
+| Standby current, stretch (standby_current) | at most 100 uA | 800 uA | not measured | 1170 uA | model bench; the logic's 19.5 uA (tt) is an estimate from Yosys and Liberty |
+| Failed cases of the logic bench (logic_failures) | 0 | 8 of 20 | | | logic bench, RTL with the model |
+| Cases of the logic bench (logic_cases) | at least 8 | 20 | | | logic bench |
+| Unknown outputs after reset (reset_unknowns) | 0 | 0 | | | logic bench, Icarus |
+| Flow rows (route_violations, setup_slack, hold_slack) | | not built | | | |
 
 Notes on the runs:
 
-- The divider and gate figures come from the whole `signoff run` of an earlier commit whose divider, counter, gate and buffer circuits are the ones here.
-- The 12 mismatch samples of the converter ran one at a time in ngspice, from the sample deck that signoff writes, with its seed set to each sample's number.
-- The ff loop run was made before the loop deck allowed 40 Newton iterations a time point. The ss run carries that option.
-- The restart bench ran before two inverters were added at the input of pulse_gen, which moves the injection about 60 ps later at tt.
-- The ss spur meets its limit by 0.2 dB, and at ss the align code sits at 482 of 511, 20 ps from the end of its range.
+- In the CI run out_gate's second latch had a clock pair of its own. That pair stopped 54 of the ring bench's runs at tt with a vanishing time step, which voided the tt range figures, so it was reverted. The ring figures at tt above and the gate row come from `signoff sim` one bench at one corner on the reverted out_gate (ring at tt: 0 failed runs, 19.5 CPU minutes; gate at tt, ss, ff: 6.2, 6.0 and 8.3 CPU minutes). With the pair the gate bench gave 46.19, 21.96 and 48.12% in the CI run.
+- The model bench's ss run stopped at its wake-up deck with a vanishing time step, so it printed no standby or scenario figures at ss.
+- The model bench reads the converter's sign flip at 4.84, 8.05 and 6.20 ps (tt, ss, ff) from its own short transfer-curve run, against 0.22, 0.19 and 0.12 ps on the p2d bench. The two benches drive the converter differently, and the difference is not explained yet.
+- The stretch row relock_fast (8 cycles) gates nothing and is not measured either.
 
-Other figures of the same benches: the division chain divides correctly up to 7.6, 6.5 and 10.9 GHz at its input (tt, ss, ff), its first divided edge after a reset comes at ring edge 32 at every corner, and cml2cmos with the counter runs to 1750 MHz at tt against 1468 MHz for the top band divided by four (1500 against 1060 MHz at ss, 3250 against 2068 MHz at ff). The converter's Vernier step is 3 ps at tt, its decision latency 459 ps and its energy 1.8 pJ a conversion. The output swing is 473 mV single-ended at tt and 482 mV at ss. The ring reaches 3.2 GHz at band 21 (tt), 40 (ss) and 9 (ff), where the ring core, replica and DAC draw 7.0, 8.1 and 6.5 mW.
+Other figures of the same runs: the ring's tap swing at the 3.2 GHz code is 113, 97 and about 122 mV single-ended (ring bench at tt, ss and ff), far under the replica's 350 mV. The converter's Vernier step is 2.8, 4.1 and 2.7 ps (p2d bench), its latency 520, 760 and 366 ps and its energy 2.3, 2.0 and 2.6 pJ a conversion, and the PFD's outputs fall within 0.94 to 1.3 ps of each other. The model bench finds the 3.2 GHz code at band 22, 41 and 9, a fine gain of 65, 58 and 78 ppm a code, k of 1.04, 1.02 and 1.29 at the trimmed code, a chain latency of 401, 541 and 304 ps, and a ring that speeds up by 1010 ppm/K at tt. The tails wake in 214 ns at tt and 421 ns at ff.
 
-The model, the logic bench, the reset test, the flow, the jitter estimate, relock and ratio change are not built yet and have no figures.
+## CI time
+
+CI ran once, on a clean clone of commit d0a4575 on eight cores, and took 104 minutes of wall time. Its signoff verdict was SIGNOFF FAIL, on the range rows at tt (the out_gate clock pair, since reverted) and on power (the loop bench stopped at tt, since changed to print its figures). CPU minutes of each run, as printed by CI:
+
+| Bench | tt | ss | ff | Mismatch samples at tt |
+|---|---|---|---|---|
+| loop | not printed (about 108 minutes of wall) | not printed (stopped in its code search) | not printed (stopped in its settling run) | |
+| model | 20.7 | 18.3 (stopped at the wake-up deck) | 22.7 | |
+| ring | 10.7 (54 runs stopped; 19.5 on the reverted out_gate) | 27.8 | 19.1 | |
+| p2d | 3.7 | 3.8 | 3.8 | 3.8 to 4.2 each, 47.7 in all |
+| divider | 7.9 | 7.6 | 9.0 | |
+| gate | 6.8 | 6.4 | 8.3 | |
+| logic | 4.3 | | | |
+
+The runs that printed their CPU add up to 229 minutes. The loop bench printed none, because it stopped before its last line. It now prints its CPU on a failure too. The converter bench fell from about 250 CPU minutes in all to 59, and the loop bench now sets CI's wall time.
 
 ## Closed loop
 
-A run of the whole transistor loop at 200 time steps a ring cycle costs about 40 ms of CPU a time step for its 1450 devices, so the 20 reference cycles first planned would take well over an hour at each corner. We therefore use the two-run form of the specification. The loop bench (`scripts/loop_bench.py`) runs, at each corner:
+A run of the whole transistor loop at 200 time steps a ring cycle costs about 40 ms of CPU a time step, so the loop bench (`scripts/loop_bench.py`) uses the specification's two-run form at every corner:
 
-1. Short runs of the ring with its real loads that search the band and fine codes for 3.2 GHz, and a run of align_delay alone for its step.
-2. A restart of the oscillator and divider section at those codes: the ring is held, the dividers and counter are reset, the ring is released at a reference edge and injected for five cycles. The refd-to-div time at the last edge sets the align code, and the free-running period before the last injection trims the fine code.
-3. Ten reference cycles of the whole IP on transistors, with the tracking logic (`rtl/pemtick_track.sv`) in d_cosim, started in lock from every node voltage of the restart, with the reference delayed by 10 ps from the second edge on.
+1. Short runs of the ring with its real loads search band and fine for 3.2 GHz, and a run of align_delay gives its step.
+2. A restart of the oscillator and divider section at those codes: the ring is held, the dividers and counter are reset, the ring is released at a reference edge and injected for five cycles. The refd-to-div time at the last edge sets align, and the free-running period trims fine. A converter-alone run replays the last timing with the PFD reset, and its state starts the transistor run, so conversion 0 does not start from a balanced latch.
+3. Side by side, as two ngspice processes: the settling run, with the oscillator and dividers as phase models fitted at the corner and bias, pulse_gen, align_delay, the converter and the tracking logic on transistors and in d_cosim, 64 reference cycles from a 40 ps phase error with fine four steps off; and the transistor run, ten reference cycles of the whole IP started in lock one fine step off its trim, with a phase step at a known edge.
 
-It prints `locked` (1 only when the ring makes 32 edges in each of the last 8 cycles, the logic's lock flag is high at the end and every injection in the last 4 cycles corrects less than 15 ps), the edge error, spur and power over the last 8 cycles, the correction at the stepped edge and its sign, and the CPU minutes. At tt it took 55.8 CPU minutes, and the reference delayed by 10 ps at its second edge was pulled back by a correction of -15.0 ps. Its sign is right, but it is larger than the step, so one injection there overcorrects by about half. At ss it took 56.6 CPU minutes, and at ff 62.8.
+locked is 1 only when both runs hold lock, the transistor run makes 32 ring edges in every cycle and corrects the step with the right sign. Edge error and spur are the worse of the two runs after settling, each run's figures are printed under its own name, beside the output's peak-to-peak time-interval error over a reference cycle (`tie_pp_ps`). The bench also writes the model's parameters from its own runs and prints the model's answer to the same phase step (`model_error_pct`). The tracking logic in the loop deck is still `rtl/pemtick_track.sv`, because `pemtick_ctrl`'s own testbench was not yet passing when the bench was built.
 
-Halving the time step (`make loop-half-step`, before the pulse_gen change) moved the edge error at tt from 0.59 ps to 0.47 ps, within the 0.2 ps that the plan allows. The spur moved by 0.05 dB and the correction at the stepped edge by 0.2 ps.
+In the CI run the restart at N = 32 read -412 ps at tt and -483 ps at ff at mid align code, so the null lay outside the align line and both runs started at code 0 with locked forced to 0. The restart runs at the tuning deck's fine code, where the section is about 1% fast (1136 against its own trim of 973 at tt), and it settles one ring period off. At tt the transistor run then slipped to 31 ring edges in one cycle, and the bench stopped on it instead of printing locked = 0, so no figure of the loop was judged. The bench now prints its power and corrections in that case and names the figures it cannot give. At ss the code search lost the ring at band 16, with the out_gate clock pair that was later reverted, and at ff the settling run stopped with a vanishing time step at the converter's mux (`xp2d.start4`). The loop rows therefore stand in `signoff/pending`, and the tt loop bench took about 108 of its 110 minutes of wall time.
 
-The settling run (`scripts/settling_run.py`, `make settling`) replaces the oscillator and the division chain with phase models fitted at the corner, and keeps bias, pulse_gen, align_delay, the converter and the logic on transistors and in d_cosim. The oscillator model takes its frequency and fine-code gain from the ring runs of step 1. Its injection strength and null come from a transistor run of the restarted section with the reference stepped by 40 ps, and the divider model takes the chain's latency from the same run. It starts in lock with the reference 40 ps late from the second edge and the fine code 4 above its best value, and runs 200 reference cycles. At tt (37.9 CPU minutes, with 5.3 more for the fitting run) the fitted injection removes 1.04 of a phase error in one pulse, its null lies 41.9 ps after the pulse centre and the chain's latency is 400 ps. The loop locks from cycle 6 and brings the fine code from 987 to its best value 983 by cycle 42. After that the fine code cycles over 982 to 984 with a period of 48 reference cycles, and the edge error over the last 8 cycles is 1.22 ps. Its spur counts phase modulation only, because the model has no amplitude. It is run at tt alone and its figures are not yet part of the loop bench, so the edge error and spur rows still rest on the ten-cycle transistor run.
+The earlier claim that the stepped edge overcorrects by half is withdrawn. The -15 ps at that edge came from the decaying restart transient, and the injection fitted at tt gives k of 0.98 to 1.04.
 
-The restart bench (`scripts/restart_bench.py`, `make restart`) restarts the section with the converter once for each state of the two cml_div2. Each run forces the divider state with .ic, checks that the dividers hold it while rst is still low, then asserts rst with the ring held and releases the ring at a reference edge. At tt (69 CPU minutes) every state gave its first divided edge at ring edge 32, 410 ps from that ring edge to div, and the same first three readings: sign 1 and magnitude 6 at a refd-to-div time of 92 ps, sign 1 and magnitude 6 at 35 ps, and sign 1 and magnitude 2 at 1.1 ps. The first two readings saturate because the ring's first period after release runs 415 ps and the next few 313 to 322 ps, against 312.4 ps in lock. The retiming of the release that should remove this is not built yet.
+## Model and jitter
+
+`pemtick/model.py` follows the loop edge by edge: ring edges from the tuning curve measured at the corner, a phase correction at each injection from the fitted correction against error, the dividers' count from the restart with their latency, and the converter's offset, stage thresholds and latency. The RTL itself closes the loops under cocotb (`pemtick/cocotb_*.py`). The model bench (`scripts/model_bench.py`) measures its parameters at the corner through signoff's header and netlist and writes them as `parameters.json` in its run folder: the tuning curve at eight bands with the fine gain and the temperature coefficient, the injection's correction from a restarted section stepped by several phase errors, the converter's transfer curve, the chain latency, the wake-up times and the standby current.
+
+Random jitter is an estimate. The ring's impulse sensitivity comes from charge kicks in one transient, the device noise from `.noise` at the ring's held bias point, and their product gives the free-running phase noise by source, which the injection shapes as a high-pass with its corner near k f_ref / 2 pi (about 16.5 MHz at tt). At tt the loads give 1.21 ps, the HBTs 0.91 ps, the tail DAC 0.41 ps and the other ring devices 0.40 ps of the 1.62 ps random figure. The deterministic part, 0.23 ps rms, comes from the model's skip pattern and fine limit cycle in lock over 2000 cycles. The row takes the two in quadrature. Because only the held bias point converges in `.noise`, the tail, bias and replica sources are weighted by the switched share of the cycle, and stages 2 and 3 are taken to have stage 1's sensitivity.
+
+![Phase noise by source, model bench at tt](doc/phase_noise.png)
+
+`doc/phase_noise.png` is made by `scripts/plot_phase_noise.py` from the model bench's run at tt in the session that built it (build/modelbench/tt-1), and `doc/tuning_curves.png` by `scripts/plot_tuning.py` from ring bench runs at tt, ss and ff on the circuits of commit 4e347c4. The lock transient plot (`scripts/plot_lock.py`) waits for a loop run that locks.
+
+![Tuning curves, ring bench at tt, ss and ff](doc/tuning_curves.png)
+
+## Logic
+
+`pemtick_ctrl` (`rtl/`, notes and tables in `doc/logic.rst`) has one module for each function: sequencer, band search, tracking integrator, lock detection, lost reference, code store and registers. It is Verilator -Wall clean and Yosys maps it with no latch (4876 cells, 622 flip-flops, 73600 um2 of cells at tt). Its behavioural testbench (`make -C rtl ctrl`) passes 95 of 95 checks. The logic bench (`scripts/logic_bench.py`) runs 20 self-checking cases under cocotb with the model and the typical case `tests/cases/typical_parameters.json`, generated by `scripts/make_typical_case.py` from the model bench's tt run. Eight cases still fail, listed in `signoff/pending`, among them a relock from standby of 40 cycles, because the tails need 214 to 256 ns to wake at tt.
 
 ## Set-up
 
-The project needs the machine's ngspice 45, Icarus Verilog 13, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything still failing stands in `signoff/pending`.
+The project needs the machine's ngspice 45, Icarus Verilog 13, Verilator, Yosys, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt` (cocotb among them), and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything still failing stands in `signoff/pending`.
 
 On a fresh machine, from the repository's root:
 
 ```
-make loop     # the whole transistor loop at typical, printing its figures
+make loop     # the loop bench at typical, printing its figures
 make test     # the project's own tests, then signoff run on every configuration (what CI runs)
 ```
 
-`make bench-NAME` runs one bench (ring, divider, p2d, align, gate, bias, pulse, loop, restart, settling) at the typical corner. `make loop-half-step` repeats the loop with half the time step, `make restart` runs the restart bench and `make settling` the settling run. These three are not part of CI.
+`make bench-NAME` runs one bench (ring, divider, p2d, align, gate, bias, pulse, loop, model, logic, injection, restart) at the typical corner. `make loop-half-step` repeats the loop with half the time step and `make restart` runs the restart bench through the release block at tt, ss and ff. These two are not part of CI. The plot scripts run with a Python that has matplotlib.
 
 ## Layout of the repository
 
@@ -85,10 +123,10 @@ make test     # the project's own tests, then signoff run on every configuration
 |---|---|
 | `circuits/` | one subcircuit a block, and the parents `p2d.sp` and `pemtick.sp` |
 | `benches/` | ngspice decks of the block benches |
-| `rtl/` | the tracking logic and its d_cosim wrapper |
-| `scripts/` | the loop, restart and settling benches |
+| `rtl/` | the control logic, the tracking logic of the loop deck, and their d_cosim wrappers |
+| `scripts/` | the loop, model, logic, injection and restart benches, and the plot scripts |
 | `models/` | behavioural oscillator and divider of the settling run |
-| `pemtick/` | measurements shared by the scripts |
+| `pemtick/` | the model, the cocotb harness, and the measurements shared by the scripts |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | unit tests, the RTL testbench and test inputs (`tests/cases/`) |
-| `doc/` | ports, design review and design notes |
+| `tests/` | unit tests, the RTL testbenches, test inputs (`tests/cases/`) and the planted fault |
+| `doc/` | ports, logic, design review, design notes and plots |
