@@ -82,7 +82,7 @@ A run of the whole transistor loop at 200 time steps a ring cycle costs about 40
 2. A restart of the oscillator and divider section at those codes: the ring is held, the dividers and counter are reset, the ring is released at a reference edge and injected for five cycles. The refd-to-div time at the last edge sets align, and the free-running period trims fine. A converter-alone run replays the last timing with the PFD reset, and its state starts the transistor run, so conversion 0 does not start from a balanced latch.
 3. Side by side, as two ngspice processes: the settling run, with the oscillator and dividers as phase models fitted at the corner and bias, pulse_gen, align_delay, the converter and the tracking logic on transistors and in d_cosim, 64 reference cycles from a 40 ps phase error with fine four steps off; and the transistor run, ten reference cycles of the whole IP started in lock one fine step off its trim, with a phase step at a known edge.
 
-locked is 1 only when both runs hold lock, the transistor run makes 32 ring edges in every cycle and corrects the step with the right sign. Edge error and spur are the worse of the two runs after settling, each run's figures are printed under its own name, beside the output's peak-to-peak time-interval error over a reference cycle (`tie_pp_ps`). The bench also writes the model's parameters from its own runs and prints the model's answer to the same phase step (`model_error_pct`). The tracking logic in the loop deck is still `rtl/pemtick_track.sv`, because `pemtick_ctrl`'s own testbench was not yet passing when the bench was built.
+locked is 1 only when both runs hold lock, the transistor run makes 32 ring edges in every cycle and corrects the step with the right sign. Edge error and spur are the worse of the two runs after settling, each run's figures are printed under its own name, beside the output's peak-to-peak time-interval error over a reference cycle (`tie_pp_ps`). The bench also writes the model's parameters from its own runs and prints the model's answer to the same phase step (`model_error_pct`). The converter's offset and stage thresholds in those parameters are design values (0 ps and 3 ps a stage), not measured, because the loop bench does not sweep the converter, and the file's source line says so. The tracking logic in the loop deck is still `rtl/pemtick_track.sv`, because `pemtick_ctrl`'s own testbench was not yet passing when the bench was built.
 
 In the CI run the restart at N = 32 read -412 ps at tt and -483 ps at ff at mid align code, so the null lay outside the align line and both runs started at code 0 with locked forced to 0. The restart runs at the tuning deck's fine code, where the section is about 1% fast (1136 against its own trim of 973 at tt), and it settles one ring period off. At tt the transistor run then slipped to 31 ring edges in one cycle, and the bench stopped on it instead of printing locked = 0, so no figure of the loop was judged. The bench now prints its power and corrections in that case and names the figures it cannot give. At ss the code search lost the ring at band 16, with the out_gate clock pair that was later reverted, and at ff the settling run stopped with a vanishing time step at the converter's mux (`xp2d.start4`). The loop rows therefore stand in `signoff/pending`, and the tt loop bench took about 108 of its 110 minutes of wall time.
 
