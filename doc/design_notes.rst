@@ -118,6 +118,8 @@ Logic
 - The ring was released 8 cycles after ``analog_en`` rose, but the tails need 256 ns to wake at tt (model bench at tt, schematic). With no divided edge, sign and mag held their last zero reading, so lock rose and the gate opened before the ring ran (logic bench, case ``standby_keeps_codes``). The release now waits 27 cycles, and a reading counts only after a divided edge since ``arm`` rose. Relock from standby then takes 40 cycles in the logic bench, against the specification's 16. The tails' wake-up time, not the logic, sets that figure.
 - With the counter rated to 840 MHz in the logic bench's divider model, the count fell as the band rose past the rating, and the binary search read that as a slow band and walked to the top (case ``divider_drops_fast_bands``). Every slow probe is now checked by counting the band above it, and a lower count there is taken as a counting fault. The case passes.
 - Near a fine rail a failed acquisition now steps the band through the code solver, and the solver fails the ratio if fine stays at the rail. Case ``fine_beyond_band_reach`` still fails, because stepping the band with its equal-current fine code leaves the ring as slow as before, and only the counted fine search (about 11500 cycles) moves fine far enough.
+- After a wake-up at +10 K (S6) or a reference lost while the die cooled by 30 K (S2) the ring lies 1 to 3% off, so every reading is full scale with one sign, the difference of a pair is zero, and fine never moved. Align ran to its rail, the reference detector fired, and the same restart repeated. A frequency probe now restarts the ring with fine moved by 32 codes after 12 such readings, doubling while the sign holds and halving when it turns. S2 and R3 (``fine_beyond_band_reach``) now pass, and the wake at +10 K relocks in 118 cycles against the specification's 16 (logic bench). A loss of lock while running does not probe, because the testbench's 2% jump expects the counted fine search there.
+- At N = 24 after 40 K of warming, acquisition's two codes a half stage kept fine cycling over 311, 315 and 319. Near zero it now steps one code a half stage.
 - A step of fine by 26 or 8 codes after eight pairs of readings saturated the same way was tried for the wake-up after a temperature change (S2, S6). No case passed that failed without it, and with 26 codes the first change to N = 20 (R2) failed at 400 cycles instead of settling in 113. The rule was removed. Why the wake after a 10 K change does not relock is not found yet.
 
 Model
@@ -133,6 +135,7 @@ Model bench
 - The ``.noise`` decks of the ring found no operating point from the bias clamp as node sets, because the bias nodes went to NaN. Bounding the search with gmin and source steps failed even from a good start. Every node is now set from the end of the wake-up run with the default search.
 - At the tuning deck's 3.2 GHz code (fine 833) the restarted section ran 0.8% fast, so the first injection run drifted 112 ps a cycle and no null could be fitted. A one-cycle free-running run of the section now trims fine first (fine 708 at tt).
 - ``.options temp`` does not override the header's ``.temp``, so the bench writes a copy of the header for each temperature of the tuning coefficient.
+- In the landing CI run of the previous round the standby deck found no operating point at tt (``xbias.xq1``, time step too small at the first point), and the bench stopped before its jitter figure, so the jitter row went unmeasured. With the enable low the bandgap's off state is a poor start for Newton. The standby deck now starts the ring section's nodes from the wake-up run's first point, which is the same standby state, as node sets.
 - The transistors draw 815 uA in standby at tt, against the 100 uA stretch row. The TSPC counter draws 667 uA while it is reset with its clock stopped, and align_delay 137 uA because ref still toggles it. The counter's cause is not found yet. Gating ref in standby would remove align_delay's share.
 - The random jitter estimate weights the tail DAC, bias and replica by the switched share of the cycle, and the loads, HBTs and next stages by the whole cycle, because only the held bias point could be simulated. Stages 2 and 3 are taken to have stage 1's sensitivity.
 - The planted circuit fault narrows the bias block's injection reference from 24 to 2 um. Every pulse then corrects 2 to 4.5 ps whatever the error, the injection fit stops with no stable null, and no jitter figure is printed, so the row goes unmeasured rather than past its limit. A crash is no catch, so the fault is not entered yet.

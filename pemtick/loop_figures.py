@@ -30,6 +30,20 @@ def refd_to_div(time, refd, div, after, vdd):
     return div_edges[0] - refd_edges[0]
 
 
+def fine_trim(ring_edges, start, stop, fine, target_period, gain_hz_per_code, minimum=10):
+    """Fine code that brings a free-running ring to target_period, from its rising edges between start
+    and stop, and the period it ran at. The fine code raises the frequency."""
+    edges = np.asarray(ring_edges, dtype=float)
+    edges = edges[(edges > start) & (edges < stop)]
+    if edges.size < minimum:
+        raise ValueError(f"{edges.size} free-running ring edges where {minimum} are needed")
+    if gain_hz_per_code <= 0 or target_period <= 0:
+        raise ValueError("the fine gain and the target period must be positive")
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    code = fine + int(round((1 / target_period - 1 / period) / gain_hz_per_code))
+    return code, float(period)
+
+
 NEEDED = ("time", "v(ref)", "v(op2)", "v(on2)", "v(inj_p)", "v(inj_n)", "v(clk_p)", "v(clk_n)", "v(locked_l)", "i(vvcc)", "i(vvdd)")
 
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pemtick import measure, settling  # noqa: E402
-from pemtick.loop_figures import (injection_centres, loop_figures, model_error, refd_to_div,  # noqa: E402
+from pemtick.loop_figures import (fine_trim, injection_centres, loop_figures, model_error, refd_to_div,  # noqa: E402
                                   step_response, tie_pp)
 from pemtick.netlist import bits, top_cell  # noqa: E402
 from pemtick.raw import read_operating_point, read_raw  # noqa: E402
@@ -24,14 +24,16 @@ RATIO = 32
 T_REF = 10e-9
 T_RING = T_REF / RATIO
 FIRST_EDGE = 2e-9                # first reference edge of the restart run
-SETTLE_CYCLES = 5                # injected cycles before the snapshot
+SETTLE_CYCLES = 3                # injected cycles before the snapshot
 SNAPSHOT_AFTER_EDGE = 3e-9       # ref is high, the conversion is over
-LOOP_CYCLES = 10
-STEP_CYCLE = 5                   # edges 0 to 4 carry the start-up transient and give the baseline
+TRIM_START = 2e-9                # the ring runs slow for about ten periods after hold falls
+TRIM_STOP = 7e-9
+LOOP_CYCLES = 8
+STEP_CYCLE = 4                   # edges 0 to 3 carry the start-up transient and give the baseline
 PHASE_STEP = 10e-12              # kept under the loss-of-lock reading so the step shows one clean correction
 FINE_OFFSET = 1                  # the transistor run starts one fine step above its trim
 WINDOW = LOOP_CYCLES - STEP_CYCLE - 1
-HOLD = 4
+HOLD = LOOP_CYCLES - STEP_CYCLE - 1   # cycles after the step correction, over which edge_error is taken
 CONVERTER_STEP = 5e-12
 CONTROLS = {"ref", "skip", "hold", "rst", "mod0", "mod1", "gate_en", "en", "vcc", "vdd", "vss"}
 BAND_BITS, FINE_BITS, ALIGN_BITS = 6, 11, 9
@@ -197,8 +199,9 @@ class Bench:
         ]) for start in starts]
         waves = self.run_either("ring", decks)
         edges = measure.crossings(waves["time"], waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
+        # Four edges after the release transient, because a low band at ss makes only four or five
         edges = edges[edges > 2.5e-9]
-        if len(edges) < 6:
+        if len(edges) < 4:
             raise BenchError(f"ring did not oscillate at band {band}, fine {fine}")
         return 1.0 / np.mean(np.diff(edges))
 
@@ -326,13 +329,28 @@ class Bench:
             '.model track d_cosim(simulation="ivlng" sim_args=["./track.vvp"])',
         ])
 
-    def restart(self, band, fine, align):
+    def section_trim(self, band, fine, gain):
+        """Fine code that puts the section's own free-running ring on 3.2 GHz. The tuning decks carry
+        lighter loads than the section (at tt the section ran 1% fast at the tuning code, which injection
+        cannot pull back, so the ring slipped), so the code is trimmed from the free-running cycle after a
+        release at one reference edge."""
+        waves, edges, _, _, _ = self.restart(band, fine, ALIGN_MID, name="trim", cycles=0,
+                                             stop_after=TRIM_STOP, saved=("op2", "on2"))
+        time = waves["time"]
+        ring = measure.crossings(time, waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
+        trimmed, period = fine_trim(ring, edges + TRIM_START, edges + TRIM_STOP, fine, T_RING, gain)
+        if not 0 <= trimmed < 1 << FINE_BITS:
+            raise BenchError("the section's free-running frequency lies outside the fine range")
+        return trimmed, period
+
+    def restart(self, band, fine, align, name="restart", cycles=SETTLE_CYCLES, stop_after=SNAPSHOT_AFTER_EDGE,
+                saved=None):
         """The common restart of the oscillator and divider section, injected for a few cycles, ending in a
         snapshot of every node. The section is the IP less the converter, whose inputs get a kit inverter each."""
         ports, body = top_cell()
-        edges = [FIRST_EDGE + k * T_REF for k in range(SETTLE_CYCLES + 1)]
-        snapshot = edges[-1] + SNAPSHOT_AFTER_EDGE
-        window = edges[-1] - 2.5e-9
+        edges = [FIRST_EDGE + k * T_REF for k in range(cycles + 1)]
+        snapshot = edges[-1] + stop_after
+        window = max(edges[-1] - 2.5e-9, 0.0)
         fall = [(0, 1), (FIRST_EDGE - 0.5e-9, 1), (FIRST_EDGE - 0.47e-9, 0)]
         ref_points = [(0.0, 0)]
         for edge in edges:
@@ -352,15 +370,16 @@ class Bench:
             self.driven("hold", start),
             self.driven("rst", fall),
             self.bias_clamp(),
+            *([".save " + " ".join(f"v({net})" for net in saved)] if saved else []),
             f".tran {self.step:.4e} {snapshot:.6e} {window:.6e} {self.step:.4e}",
             ".control",
             "set filetype=binary",
             "run",
-            "write restart.raw",
+            f"write {name}.raw",
             ".endc",
             ".end",
         ]) for start in starts]
-        waves = self.run_either("restart", decks)
+        waves = self.run_either(name, decks)
         return waves, edges[-1], snapshot, ports, body
 
     def converter_reset(self, waves, snapshot):
@@ -591,8 +610,11 @@ def main():
     print(f"fine_gain_khz = {gain / 1e3:.3f}")
     print(f"align_step_ps = {slope * 1e12:.4f}")
 
-    # RESTART
-    waves, last_edge, snapshot, ports, body = bench.restart(band, fine, ALIGN_MID)
+    # RESTART, at the fine code trimmed on the section's own free-running period
+    trimmed, trim_period = bench.section_trim(band, fine, gain)
+    print(f"trim_period_ps = {trim_period * 1e12:.3f}")
+    print(f"preset_fine_trimmed = {trimmed}")
+    waves, last_edge, snapshot, ports, body = bench.restart(band, trimmed, ALIGN_MID)
     offset = refd_to_div(waves["time"], waves["v(refd)"], waves["v(div)"], last_edge - 1e-9, vdd)
     # A reading beyond the line's range starts both runs at the nearer end of it: the injection still
     # locks the ring, and the runs show what the converter and the logic make of it, but locked stays 0.
@@ -608,11 +630,7 @@ def main():
     time = waves["time"]
     edges = measure.crossings(time, waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
     centres = injection_centres(time, waves["v(inj_p)"], waves["v(inj_n)"])
-    before = edges[edges < centres[-1] - T_RING]
-    if len(before) < 5:
-        raise BenchError("too few ring edges before the last injection of the restart run")
-    period = np.mean(np.diff(before))
-    best = fine + int(round((period - T_RING) / T_RING * (RATIO / T_REF) / gain))
+    best, period = fine_trim(edges, time[0], centres[-1] - T_RING, trimmed, T_RING, gain, minimum=5)
     if not 0 <= best + FINE_OFFSET < 1 << FINE_BITS or not 0 <= best + settling.FINE_OFFSET < 1 << FINE_BITS:
         raise BenchError("the section's free-running frequency lies outside the fine range")
     swing = float(np.max(waves["v(op2)"] - waves["v(on2)"]))

@@ -464,11 +464,12 @@ class Bench:
         ])
         waves = self.run("wake", deck)
         time = waves["time"]
-        self.rest = {}
+        self.rest, self.asleep = {}, {}
         for name, values in waves.items():
             node = name[2:-1] if name.startswith("v(") else name
             if name != "time" and not name.startswith("i(") and "#" not in node and "(" not in node:
                 self.rest[node] = float(values[-1])
+                self.asleep[node] = float(values[0])
         start = measure.crossings(time, waves["v(en)"], self.vdd / 2, "rising")
         if start.size != 1:
             raise BenchError("en did not rise once in the wake-up run")
@@ -502,9 +503,15 @@ class Bench:
 
         body = self.section((), levels, {"ref": ref}, rename=own_supplies)
         supplies = [f"v{supply}_{name} {supply}_{name} 0 {{{supply}}}" for supply, name in blocks]
+        # The bandgap's off state is a poor start for Newton, so the ring section's nodes start from where
+        # the wake-up run found them in standby
+        hints = [(node, value) for node, value in self.asleep.items() if "." in node and node.split(".")[0] in
+                 {instance(line) for line in body.splitlines()}]
         deck = self.head("pemtick standby current") + "\n".join([
             body,
             *supplies,
+            *(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in hints[start:start + 8])
+              for start in range(0, len(hints), 8)),
             ".save " + " ".join(f"i(v{supply}_{name})" for supply, name in blocks),
             f".tran 1e-12 {stop:.6e} 0 50e-12",
             self.control("run", "write standby.raw"),

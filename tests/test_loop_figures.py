@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pemtick.loop_figures import loop_figures, model_error, refd_to_div, step_response, tie_pp
+from pemtick.loop_figures import fine_trim, loop_figures, model_error, refd_to_div, step_response, tie_pp
 
 F_REF = 100e6
 RATIO = 32
@@ -182,3 +182,28 @@ def test_model_error_refuses_a_short_or_missing_response():
         model_error([-5e-12], [-6e-12, -1e-12], 10e-12)
     with pytest.raises(ValueError):
         model_error([None, -5e-12], [-6e-12, -1e-12], 10e-12)
+
+
+def test_fine_trim_moves_a_fast_ring_down_and_a_slow_one_up():
+    target = 312.5e-12
+    gain = 200e3
+    fast = 2e-9 + 310e-12 * np.arange(30)
+    code, period = fine_trim(fast, 2.1e-9, 11e-9, 1000, target, gain)
+    assert period == pytest.approx(310e-12)
+    # 3.2258 GHz against 3.2 GHz is 25.8 MHz, 129 codes of 200 kHz
+    assert code == 1000 - 129
+    slow = 2e-9 + 315e-12 * np.arange(30)
+    code, _ = fine_trim(slow, 2.1e-9, 11e-9, 1000, target, gain)
+    assert code == 1000 + 127
+
+
+def test_fine_trim_keeps_to_its_window_and_refuses_too_few_edges():
+    edges = np.concatenate([2e-9 + 400e-12 * np.arange(5), 4.5e-9 + 312.5e-12 * np.arange(20)])
+    code, period = fine_trim(edges, 4.4e-9, 11e-9, 900, 312.5e-12, 200e3)
+    assert code == 900 and period == pytest.approx(312.5e-12)
+    with pytest.raises(ValueError):
+        fine_trim(edges, 4.4e-9, 6e-9, 900, 312.5e-12, 200e3)
+    with pytest.raises(ValueError):
+        fine_trim([], 0, 1, 900, 312.5e-12, 200e3)
+    with pytest.raises(ValueError):
+        fine_trim(edges, 4.4e-9, 11e-9, 900, 312.5e-12, -200e3)
