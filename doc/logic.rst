@@ -214,8 +214,9 @@ Acquisition and tracking
 
 A reading is the sign with the number of magnitude stages set, taken as a signed count of half stages with a zero reading worth half a stage of its sign. A reading counts only once a divided edge has come since ``arm`` rose. A flag set by the divided clock and cleared while ``arm`` is low is read on the falling reference edge together with sign and mag, so it costs no reading. Until then the converter still shows its last reading from before the release. The first reading after a release is ignored as well.
 
-- Acquisition skips every second injection. The reading after a skip minus the injected reading before it holds the drift alone, and fine steps by two codes for each half stage of that difference. Align steps from the injected reading by 6 codes a stage (at least 1), applied after the pair so that both readings of a pair see the same refd. The first fine correction comes at the second reading.
+- Acquisition skips every second injection. The reading after a skip minus the injected reading before it holds the drift alone, and fine steps by two codes for each half stage of that difference, or by one code a half stage when the difference is at most two half stages, because two codes there kept a four-code limit cycle going at N = 24. Align steps from the injected reading by 6 codes a stage (at least 1), applied after the pair so that both readings of a pair see the same refd. The first fine correction comes at the second reading.
 - Tracking takes over after four successive zero readings. One injection in eight is skipped. Fine steps by one code only when two successive post-skip readings agree in sign, and a reading taken across a fine step starts a new pair. Align steps by one code from every injected reading, or 6 codes a stage from two stages up.
+- A drift beyond the converter's range gives full-scale readings of one sign whatever the fine code, so the difference of a pair is zero and cannot size a step. After 12 such readings the ring restarts with fine moved that way by 32 codes, the step doubling while the sign holds and halving (to 16 at least) when it turns, and align goes back to its value at the restart. A step past a rail goes to the band step. These probes follow only a wake-up, a ratio change, a lost reference or a band step. A loss of lock while running restarts from codes that tracked the ring until then, and a jump that acquisition cannot follow there is counted again as described under The common restart.
 - Both codes saturate at their rails. The integrator holds while the loop is frozen, overridden, or not released with injection.
 
 Lock and loss of lock
@@ -273,6 +274,8 @@ Timing constants
      - 4096
    * - Failed acquisitions before the fine code is counted again
      - 4
+   * - Full-scale readings of one sign before a frequency probe
+     - 12
 
 Standby current
 ---------------

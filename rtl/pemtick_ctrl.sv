@@ -191,6 +191,7 @@ module pemtick_ctrl
     .live_fine      (track_fine),
     .live_align     (track_align),
     .reading_valid  (reading_valid),
+    .sign           (sign),
     .magnitude      (magnitude),
     .miss           (miss_sync),
     .lost           (lost_sync),

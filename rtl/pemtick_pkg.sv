@@ -60,5 +60,7 @@ package pemtick_pkg;
   localparam int SETTLE_CYCLES   = 256;
   localparam int LOSS_CYCLES     = 4;
   localparam int ACQUIRE_CYCLES  = 4096;               // longest acquisition before a retry
+  localparam int PROBE_READINGS  = 12;                 // full-scale readings before a frequency probe
+  localparam int PROBE_FIRST_STEP = 32;                // fine codes, about the converter's range
 
 endpackage

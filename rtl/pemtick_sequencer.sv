@@ -22,6 +22,7 @@ module pemtick_sequencer
   input  logic [10:0] live_fine,
   input  logic [8:0]  live_align,
   input  logic        reading_valid,
+  input  logic        sign,
   input  logic [2:0]  magnitude,
   input  logic        miss,
   input  logic        lost,
@@ -90,6 +91,11 @@ module pemtick_sequencer
   logic        solve_issued;
   logic        search_issued;
   logic        finish_calibration;
+  logic [3:0]  saturated_count;      // successive full-scale readings of one sign
+  logic        saturated_sign;
+  logic [9:0]  probe_step;           // fine step of the last probe, 0 before the first
+  logic        probe_up;
+  logic        probe_allowed;        // the restart follows a drift that tracking could not see
 
   // NEXT RATIO TO CALIBRATE
   logic       need_calibration;
@@ -124,6 +130,44 @@ module pemtick_sequencer
 
   assign large_reading = magnitude >= 3'd5;
   assign first_cycles  = timer < 12'd16;
+
+  // FREQUENCY PROBE
+  // A drift beyond the converter's range gives full-scale readings of one
+  // sign whatever the fine code, so acquisition cannot size a step. After
+  // PROBE_READINGS of them the ring restarts with fine moved in that
+  // direction, the step doubling while the sign holds and halving when it
+  // turns. Align keeps the code it had at the restart. The count is long
+  // enough for align to walk through a 100 ps null move first. Probes follow
+  // only a wake-up, a ratio change, a lost reference or a band step. A loss of
+  // lock while running restarts from codes that tracked the ring until then,
+  // so a jump that acquisition cannot follow there is counted again instead.
+  logic        probe_due;
+  logic [9:0]  probe_next;
+  logic [11:0] probe_raised;
+  logic [10:0] probe_fine;
+  logic        probe_rail;
+
+  assign probe_due = probe_allowed && saturated_count == 4'(PROBE_READINGS) && mode != MODE_ALIGN;
+
+  always_comb begin
+    if (probe_step == '0)
+      probe_next = 10'(PROBE_FIRST_STEP);
+    else if (saturated_sign != probe_up)
+      probe_next = probe_step > 10'(PROBE_FIRST_STEP / 2) ? probe_step >> 1 : probe_step;
+    else
+      probe_next = probe_step[9] ? probe_step : probe_step << 1;
+  end
+
+  assign probe_raised = {1'b0, live_fine} + {2'b00, probe_next};
+  always_comb begin
+    if (saturated_sign) begin
+      probe_rail = probe_raised >= 12'(FINE_MAX - RAIL_MARGIN);
+      probe_fine = probe_rail ? 11'(FINE_MAX) : probe_raised[10:0];
+    end else begin
+      probe_rail = live_fine <= {1'b0, probe_next} + 11'(RAIL_MARGIN);
+      probe_fine = probe_rail ? 11'd0 : live_fine - {1'b0, probe_next};
+    end
+  end
 
   // DERIVED CONTROLS
   assign strap_load   = state == SEQ_STRAP;
@@ -169,6 +213,11 @@ module pemtick_sequencer
       solve_issued   <= 1'b0;
       search_issued  <= 1'b0;
       finish_calibration <= 1'b0;
+      saturated_count <= '0;
+      saturated_sign <= 1'b0;
+      probe_step     <= '0;
+      probe_up       <= 1'b0;
+      probe_allowed  <= 1'b0;
       store          <= 1'b0;
       mark_failed    <= 1'b0;
       drift_reset    <= 1'b0;
@@ -184,6 +233,19 @@ module pemtick_sequencer
         solve_issued <= 1'b1;
       if (search_start)
         search_issued <= 1'b1;
+
+      // full-scale readings since the restart
+      if (state != SEQ_ACQUIRE) begin
+        saturated_count <= '0;
+      end else if (reading_valid) begin
+        saturated_sign <= sign;
+        if (magnitude != 3'd6)
+          saturated_count <= '0;
+        else if (saturated_count != '0 && sign != saturated_sign)
+          saturated_count <= 4'd1;
+        else if (saturated_count != 4'(PROBE_READINGS))
+          saturated_count <= saturated_count + 4'd1;
+      end
 
       // last good codes
       if (locked && reading_valid && !large_reading && !freeze
@@ -275,6 +337,8 @@ module pemtick_sequencer
               target_fine  <= ready_fine[ratio_request];
               target_align <= stored_align[ratio_request];
               target_mode  <= MODE_ACQUIRE;
+              probe_step   <= '0;
+              probe_allowed <= 1'b1;
               state        <= SEQ_RESTART;
             end
           end
@@ -309,9 +373,10 @@ module pemtick_sequencer
             solve_issued <= 1'b0;
             timer        <= '0;
             if (solve_ok) begin
-              band        <= result_band;
-              target_fine <= result_fine;
-              state       <= SEQ_RESTART;
+              band          <= result_band;
+              target_fine   <= result_fine;
+              probe_allowed <= 1'b1;
+              state         <= SEQ_RESTART;
             end else begin
               mark_failed <= 1'b1;
               if (calibrating)
@@ -371,17 +436,34 @@ module pemtick_sequencer
               else
                 state <= SEQ_HALT;
             end
+          end else if (probe_due) begin
+            timer        <= '0;
+            probe_step   <= probe_next;
+            probe_up     <= saturated_sign;
+            target_mode  <= MODE_ACQUIRE;
+            if (probe_rail) begin
+              solve_band   <= band;
+              solve_fine   <= probe_fine;
+              solve_offset <= 2'd0;
+              state        <= SEQ_SOLVE;
+            end else begin
+              target_fine <= probe_fine;
+              state       <= SEQ_RESTART;
+            end
           end else if (near_rail && mode != MODE_ALIGN && !first_cycles) begin
             solve_band   <= band;
             solve_fine   <= live_fine;
             solve_offset <= 2'd0;
-            target_align <= live_align;
+            if (saturated_count == '0)
+              target_align <= live_align;
             target_mode  <= MODE_ACQUIRE;
             state        <= SEQ_SOLVE;
           end else if (locked && mode == MODE_TRACK) begin
             timer          <= '0;
             attempts       <= '0;
             searched_again <= 1'b0;
+            probe_step     <= '0;
+            probe_allowed  <= 1'b0;
             if (calibrating) begin
               state <= SEQ_CAL_SETTLE;
             end else begin
@@ -463,11 +545,13 @@ module pemtick_sequencer
             else
               state <= SEQ_RUN;
           end else if (miss || lost || timer == 12'(LOSS_CYCLES - 1)) begin
-            target_fine  <= good_fine;
-            target_align <= good_align;
-            target_mode  <= MODE_ACQUIRE;
-            timer        <= '0;
-            state        <= SEQ_RESTART;
+            target_fine   <= good_fine;
+            target_align  <= good_align;
+            target_mode   <= MODE_ACQUIRE;
+            probe_step    <= '0;
+            probe_allowed <= miss || lost;
+            timer         <= '0;
+            state         <= SEQ_RESTART;
           end
         end
 

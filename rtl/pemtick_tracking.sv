@@ -85,7 +85,10 @@ module pemtick_tracking
       fine_step    = 11'd1;
       fine_step_up = sign;
     end else begin
-      fine_step    = {4'd0, difference_size, 1'b0};                          // two codes a half stage
+      // One code a half stage near zero, because the zero stage spans 6 ps
+      // and two codes there kept a limit cycle of four codes going at N = 24.
+      fine_step    = difference_size <= 6'd2 ? {5'd0, difference_size}
+                                            : {4'd0, difference_size, 1'b0};  // two codes a half stage
       fine_step_up = !difference_negative;
     end
   end
