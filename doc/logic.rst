@@ -198,7 +198,7 @@ After reset the sequencer waits for ``enable``, raises ``analog_en`` and gives t
 - If the settled fine code lies more than half a band from 1024, the band is stepped once towards it, the fine code is counted again at the new band, and acquisition runs again from the align already found.
 - Band, fine and align are stored for the ratio.
 
-Once every ratio is done the drift is set to 1.0, the requested ratio is restarted, and the gate opens after lock. Start-up took 57021 reference cycles to the open gate in the testbench, and every stored code lay within 60 ppm of N times the reference. A second device whose targets for N = 20 and 28 lie midway between two bands calibrated both within 26 ppm. A third, whose fine DAC has half the gain that the logic assumes, found band 7 for N = 20, stepped once to band 8 and stored every ratio within 27 ppm.
+Once every ratio is done the drift is set to 1.0, the requested ratio is restarted, and the gate opens after lock. Start-up took 56650 reference cycles to the open gate in the testbench, and every stored code lay within 60 ppm of N times the reference. A second device whose targets for N = 20 and 28 lie midway between two bands calibrated both within 26 ppm. A third, whose fine DAC has half the gain that the logic assumes, found band 7 for N = 20, stepped once to band 8 and stored every ratio within 27 ppm.
 
 With ``test_preset`` high the logic skips all of this. It stores the strap codes as the calibration of ``test_ratio``, holds ``arm``, ``inj_en`` and ``analog_en`` high from reset, tracks from the strap codes and opens the gate after lock, 10 cycles after reset in the testbench. The other ratios are calibrated when first requested.
 
@@ -207,7 +207,7 @@ The common restart
 
 Every restart takes the same step. The gate closes, ``arm`` falls for 4 cycles while the integrator loads its codes and the lost-reference detector and the lock detector clear, and ``arm`` rises on a falling edge. The release block then frees the ring at the next rising edge.
 
-An acquisition fails when a reference edge goes missing (the divided clock slipped) or when 4096 cycles pass without lock. After four failures in a row the gate stays closed, injection stops and the fine code is counted again at the present band, as at start-up. Four more failures mark the ratio failed. A failed acquisition with fine within 1% of a rail goes to the band step described under Fine near a rail instead. In the testbench a sudden 2% shift of a locked ring went this way and locked again after 11741 cycles within 75 ppm.
+An acquisition fails when a reference edge goes missing (the divided clock slipped) or when 4096 cycles pass without lock. After four failures in a row the gate stays closed, injection stops and the fine code is counted again at the present band, as at start-up. Four more failures mark the ratio failed. A failed acquisition with fine within 1% of a rail goes to the band step described under Fine near a rail instead. In the testbench a sudden 2% shift of a locked ring went this way and locked again after 11732 cycles within 75 ppm.
 
 Acquisition and tracking
 ------------------------
@@ -236,16 +236,16 @@ Standby
 
 Writing standby closes the gate, then 2 cycles later drops ``inj_en``, ``arm`` and ``analog_en``, and a cycle after that holds the gated clock high. The code store, the drift value and the register block are kept. Clearing standby restarts the clock, raises ``analog_en`` for 27 cycles and runs the common restart with the codes of the requested ratio with the drift applied.
 
-The drift value is the live tail current over the stored one for the ratio in use, band steps included, updated all the time while in lock. The tail current is taken as proportional to (16 + band)(11776 + fine), from the tail DAC's 16 fixed and 1 to 63 switched units and its fine range of 0.92 to 1.08. Between requests the code store multiplies every ratio's stored current by the drift and solves for band and fine, so a wake-up or a ratio change waits for no arithmetic. Each multiply and divide takes 54 cycles, one bit a cycle, so that no path between flip-flops holds more than one adder, and a round of the drift and the four ratios takes about 500 cycles.
+The drift value is the live tail current over the stored one for the ratio in use, band steps included, updated all the time while in lock. The tail current is taken as proportional to (16 + band)(11776 + fine), from the tail DAC's 16 fixed and 1 to 63 switched units and its fine range of 0.92 to 1.08. Between requests the code store multiplies every ratio's stored current by the drift and solves for band and fine, so a wake-up or a ratio change waits for no arithmetic. Each multiply and divide takes 54 cycles, one bit a cycle, so that no path between flip-flops holds more than one adder, and a round of the drift and the four ratios takes about 500 cycles. A drift of 1.0 leaves every code as stored, so setting it at the end of calibration makes the stored codes of every ratio ready at once, and a change requested right after start-up does not wait for a round. A stored fine code within 1% of a rail is the exception and waits for the solver, which steps its band.
 
-With the ring 0.3% faster than at calibration the drift read 32668 against 32768 / 1.003 = 32670. A further 0.1% shift during standby was corrected at the second reading after the release, and the gate opened 51 cycles after the write that cleared standby. With the ring unchanged the ring was released 34 cycles after the write (wake-up flag, tails, selection, restart hold) and the gate opened 6 cycles after the release.
+With the ring 0.3% faster than at calibration the drift read 32668 against 32768 / 1.003 = 32670. A further 0.1% shift during standby was corrected at the second reading after the release, and the gate opened 52 cycles after the write that cleared standby. With the ring unchanged the ring was released 34 cycles after the write (wake-up flag, tails, selection, restart hold) and the gate opened 6 cycles after the release.
 
 The wait for the tails is set by their wake-up time of 256 ns at tt from the model bench (schematic), with a quarter to spare for the other corners. The relock from standby can therefore not meet 16 reference cycles while the tails take that long. The logic bench (edge-by-edge model with the typical parameters at tt) measured 40 cycles from the wake-up write to the settled loop.
 
 Ratio change
 ------------
 
-A write of a new ratio closes the gate, lowers ``arm``, sets the modulus while the dividers are held, loads the new ratio's codes with the drift applied, and restarts. The gate reopens after lock. A request for a failed ratio is ignored, and a request for a ratio not yet calibrated first calibrates every missing ratio with the gate closed. In the testbench the change from N = 32 to N = 24 started 92 ppm from the target and opened the gate 13 cycles after the write.
+A write of a new ratio closes the gate, lowers ``arm``, sets the modulus while the dividers are held, loads the new ratio's codes with the drift applied, and restarts. The gate reopens after lock. A request for a failed ratio is ignored, and a request for a ratio not yet calibrated first calibrates every missing ratio with the gate closed. In the testbench the change from N = 32 to N = 24 started 92 ppm from the target and opened the gate 13 cycles after the write. The logic bench settled the first change to N = 20 in 13 cycles, right after a start-up with N = 32 midway between two bands.
 
 Fine near a rail
 ----------------

@@ -62,6 +62,7 @@ module pemtick_code_store
   logic        request;              // solve request waiting for the refresh to end
   logic        drift_fresh;          // drift taken in this round of refreshes
   logic        stale;                // the ratio or the drift changed during its refresh
+  logic        fresh;                // a refresh result still holds at its end
 
   // STORE
   always_ff @(negedge clk or negedge rst_n) begin
@@ -154,6 +155,8 @@ module pemtick_code_store
   assign fine_high    = !fine_full[22] && fine_full >= 23'(FINE_MAX - RAIL_MARGIN);
   assign fine_clamped = fine_full[22] ? 11'd0 : |fine_full[21:11] ? 11'd2047 : fine_full[10:0];
 
+  assign fresh = !stale && !drift_reset && !(store && store_ratio == refresh_ratio);
+
   // SOLVER
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -189,10 +192,19 @@ module pemtick_code_store
         if (background && store_ratio == refresh_ratio)
           stale <= 1'b1;
       end
+      // A drift of 1.0 solves every stored code to itself, so the stored
+      // codes are ready at once instead of a round later. A code near a rail
+      // is left to the solver, which steps its band.
       if (drift_reset) begin
-        drift       <= 16'(DRIFT_ONE);
-        ready_valid <= '0;
-        stale       <= background;
+        drift <= 16'(DRIFT_ONE);
+        stale <= background;
+        for (int r = 0; r < 4; r++) begin
+          ready_band[r]  <= stored_band[r];
+          ready_fine[r]  <= stored_fine[r];
+          ready_ok[r]    <= 1'b1;
+          ready_valid[r] <= valid[r] && stored_fine[r] > 11'(RAIL_MARGIN)
+                            && stored_fine[r] < 11'(FINE_MAX - RAIL_MARGIN);
+        end
       end
 
       case (state)
@@ -237,8 +249,10 @@ module pemtick_code_store
         SOLVER_DIVIDE:
           if (band_work > 7'd63) begin
             if (background) begin
-              ready_ok[refresh_ratio]    <= 1'b0;
-              ready_valid[refresh_ratio] <= !stale && !drift_reset && !(store && store_ratio == refresh_ratio);
+              if (fresh) begin
+                ready_ok[refresh_ratio]    <= 1'b0;
+                ready_valid[refresh_ratio] <= 1'b1;
+              end
               refresh_ratio <= refresh_ratio + 2'd1;
               drift_fresh   <= drift_fresh && refresh_ratio != 2'd3;
             end else begin
@@ -262,10 +276,12 @@ module pemtick_code_store
             state      <= SOLVER_DIVIDE;
           end else begin
             if (background) begin
-              ready_band[refresh_ratio]  <= band_work[5:0];
-              ready_fine[refresh_ratio]  <= fine_clamped;
-              ready_ok[refresh_ratio]    <= !fine_low && !fine_high;
-              ready_valid[refresh_ratio] <= !stale && !drift_reset && !(store && store_ratio == refresh_ratio);
+              if (fresh) begin
+                ready_band[refresh_ratio]  <= band_work[5:0];
+                ready_fine[refresh_ratio]  <= fine_clamped;
+                ready_ok[refresh_ratio]    <= !fine_low && !fine_high;
+                ready_valid[refresh_ratio] <= 1'b1;
+              end
               refresh_ratio <= refresh_ratio + 2'd1;
               drift_fresh   <= drift_fresh && refresh_ratio != 2'd3;
             end else begin
