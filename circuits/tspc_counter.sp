@@ -64,8 +64,8 @@ XNTQ t t_qb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=2.55e-13 as=2.55e-13 pd
 XPTQ t t_qb vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1 ad=3.74e-13 as=3.74e-13 pd=2.88e-06 ps=2.88e-06 m=1 ; fans out to the next-state gates
 XNTN tn t vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 m=1 ; static inverter
 XPTN tn t vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=2.55e-13 as=2.55e-13 pd=2.18e-06 ps=2.18e-06 m=1 ; static inverter
-* flop v, a copy of c2 held inverted, so div is one inverter from the flop and no logic loads it
-* on the way. It resets with its output node low, so div is high during reset.
+* flop v, a copy of c2 held inverted, so no logic loads div on the way. It resets with its output
+* node low, so div is high during reset.
 XPV1 v_1 d2n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 m=1 ; input, in series with the clock
 XPV2 v_x ck v_1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 m=1 ; input, in series with the data
 XNV1 v_x d2n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 m=1 ; input pull-down
@@ -198,8 +198,14 @@ XNK2 k2 k2n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.
 XPK2 k2 k2n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=2.55e-13 as=2.55e-13 pd=2.18e-06 ps=2.18e-06 m=1 ; static inverter
 
 * OUTPUTS
-XNDIV div v_qb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 m=1 ; drives the converter input
-XPDIV div v_qb vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06 m=1 ; drives the converter input
+* Two minimum inverters delay div, so that the restart's null at N = 32 lies inside the align line at
+* ff too, where it fell 13 ps below the line's end (align codes 266, 318 and 119 of 511 at tt, ss, ff).
+XNDL1 v_d1 v_qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 m=1 ; minimum, for delay
+XPDL1 v_d1 v_qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 m=1 ; minimum, for delay
+XNDL2 v_d2 v_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 m=1 ; minimum, into the output stage's gates
+XPDL2 v_d2 v_d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 m=1 ; minimum, into the output stage's gates
+XNDIV div v_d2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 m=1 ; drives the converter input
+XPDIV div v_d2 vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06 m=1 ; drives the converter input
 XNTC tc tn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 m=1 ; static inverter
 XPTC tc tn vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=2.55e-13 as=2.55e-13 pd=2.18e-06 ps=2.18e-06 m=1 ; static inverter
 XCDIV div vss cparasitic c=10f

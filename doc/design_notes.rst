@@ -136,6 +136,7 @@ Model bench
 - At the tuning deck's 3.2 GHz code (fine 833) the restarted section ran 0.8% fast, so the first injection run drifted 112 ps a cycle and no null could be fitted. A one-cycle free-running run of the section now trims fine first (fine 708 at tt).
 - ``.options temp`` does not override the header's ``.temp``, so the bench writes a copy of the header for each temperature of the tuning coefficient.
 - In the landing CI run of the previous round the standby deck found no operating point at tt (``xbias.xq1``, time step too small at the first point), and the bench stopped before its jitter figure, so the jitter row went unmeasured. With the enable low the bandgap's off state is a poor start for Newton. The standby deck now starts the ring section's nodes from the wake-up run's first point, which is the same standby state, as node sets.
+- The tails need 256 ns to wake at tt, 421 ns at ff and about 900 ns at ss, where the model bench's wake-up deck needs Gear integration to run at all and does not settle within its 1 us, so the bench gives no wake figure at ss. At ff the tail current overshoots to 122% of its final value. The bias loop settles with a time constant of about 200 ns after any kick on its mirror rail, which carries about 12 pF, and the tail DAC's lsb rail charges from about 1 uA. A stronger self-terminating kick, a boost copy of the error amplifier during a wake window and a release on the rail's level were tried on the bias block alone at tt; each either undershot the rail by 110 to 210 mV or left an offset of 0.7 to 19 mV that decays with the loop's 200 ns, so the tails still missed 1% at 60 ns. None was installed. A wake-up within the relock budget needs a kick that stops about 100 mV short of the operating point, a boost amplifier with an offset well under 0.1 mV and a fast pre-charge of the DAC's lsb rails together.
 - The transistors draw 815 uA in standby at tt, against the 100 uA stretch row. The TSPC counter draws 667 uA while it is reset with its clock stopped, and align_delay 137 uA because ref still toggles it. The counter's cause is not found yet. Gating ref in standby would remove align_delay's share.
 - The random jitter estimate weights the tail DAC, bias and replica by the switched share of the cycle, and the loads, HBTs and next stages by the whole cycle, because only the held bias point could be simulated. Stages 2 and 3 are taken to have stage 1's sensitivity.
 - The planted circuit fault narrows the bias block's injection reference from 24 to 2 um. Every pulse then corrects 2 to 4.5 ps whatever the error, the injection fit stops with no stable null, and no jitter figure is printed, so the row goes unmeasured rather than past its limit. A crash is no catch, so the fault is not entered yet.
@@ -178,4 +179,10 @@ Two-run loop bench
 - The loop bench now runs the settling run (behavioural oscillator and dividers, 64 cycles, 40 ps phase error and fine four steps off) beside the ten-cycle transistor run, one fine step off its trim, from a restart whose converter state comes from a converter run that replays the restart's last timing with the PFD reset.
 - In its first run at tt (``build/loop/tt-3``, tracking logic ``pemtick_track``) the restart read -533 ps at mid align code, so the null lay outside the line and both runs were started at its end. The restart ran at the tuning deck's fine code (1144) while the section's own trim was 982, so it ran about 1% fast and settled one ring period off, and the first draft of the coarse offset added 212 ps at N = 32. The run was stopped before its figures, because under a load of about 11 on 8 cores it would not have finished in time.
 - A 3-cycle smoke run with the reading forced to zero made 32 ring edges in every cycle, but corrected -47.8, -24.4 and -18.3 ps as the fast restart decayed, so the 10 ps step read as the wrong share (-0.61) and the step needs to come later. The withdrawn claim that the stepped edge overcorrects by half came from the same start-up transient: the fitted k is 0.98 to 1.04 at tt.
+- The tuning deck's fine code ran the section about 1% fast (310.1 ps at fine 1144, tt), which the injection cannot hold, so the restart slipped a ring period and read -533 ps. The bench now trims fine from a free-running run of the section released at one reference edge (period taken 2 to 7 ns after release), and restarts there. At tt the restart then read -52.6 ps at mid align code (code 148), at ss -73.6 ps (147) and at ff -107.8 ps, 13 ps below the line's end (one-bench runs, schematic).
+- Two minimum inverters ahead of the counter's output stage now delay div. The restart then reads +4.9, +41.6 and -50.5 ps at mid code, so align sits at 266, 318 and 119 of 511 at tt, ss and ff, at least 44 ps inside both ends (restart runs of the loop bench's decks on the changed counter). The output stage and its loads are unchanged, so the converter bench's drivers still match.
+- In the CI run of d0a4575 the ss code search stopped at band 16 with "ring did not oscillate". The ring was running, but at ss that band makes only four or five edges in the 2.5 ns after the release transient, and the deck asked for six. It now takes four.
+- With the trimmed restart the tt run stopped after its injection run, because the check on the divider's causal ring crossing multiplied a distance by the free-running frequency, and the injected ring's periods differ from it over 20 or more periods. The crossing is now counted in ring crossings (``half_periods_between``). The failure also killed the transistor run, so power went unmeasured. A failure of the injection fit or the settling run now leaves the transistor run going, and only the figures that need both runs are left out.
+- At ff the injection fit of the trimmed restart found no stable null (the corrections grow the errors), so ff gives no locked, edge error or spur figure yet. This is not found yet.
+- To cut CPU the transistor run now takes eight cycles with the step at cycle 4 and the edge error over the three cycles after it, and the restart three injected cycles instead of five. At tt a ten-cycle transistor run cost about 80 CPU minutes, about 8 a cycle, and the five-cycle restart 16.6 minutes of wall.
 - ``.options klu`` saved 7% on a ring deck but raised a singular-matrix warning at the gate's clock pair, which the bench counts as a failure, so it is not used.

@@ -155,6 +155,20 @@ def latest_crossing(time, value, level, before):
     return (float(last_rise), True) if last_rise > last_fall else (float(last_fall), False)
 
 
+def half_periods_between(time, differential, start, stop):
+    """Ring crossings of either direction from the crossing at start to the one at stop, so a count
+    in half periods that holds whatever the ring's period between them."""
+    crossings = np.sort(np.concatenate([measure.crossings(time, differential, 0.0, "rising"),
+                                        measure.crossings(time, differential, 0.0, "falling")]))
+    if crossings.size == 0:
+        raise ValueError("the ring has no crossing")
+    first, last = (int(np.argmin(np.abs(crossings - moment))) for moment in (start, stop))
+    spacing = np.median(np.diff(crossings)) if crossings.size > 1 else math.inf
+    if abs(crossings[first] - start) > 0.1 * spacing or abs(crossings[last] - stop) > 0.1 * spacing:
+        raise ValueError("start or stop is not a ring crossing")
+    return last - first
+
+
 def divider_timing(waves, vdd, after):
     """Latency of the division chain and shape of div, from the first div edge after `after`.
 
@@ -272,8 +286,10 @@ def fit_models(fine, gain, kick, edges):
     ring = measure.crossings(time, kick["v(op2)"] - kick["v(on2)"], 0.0, "rising")
     divider = divider_timing(kick, vdd, edges[0])
     null_edge = ring[np.argmin(np.abs(ring - (centres[0] + injection["null"])))]
-    index = round(2 * (divider["ring"] - null_edge) * frequency) / 2
-    if abs(2 * (divider["ring"] - null_edge) * frequency - 2 * index) > 0.2 or divider["rising"] != (index == int(index)):
+    # Counted in crossings, because the injected ring's periods differ from the free-running one
+    halves = half_periods_between(time, kick["v(op2)"] - kick["v(on2)"], null_edge, divider["ring"])
+    index = halves / 2
+    if divider["rising"] != (halves % 2 == 0):
         raise SettlingError("the division chain's causal ring crossing is neither a rising nor a falling edge")
     if divider["duty"] is None or not 0.1 < divider["duty"] < 0.9:
         raise SettlingError("div has no fall within the injection run or an implausible duty cycle")

@@ -645,7 +645,10 @@ def main():
     # BOTH RUNS SIDE BY SIDE
     # The transistor run goes first; the injection fit and then the settling run take the second process.
     deck, loop_edges = bench.loop_deck(band, best + FINE_OFFSET, align, state | converter, snapshot - last_edge)
+    # A failure on the settling side leaves the transistor run going, because its own figures, power
+    # among them, stand without it. Figures that need both runs are then not printed.
     transistor = bench.start("loop", deck)
+    fit, settled = None, None
     try:
         kick_deck, kick_edges = settling.injection_deck(bench, band, best, ALIGN_MID, body, state, snapshot - last_edge)
         kick = bench.run("kick", kick_deck)
@@ -654,6 +657,8 @@ def main():
             print(f"fit pulse {number}: edge {value * 1e12:+.2f} ps from the centre, correction {correction * 1e12:+.2f} ps")
         settle_deck, _ = settling.settling_deck(bench, band, best + settling.FINE_OFFSET, align, fit, settling.CYCLES)
         settled = bench.run("settling", settle_deck)
+    except (BenchError, ValueError) as error:
+        print(f"note: the injection fit or the settling run failed, so no figure that needs it is printed: {error}")
     except BaseException:
         transistor.process.kill()
         transistor.process.wait()
@@ -661,12 +666,13 @@ def main():
     loop_waves = bench.finish(transistor)
 
     # SETTLING RUN
-    try:
-        slow = settling.settling_results(settled, vdd, best, fit, settling.CYCLES)
-    except ValueError as error:
-        print(f"note: the settling run gave no figures: {error}")
-        slow = {"settling_locked": 0}
-    for name, value in slow.items():
+    slow = None
+    if settled is not None:
+        try:
+            slow = settling.settling_results(settled, vdd, best, fit, settling.CYCLES)
+        except ValueError as error:
+            print(f"note: the settling run gave no figures: {error}")
+    for name, value in (slow or {}).items():
         print(f"{name.replace('_', ' ')}: {value}" if isinstance(value, str) else f"{name} = {value}")
 
     # TRANSISTOR RUN
@@ -675,6 +681,10 @@ def main():
         print(f"{name} = {value}")
 
     # MODEL
+    if fit is None:
+        print("note: model_error_pct and locked not printed: the injection fit failed")
+        finish(bench, started)
+        return
     parameters = model_parameters(os.environ.get("SIGNOFF_CORNER", "tt"), bench.bands, gain, fit, latency,
                                   insertion, slope, swing)
     (bench.folder / "model_parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
@@ -693,14 +703,21 @@ def main():
         print(f"note: the model's step response could not be compared: {error}", file=sys.stderr)
 
     # BOTH
-    print(f"locked = {int(fast['transistor_locked'] and slow['settling_locked'] and align == wanted)}")
+    if slow is None:
+        print("note: locked not printed: the settling run gave no figures")
+    else:
+        print(f"locked = {int(fast['transistor_locked'] and slow['settling_locked'] and align == wanted)}")
     # The worse of the two runs, printed only where both runs gave the figure
     for name, unit in (("edge_error", "ps"), ("spur", "dbc"), ("tie_pp", "ps")):
-        pair = [run.get(f"{side}_{name}_{unit}") for run, side in ((fast, "transistor"), (slow, "settling"))]
+        pair = [run.get(f"{side}_{name}_{unit}") for run, side in ((fast, "transistor"), (slow or {}, "settling"))]
         if None in pair:
             print(f"note: {name}_{unit} not printed: a run gave no figure")
         else:
             print(f"{name}_{unit} = {max(pair):.3f}")
+    finish(bench, started)
+
+
+def finish(bench, started):
     for name, seconds in bench.cpu.items():
         print(f"{'transistor' if name == 'loop' else name}_cpu_minutes = {seconds / 60:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

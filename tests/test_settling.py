@@ -309,3 +309,25 @@ def test_settling_results_name_every_figure_by_its_run():
     assert result["settling_edge_error_ps"] == pytest.approx(2.0, abs=0.05)
     assert result["settling_tie_pp_ps"] < 0.1
     assert result["settling_start_fine"] == 983 and result["settling_end_fine"] == 983
+
+
+def test_half_periods_between_counts_crossings_whatever_the_period():
+    # A ring whose period stretches by 1% a period, so distance times a frequency would misjudge it
+    periods = 312.5e-12 * 1.01 ** np.arange(40)
+    rising = 1e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    time = np.linspace(0.5e-9, rising[-1], 400001)
+    phase = np.interp(time, rising, np.arange(rising.size))
+    differential = np.sin(2 * np.pi * phase)
+    assert settling.half_periods_between(time, differential, rising[3], rising[23]) == 40
+    falling = (rising[30] + rising[31]) / 2
+    assert settling.half_periods_between(time, differential, rising[3], falling) == 55
+    assert settling.half_periods_between(time, differential, rising[23], rising[3]) == -40
+
+
+def test_half_periods_between_refuses_a_moment_off_the_crossings():
+    time = np.linspace(0, 10e-9, 100001)
+    differential = np.sin(2 * np.pi * 3.2e9 * time + 0.3)
+    with pytest.raises(ValueError):
+        settling.half_periods_between(time, differential, 1.0e-9, 1.08e-9)
+    with pytest.raises(ValueError):
+        settling.half_periods_between(time, np.ones_like(time), 1e-9, 2e-9)
