@@ -135,7 +135,7 @@ Model bench
 - The ``.noise`` decks of the ring found no operating point from the bias clamp as node sets, because the bias nodes went to NaN. Bounding the search with gmin and source steps failed even from a good start. Every node is now set from the end of the wake-up run with the default search.
 - At the tuning deck's 3.2 GHz code (fine 833) the restarted section ran 0.8% fast, so the first injection run drifted 112 ps a cycle and no null could be fitted. A one-cycle free-running run of the section now trims fine first (fine 708 at tt).
 - ``.options temp`` does not override the header's ``.temp``, so the bench writes a copy of the header for each temperature of the tuning coefficient.
-- In the landing CI run of the previous round the standby deck found no operating point at tt (``xbias.xq1``, time step too small at the first point), and the bench stopped before its jitter figure, so the jitter row went unmeasured. With the enable low the bandgap's off state is a poor start for Newton. The standby deck now starts the ring section's nodes from the wake-up run's first point, which is the same standby state, as node sets.
+- In the landing CI run of the previous round the standby deck found no operating point at tt (``xbias.xq1``, time step too small at the first point), and the bench stopped before its jitter figure, so the jitter row went unmeasured. Node sets from the wake-up run's standby state cured it on the earlier counter netlist but not in the next CI run. With the enable low the bandgap's off state is a poor start for Newton, so the standby deck now starts awake, drops en at 0.5 ns and averages from 201 to 301 ns. The output buffer and gate still drew 255 and 64 uA 60 ns after en fell, because the bias rail takes some tens of nanoseconds to reach vcc, and 30 and 7 uA over the averaging window (819 uA in all at tt, a run of the bench's deck on this tree).
 - The tails need 256 ns to wake at tt, 421 ns at ff and about 900 ns at ss, where the model bench's wake-up deck needs Gear integration to run at all and does not settle within its 1 us, so the bench gives no wake figure at ss. At ff the tail current overshoots to 122% of its final value. The bias loop settles with a time constant of about 200 ns after any kick on its mirror rail, which carries about 12 pF, and the tail DAC's lsb rail charges from about 1 uA. A stronger self-terminating kick, a boost copy of the error amplifier during a wake window and a release on the rail's level were tried on the bias block alone at tt; each either undershot the rail by 110 to 210 mV or left an offset of 0.7 to 19 mV that decays with the loop's 200 ns, so the tails still missed 1% at 60 ns. None was installed. A wake-up within the relock budget needs a kick that stops about 100 mV short of the operating point, a boost amplifier with an offset well under 0.1 mV and a fast pre-charge of the DAC's lsb rails together.
 - The transistors draw 815 uA in standby at tt, against the 100 uA stretch row. The TSPC counter draws 667 uA while it is reset with its clock stopped, and align_delay 137 uA because ref still toggles it. The counter's cause is not found yet. Gating ref in standby would remove align_delay's share.
 - The random jitter estimate weights the tail DAC, bias and replica by the switched share of the cycle, and the loads, HBTs and next stages by the whole cycle, because only the held bias point could be simulated. Stages 2 and 3 are taken to have stage 1's sensitivity.
@@ -183,6 +183,6 @@ Two-run loop bench
 - Two minimum inverters ahead of the counter's output stage now delay div. The restart then reads +4.9, +41.6 and -50.5 ps at mid code, so align sits at 266, 318 and 119 of 511 at tt, ss and ff, at least 44 ps inside both ends (restart runs of the loop bench's decks on the changed counter). The output stage and its loads are unchanged, so the converter bench's drivers still match.
 - In the CI run of d0a4575 the ss code search stopped at band 16 with "ring did not oscillate". The ring was running, but at ss that band makes only four or five edges in the 2.5 ns after the release transient, and the deck asked for six. It now takes four.
 - With the trimmed restart the tt run stopped after its injection run, because the check on the divider's causal ring crossing multiplied a distance by the free-running frequency, and the injected ring's periods differ from it over 20 or more periods. The crossing is now counted in ring crossings (``half_periods_between``). The failure also killed the transistor run, so power went unmeasured. A failure of the injection fit or the settling run now leaves the transistor run going, and only the figures that need both runs are left out.
-- At ff the injection fit of the trimmed restart found no stable null (the corrections grow the errors), so ff gives no locked, edge error or spur figure yet. This is not found yet.
+- At ff the injection fit of the trimmed restart found no stable null (the corrections grow the errors), so ff gives no locked, edge error or spur figure yet. Its injection run shows why: the three pulses met the ring 154, 111 and 81 ps from their centres, so three injected cycles of restart had left the ring about half a period from the null, where a pulse corrects little (3.9 ps at the first). The CI run of d0a4575, with five injected cycles, fitted at ff. Before the first pulse the ring ran at 318.6 ps, 2% slow, because the injection run starts at the restart's own trim (1021) and not at the restart's code (1068), and the tail DAC and replica settle after that step for several nanoseconds. The trim taken 2 to 7 ns after release is itself biased by the slow periods that follow the release: at the trimmed code the restart's last pulses still corrected -41, -61 and -36 ps a cycle at tt, ss and ff, so the ring ran 0.4 to 0.6% fast, and its second trim moved fine by 69, 106 and 47 codes. The trim must be taken later or repeated, so that the restart, the injection run and the transistor run share one code. Five injected cycles, as in the CI run of d0a4575 where ff fitted, may also be needed.
 - To cut CPU the transistor run now takes eight cycles with the step at cycle 4 and the edge error over the three cycles after it, and the restart three injected cycles instead of five. At tt a ten-cycle transistor run cost about 80 CPU minutes, about 8 a cycle, and the five-cycle restart 16.6 minutes of wall.
 - ``.options klu`` saved 7% on a ring deck but raised a singular-matrix warning at the gate's clock pair, which the bench counts as a failure, so it is not used.

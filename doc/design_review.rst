@@ -21,22 +21,22 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A band search over 64 cycles leaves up to 156 ps of drift per reference period, far beyond what injection and tracking can pull, so start-up and a first ratio change cannot lock.
      - critical
      - Band search over 256 cycles, a counted fine search over 1024 cycles, and tracking to convergence for every ratio at start-up, with band, fine and align stored for each ratio.
-     - Logic bench cases ``startup_all_ratios`` (passes) and ``midway_start_then_first_change`` (fails: the first change to N = 20 settles in 113 cycles). The model rows ``ratio_change`` and ``ratio_change_pulse`` run in the model bench, but its ratio tour on the RTL does not finish (pending)
+     - Logic bench cases ``startup_all_ratios`` (passes) and ``midway_start_then_first_change`` (passes: the first change to N = 20 settles in 13 cycles). The model rows ``ratio_change`` and ``ratio_change_pulse`` run in the model bench, but its ratio tour on the RTL does not finish (pending)
    * - R3
      - A fine range of 4% cannot hold calibration error plus temperature drift, and nothing re-centres the band or reports a ratio that runs out of range.
      - major
      - Fine range of 8% in 11 bits, band chosen with the settled fine code nearest mid-range, band stepped with the gate closed near a rail, ratio marked failed at a rail, gate closed on loss of lock.
-     - ``tail_dac`` fine range in the ring bench; logic bench cases ``unreachable_ratio`` (passes), ``fine_beyond_band_reach`` and ``temperature_ramp`` (both fail, listed under ``logic_failures``)
+     - ``tail_dac`` fine range in the ring bench; logic bench cases ``unreachable_ratio`` (passes), ``fine_beyond_band_reach`` (passes) and ``temperature_ramp`` (fails, listed under ``logic_failures``)
    * - R4
      - At 50 points a ring cycle trap integration shifts the ring by 13 ps a reference period, and 30 cycles hold only three tracking decisions.
      - major
      - 200 points a ring cycle, a start in lock with a 40 ps phase error at a known edge, 20 cycles, figures over the last 8, and the two-run form where a corner takes over 30 minutes.
-     - ``loop`` bench at every corner with its CPU minutes, in the two-run form: the settling run with behavioural oscillator and dividers over 64 cycles beside ten transistor cycles started in lock. Halving the step of the landed ten-cycle run at tt (``make loop-half-step``) moved the edge error from 0.59 to 0.47 ps. The two-run bench has not been halved yet
+     - ``loop`` bench at every corner with its CPU minutes, in the two-run form: the settling run with behavioural oscillator and dividers over 64 cycles beside eight transistor cycles started in lock. Halving the step of the landed ten-cycle run at tt (``make loop-half-step``) moved the edge error from 0.59 to 0.47 ps. The two-run bench has not been halved yet
    * - R5
      - The edge-error budget missed the larger correction after a skip and the limit cycle of a coarse align step.
      - major
      - Align step of 0.5 ps over at least 160 ps, result taken on the falling reference edge, fine stepped only on two agreeing post-skip readings, budget redone with (1 + k) times the drift.
-     - ``align`` bench (step and range), ``rtl/pemtick_track.sv`` and its testbench, ``loop.edge_error_ps`` over the last 8 cycles; the model's 2000-cycle figure is not printed yet
+     - ``align`` bench (step and range), ``rtl/pemtick_track.sv`` and its testbench, ``loop.edge_error_ps`` over the three transistor cycles after the step and the settling run's last 8; the model's 2000-cycle figure is not printed yet
    * - R6
      - A ring whose top band reaches 4.4 GHz on the typical schematic falls to 3.7 to 4.0 GHz at ss, and a drawn ring keeps only 0.45 to 0.8 of that.
      - major
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - After a lost reference the codes stay frozen until lock, while a temperature change since the loss can keep lock from returning.
      - major
      - Release the code freeze when the restart begins and keep the gate closed until lock.
-     - Logic bench case ``lost_reference_restart_after_drift``, which fails (``logic_failures``)
+     - Logic bench case ``lost_reference_restart_after_drift``, which passes
    * - S3
      - A reference gap shorter than four periods escapes the lost-reference flag, and the first returning edge injects at once and can shorten a high phase to 37% of the period.
      - major
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - With fine stepped only on two agreeing post-skip readings, the first frequency correction after a wake-up comes at about cycle 17, after the 16-cycle relock limit.
      - major
      - During acquisition hold align at its stored value and step fine from every injected reading, and run the relock row with the ring frequency shifted by the expected standby temperature change.
-     - Logic bench case ``wake_after_temperature_change``, which fails, and the ``relock`` model row (pending)
+     - Logic bench case ``wake_after_temperature_change``, which fails (relock in 118 cycles), and the ``relock`` model row (pending)
    * - L1
      - Tracking never acts in the run that judges edge error and spur, and the settling run ran at tt alone, outside CI.
      - critical
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - align_delay cannot reach the null at N = 20.
      - critical
      - A coarse offset set with the modulus.
-     - The offset is built, but sized from release-block restarts at N = 20 alone, and the loop bench's restart settles elsewhere (``align_coarse``)
+     - At N = 32 the counter's output now carries two inverters of delay, and the loop bench's restart puts the null at align 266, 318 and 119 of 511 at tt, ss and ff. The coarse offsets for N = 20 to 28 are sized from release-block restarts and point the wrong way for a restart at the reference edge (``align_coarse``)
    * - L14
      - Every injection kicks the ring's edges by about 20 ps even at the null.
      - critical

@@ -60,7 +60,10 @@ SWING_AFTER = 1.4e-9             # the ring is released at 0.73 ns
 
 WAKE_EDGE = 10e-9
 WAKE_STOP = 1e-6
-STANDBY_CYCLES = 3
+STANDBY_CYCLES = 30
+STANDBY_OFF = 0.5e-9              # en falls; the output stages' tails still draw 255 uA 60 ns later at tt
+STANDBY_FROM = 1e-9 + 20 * T_REF
+STANDBY_HOLDS = ([(0, 1)], [(0, 0), (0.05e-9, 0), (0.08e-9, 1)])
 
 NOISE_LOW, NOISE_HIGH = 1e5, 5e7    # the specification's integration band
 NOISE_SWEEP = (1e4, 2e10)
@@ -464,12 +467,11 @@ class Bench:
         ])
         waves = self.run("wake", deck)
         time = waves["time"]
-        self.rest, self.asleep = {}, {}
+        self.rest = {}
         for name, values in waves.items():
             node = name[2:-1] if name.startswith("v(") else name
             if name != "time" and not name.startswith("i(") and "#" not in node and "(" not in node:
                 self.rest[node] = float(values[-1])
-                self.asleep[node] = float(values[0])
         start = measure.crossings(time, waves["v(en)"], self.vdd / 2, "rising")
         if start.size != 1:
             raise BenchError("en did not rise once in the wake-up run")
@@ -482,14 +484,16 @@ class Bench:
         return result
 
     def standby(self, band, fine):
-        """Supply current of the whole IP with en low and the reference running, block by block. Each
-        block gets supplies of its own, so the table shows where the current goes."""
-        levels = self.codes(band, fine) | {"skip": 1, "rst": 1, "gate_en": 0, "hold": 1, "en": 0, "mod0": 1, "mod1": 1}
+        """Supply current of the whole IP after en falls, with the reference running, block by block. Each
+        block gets supplies of its own, so the table shows where the current goes. The run starts awake,
+        because Newton often finds no operating point for the bandgap's off state."""
+        levels = self.codes(band, fine) | {"skip": 1, "rst": 1, "gate_en": 0, "mod0": 1, "mod1": 1}
         ref = [(0.0, 0)]
         for index in range(STANDBY_CYCLES + 1):
             edge = 1e-9 + index * T_REF
             ref += [(edge, 0), (edge + 30e-12, 1), (edge + T_REF / 2, 1), (edge + T_REF / 2 + 30e-12, 0)]
         stop = 1e-9 + STANDBY_CYCLES * T_REF
+        enable = [(0, 1), (STANDBY_OFF, 1), (STANDBY_OFF + 30e-12, 0)]
         blocks = []
 
         def own_supplies(line):
@@ -497,28 +501,27 @@ class Bench:
             name = instance(line)
             for supply in ("vcc", "vdd"):
                 if supply in nets[1:]:
-                    blocks.append((supply, name))
+                    if (supply, name) not in blocks:
+                        blocks.append((supply, name))
                     nets = [f"{supply}_{name}" if net == supply and index else net for index, net in enumerate(nets)]
             return " ".join(nets)
 
-        body = self.section((), levels, {"ref": ref}, rename=own_supplies)
-        supplies = [f"v{supply}_{name} {supply}_{name} 0 {{{supply}}}" for supply, name in blocks]
-        # The bandgap's off state is a poor start for Newton, so the ring section's nodes start from where
-        # the wake-up run found them in standby
-        hints = [(node, value) for node, value in self.asleep.items() if "." in node and node.split(".")[0] in
-                 {instance(line) for line in body.splitlines()}]
-        deck = self.head("pemtick standby current") + "\n".join([
-            body,
-            *supplies,
-            *(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in hints[start:start + 8])
-              for start in range(0, len(hints), 8)),
-            ".save " + " ".join(f"i(v{supply}_{name})" for supply, name in blocks),
-            f".tran 1e-12 {stop:.6e} 0 50e-12",
-            self.control("run", "write standby.raw"),
-        ])
-        waves = self.run("standby", deck)
+        decks = []
+        for hold in STANDBY_HOLDS:
+            blocks.clear()
+            body = self.section((), levels, {"ref": ref, "en": enable, "hold": hold}, rename=own_supplies)
+            supplies = [f"v{supply}_{name} {supply}_{name} 0 {{{supply}}}" for supply, name in blocks]
+            decks.append(self.head("pemtick standby current") + "\n".join([
+                body,
+                *supplies,
+                self.clamp_lines(),
+                ".save " + " ".join(f"i(v{supply}_{name})" for supply, name in blocks),
+                f".tran 1e-12 {stop:.6e} 0 200e-12",
+                self.control("run", "write standby.raw"),
+            ]))
+        waves = self.run_either("standby", decks)
         time = waves["time"]
-        start, end = 1e-9 + T_REF, time[-1]
+        start, end = STANDBY_FROM, time[-1]
         currents = {}
         for supply, name in blocks:
             volts = self.vcc if supply == "vcc" else self.vdd

@@ -1,0 +1,90 @@
+Open rows
+=========
+
+Every row of the specification that is not met stands in ``signoff/pending``. For each one this page keeps the best figure so far and the attempts made on it, oldest first, with the run that gave each figure. All figures come from schematic simulations or from the model fed by them. The flow rows (``route_violations``, ``setup_slack``, ``hold_slack``) are absent, because the flow is not built yet, so nothing has been tried on them.
+
+Whole loop
+----------
+
+The rows ``lock_typical``, ``lock_corners``, ``edge_error``, ``reference_spur`` and ``model_agreement`` come from the loop bench and share its attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Attempt
+     - What was run
+     - Result
+   * - 1
+     - Ten transistor cycles of the whole IP from a restart at the tuning deck's codes, one run a corner (CI run of 24d7b86)
+     - Locked at tt, ss and ff with edge errors of 0.58, 0.73 and 2.75 ps and spurs of -39.8, -35.2 and -40.9 dBc, 23.3 mW at tt. The ss run corrected its 10 ps step by +1.26 ps, the wrong sign, and the form was not yet the two-run form, so the rows were reopened
+   * - 2
+     - The two-run form (settling run beside an eight- to ten-cycle transistor run) from a restart at the tuning deck's fine code (CI run of d0a4575)
+     - No figure at any corner. The section ran about 1% fast at that code and slipped a ring period, so the null lay outside the align line (-412 ps at tt, -483 ps at ff). At ss the code search stopped at band 16 on a deck that asked for six edges where the band makes four or five
+   * - 3
+     - Fine trimmed on the section's own free-running period before the restart, div delayed by two inverters, four edges enough in the code search (this tree)
+     - The null lies inside the line at every corner (align 266, 318 and 119 of 511). At ff the injection fit found no stable null, so ff gives no lock, edge error, spur or model figure. The tt and ss figures are in the README's results table
+
+The spur also carries the injection attempts of the injection bench, none installed yet: a fifth of a ring tail with the old pulse (9.6 ps of output TIE), two fifths with an 84 ps pulse (15.9 ps), a quarter of a tail (4.9 and 8.7 ps at tt and ss) and the stage-3 tap with a tail mirrored from the DAC (4.4 and 7.2 ps, -41.6 and -38.9 dBc on the injection bench), which broke the top band's convergence at tt.
+
+Relock and ratio change
+-----------------------
+
+The rows ``relock``, ``ratio_change`` and ``ratio_change_pulse`` come from the model bench, which runs the RTL under cocotb with the parameters that it measures at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Attempt
+     - What was run
+     - Result
+   * - 1
+     - Model bench at tt, ss and ff (CI run of d0a4575)
+     - Start-up never opened the gate in 100005 cycles at tt and ff, and the ss run stopped at its wake-up deck, so no figure
+   * - 2
+     - The typical case in the logic bench, with the release held 27 cycles for the tails
+     - Relock from standby in 40 cycles against 16, set by the tails' 256 ns wake-up. A partial ratio tour settled changes in up to 129 cycles, narrowest pulse 49.36%
+   * - 3
+     - Frequency probe and code store repairs in the logic, a faster bias wake-up tried on the bias block alone, model bench at tt on this tree
+     - The first change to N = 20 now settles in 13 cycles in the logic bench. The wake-up changes left an offset or an undershoot that decays with the bias loop's 200 ns, so none was installed. The model bench's start-up still never opens the gate, because align_delay's coarse offsets put the null outside the line at N = 20 to 28 (``align_coarse``)
+
+Logic bench
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Attempt
+     - What was run
+     - Result
+   * - 1
+     - ``pemtick_ctrl`` against the typical case (CI run of d0a4575)
+     - 8 of 20 cases failed
+   * - 2
+     - A step of fine by 26 or 8 codes after eight pairs of readings saturated the same way
+     - No failing case passed, and R2 failed at 400 cycles instead of 113, so the rule was removed
+   * - 3
+     - Frequency probe after 12 full-scale readings, one code a half stage near zero, stored codes ready at once after calibration (this tree)
+     - 5 of 20 fail: relock from standby (40 cycles), S6 (118 cycles), M2 (the typical case's null 13 ps from the line's end), and S4 and the temperature ramp, where a 1 K step of the case moves the ring 10 ps in one cycle
+
+Output gate
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Attempt
+     - What was run
+     - Result
+   * - 1
+     - Gate bench with an ideal clock three times stronger than the ring
+     - Runts of 36.5% at ss and 45.0% at tt, then met after the first latch's level, swing and tails were raised. The review found the clock unlike the ring (L5, L6)
+   * - 2
+     - Ring-clocked gate bench, second latch on its own clock pair (CI run of d0a4575)
+     - 46.19, 21.96 and 48.12%, and the pair stopped 54 ring runs at tt
+   * - 3
+     - The same bench with the pair reverted (one-bench runs)
+     - 45.52, 7.26 and 47.26%. At ss the first pulse after a change to 2.0 GHz comes while the replica is still settling

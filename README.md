@@ -76,15 +76,16 @@ The runs that printed their CPU add up to 229 minutes. The loop bench printed no
 
 ## Closed loop
 
-A run of the whole transistor loop at 200 time steps a ring cycle costs about 40 ms of CPU a time step, so the loop bench (`scripts/loop_bench.py`) uses the specification's two-run form at every corner:
+A run of the whole transistor loop at 200 time steps a ring cycle costs about 8 CPU minutes a reference cycle at tt, so the loop bench (`scripts/loop_bench.py`) uses the specification's two-run form at every corner:
 
 1. Short runs of the ring with its real loads search band and fine for 3.2 GHz, and a run of align_delay gives its step.
-2. A restart of the oscillator and divider section at those codes: the ring is held, the dividers and counter are reset, the ring is released at a reference edge and injected for five cycles. The refd-to-div time at the last edge sets align, and the free-running period trims fine. A converter-alone run replays the last timing with the PFD reset, and its state starts the transistor run, so conversion 0 does not start from a balanced latch.
-3. Side by side, as two ngspice processes: the settling run, with the oscillator and dividers as phase models fitted at the corner and bias, pulse_gen, align_delay, the converter and the tracking logic on transistors and in d_cosim, 64 reference cycles from a 40 ps phase error with fine four steps off; and the transistor run, ten reference cycles of the whole IP started in lock one fine step off its trim, with a phase step at a known edge.
+2. A run of the oscillator and divider section released at one reference edge trims fine on the section's own free-running period, because the tuning decks carry lighter loads and left the section about 1% fast, more than injection can hold.
+3. A restart of the section at the trimmed code: the ring is held, the dividers and counter are reset, the ring is released at a reference edge and injected for three cycles. The refd-to-div time at the last edge sets align, and the free-running period between pulses trims fine once more. A converter-alone run replays the last timing with the PFD reset, and its state starts the transistor run, so conversion 0 does not start from a balanced latch.
+4. Side by side, as two ngspice processes: the settling run, with the oscillator and dividers as phase models fitted at the corner from an injection run and bias, pulse_gen, align_delay, the converter and the tracking logic on transistors and in d_cosim, 64 reference cycles from a 40 ps phase error with fine four steps off; and the transistor run, eight reference cycles of the whole IP started in lock one fine step off its trim, with a 10 ps phase step at cycle 4.
 
-locked is 1 only when both runs hold lock, the transistor run makes 32 ring edges in every cycle and corrects the step with the right sign. Edge error and spur are the worse of the two runs after settling, each run's figures are printed under its own name, beside the output's peak-to-peak time-interval error over a reference cycle (`tie_pp_ps`). The bench also writes the model's parameters from its own runs and prints the model's answer to the same phase step (`model_error_pct`). The converter's offset and stage thresholds in those parameters are design values (0 ps and 3 ps a stage), not measured, because the loop bench does not sweep the converter, and the file's source line says so. The tracking logic in the loop deck is still `rtl/pemtick_track.sv`, because `pemtick_ctrl`'s own testbench was not yet passing when the bench was built.
+locked is 1 only when both runs hold lock, the transistor run makes 32 ring edges in every cycle and corrects the step with the right sign, and the restart's null lies inside the align line. Edge error and spur are the worse of the two runs after settling (the transistor run's three cycles after the step, the settling run's last 8), and each run's figures are printed under its own name, beside the output's peak-to-peak time-interval error over a reference cycle (`tie_pp_ps`). If the injection fit or the settling run fails, the transistor run still finishes and prints its own figures, power among them, and the figures that need both runs are not printed. The bench also writes the model's parameters from its own runs and prints the model's answer to the same phase step (`model_error_pct`). The converter's offset and stage thresholds in those parameters are design values (0 ps and 3 ps a stage), not measured, because the loop bench does not sweep the converter, and the file's source line says so. The tracking logic in the loop deck is still `rtl/pemtick_track.sv`, not `pemtick_ctrl`.
 
-In the CI run the restart at N = 32 read -412 ps at tt and -483 ps at ff at mid align code, so the null lay outside the align line and both runs started at code 0 with locked forced to 0. The restart runs at the tuning deck's fine code, where the section is about 1% fast (1136 against its own trim of 973 at tt), and it settles one ring period off. At tt the transistor run then slipped to 31 ring edges in one cycle, and the bench stopped on it instead of printing locked = 0, so no figure of the loop was judged. The bench now prints its power and corrections in that case and names the figures it cannot give. At ss the code search lost the ring at band 16, with the out_gate clock pair that was later reverted, and at ff the settling run stopped with a vanishing time step at the converter's mux (`xp2d.start4`). The loop rows therefore stand in `signoff/pending`, and the tt loop bench took about 108 of its 110 minutes of wall time.
+With the trimmed restart the null at N = 32 lay 13 ps below the align line's end at ff, so two minimum inverters now delay div ahead of the counter's output stage. The restart then reads +4.9, +41.6 and -50.5 ps at mid code, which puts align at 266, 318 and 119 of 511 at tt, ss and ff, at least 44 ps inside both ends. The coarse offsets for N = 20 to 28 have not been matched to this restart yet (`align_coarse` in `signoff/pending`). Per-row attempts and best figures of the loop, model and logic rows that are still open are kept in `doc/open_rows.rst`.
 
 The earlier claim that the stepped edge overcorrects by half is withdrawn. The -15 ps at that edge came from the decaying restart transient, and the injection fitted at tt gives k of 0.98 to 1.04.
 
@@ -102,7 +103,7 @@ Random jitter is an estimate. The ring's impulse sensitivity comes from charge k
 
 ## Logic
 
-`pemtick_ctrl` (`rtl/`, notes and tables in `doc/logic.rst`) has one module for each function: sequencer, band search, tracking integrator, lock detection, lost reference, code store and registers. It is Verilator -Wall clean and Yosys maps it with no latch (4876 cells, 622 flip-flops, 73600 um2 of cells at tt). Its behavioural testbench (`make -C rtl ctrl`) passes 95 of 95 checks. The logic bench (`scripts/logic_bench.py`) runs 20 self-checking cases under cocotb with the model and the typical case `tests/cases/typical_parameters.json`, generated by `scripts/make_typical_case.py` from the model bench's tt run. Eight cases still fail, listed in `signoff/pending`, among them a relock from standby of 40 cycles, because the tails need 214 to 256 ns to wake at tt.
+`pemtick_ctrl` (`rtl/`, notes and tables in `doc/logic.rst`) has one module for each function: sequencer, band search, tracking integrator, lock detection, lost reference, code store and registers. It is Verilator -Wall clean and Yosys maps it with no latch (5773 cells, 660 flip-flops and 82600 um2 of cells at tt, counted from the model bench's mapping to the kit's cells with the typical Liberty areas). Its behavioural testbench (`make -C rtl ctrl`) passes 95 of 95 checks. The logic bench (`scripts/logic_bench.py`) runs 20 self-checking cases under cocotb with the model and the typical case `tests/cases/typical_parameters.json`, generated by `scripts/make_typical_case.py` from the model bench's tt run. Five cases still fail, listed in `signoff/pending`, among them a relock from standby of 40 cycles, because the tails need 256 ns to wake at tt.
 
 ## Set-up
 
