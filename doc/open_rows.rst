@@ -23,7 +23,7 @@ The rows ``lock_typical``, ``lock_corners``, ``edge_error``, ``reference_spur`` 
      - No figure at any corner. The section ran about 1% fast at that code and slipped a ring period, so the null lay outside the align line (-412 ps at tt, -483 ps at ff). At ss the code search stopped at band 16 on a deck that asked for six edges where the band makes four or five
    * - 3
      - Fine trimmed on the section's own free-running period before the restart, div delayed by two inverters, four edges enough in the code search (this tree)
-     - The null lies inside the line at every corner (align 266, 318 and 119 of 511). At ff the injection fit found no stable null, so ff gives no lock, edge error, spur or model figure. The tt and ss figures are in the README's results table
+     - The null lies inside the line at every corner (align 266, 318 and 119 of 511). At tt the transistor run made 33 edges in its first cycle and ended unlocked, with 0.53 ps, -38.5 dBc, 23.41 mW and a model difference of 16.9% (CI run of b146ed7), and the settling run did not lock (46.5 ps, -20.6 dBc). At ff the injection fit found no stable null, so ff gives no lock, edge error, spur or model figure. Both failures follow the step from the restart's code to its second trim, which the next attempt removes. The ss figures are in the README's results table
 
 The spur also carries the injection attempts of the injection bench, none installed yet: a fifth of a ring tail with the old pulse (9.6 ps of output TIE), two fifths with an 84 ps pulse (15.9 ps), a quarter of a tail (4.9 and 8.7 ps at tt and ss) and the stage-3 tap with a tail mirrored from the DAC (4.4 and 7.2 ps, -41.6 and -38.9 dBc on the injection bench), which broke the top band's convergence at tt.
 

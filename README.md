@@ -21,7 +21,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, with the r
 
 ## Results
 
-No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. Unless a note says otherwise, each figure was printed in the CI run of commit d0a4575 (`signoff run` whole, on eight cores), which is the run that the CPU table below also comes from. Rows of the specification that are not met or not built yet stand in `signoff/pending`.
+No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. Unless a note says otherwise, each figure was printed in the CI run of commit b146ed7 (`signoff run` whole, on eight cores), which is the run that the CPU table below also comes from. Rows of the specification that are not met or not built yet stand in `signoff/pending`.
 
 | Row of the specification | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -34,45 +34,45 @@ No block is drawn yet, so every figure below comes from the schematics, with jun
 | Thermometer bubbles, in 12 samples (magnitude_bubbles, own row) | none | 7 in sample 8, 1 in samples 9 and 10; none at the corners | | | p2d, schematic |
 | TSPC counter, highest input frequency for 5 to 8 (counter_800mhz) | at least 800 MHz | 1750 MHz | 1500 MHz | 3250 MHz | divider (stand-in clock), schematic |
 | Narrowest output pulse across a ratio change (gate_min_pulse) | at least 45% | 45.52% | 7.26% | 47.26% | gate (ring-clocked), schematic, one-bench runs |
-| Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | no figure: the transistor run slipped to 31 ring edges in a cycle and the bench stopped | no figure: the code search lost the ring at band 16 | no figure: the settling run stopped with a vanishing time step in the converter | loop, schematic |
-| Largest injection correction after settling (edge_error) | at most 5 ps | no figure | no figure | no figure | loop |
-| Largest reference spur at the output (reference_spur) | at most -35 dBc | no figure | no figure | no figure | loop |
-| Power from both supplies at 3.2 GHz (power) | at most 30 mW, tt | no figure (23.4 mW in a 3-cycle run of the bench at tt, outside CI) | | | loop |
-| Model against transistors after a phase step (model_agreement) | at most 20% | no figure (99.5% in the same 3-cycle run) | | | loop |
-| Integrated jitter, 100 kHz to 50 MHz at 3.2 GHz (jitter) | at most 5 ps, tt | 1.63 ps (1.62 random, 0.23 deterministic) | | | model bench, an estimate from device noise and simulated sensitivities |
-| Relock from standby (relock) | at most 16 cycles | not measured | not measured | not measured | model bench: start-up on the RTL never opened the gate |
+| Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 0: 33 ring edges in the transistor run's first cycle and the logic unlocked at its end, settling run unlocked | 0: the transistor run counted 32 in every cycle but ended with the logic unlocked; settling run locked | no figure: the injection fit found no stable null | loop, schematic |
+| Largest injection correction after settling (edge_error) | at most 5 ps | 46.5 ps (transistor run 0.53, settling run 46.5) | 12.0 ps (transistor run 1.21, settling run 12.0) | no figure | loop, schematic |
+| Largest reference spur at the output (reference_spur) | at most -35 dBc | -20.6 dBc (transistor run -38.5 with 14.7 ps of TIE, settling run -20.6) | -33.8 dBc (transistor run -33.8 with 18.6 ps of TIE, settling run -34.7) | no figure | loop, schematic |
+| Power from both supplies at 3.2 GHz (power) | at most 30 mW, tt | 23.41 mW | | | loop, transistor run, schematic |
+| Model against transistors after a phase step (model_agreement) | at most 20% | 16.9% | 18.8% | no figure | loop |
+| Integrated jitter, 100 kHz to 50 MHz at 3.2 GHz (jitter) | at most 5 ps, tt | 1.63 ps (1.62 random, 0.20 deterministic) | | | model bench, an estimate from device noise and simulated sensitivities |
+| Relock from standby (relock) | at most 16 cycles | not measured | not measured | not measured | model bench: start-up on the RTL never opened the gate at tt and ff, and the ss run stopped at its wake-up deck |
 | Ratio change settled (ratio_change) | at most 32 cycles | not measured | not measured | not measured | model bench, as relock |
 | Narrowest pulse in a ratio change (ratio_change_pulse) | at least 45% | not measured | not measured | not measured | model bench, as relock |
-| Standby current, stretch (standby_current) | at most 100 uA | 800 uA | not measured | 1170 uA | model bench; the logic's 19.5 uA (tt) is an estimate from Yosys and Liberty |
-| Failed cases of the logic bench (logic_failures) | 0 | 8 of 20 | | | logic bench, RTL with the model |
+| Standby current, stretch (standby_current) | at most 100 uA | 839 uA | not measured | 1199 uA | model bench, averaged 200 to 300 ns after en falls; the logic's 19.6 uA (tt) is an estimate from Yosys and Liberty |
+| Failed cases of the logic bench (logic_failures) | 0 | 5 of 20 | | | logic bench, RTL with the model |
 | Cases of the logic bench (logic_cases) | at least 8 | 20 | | | logic bench |
 | Unknown outputs after reset (reset_unknowns) | 0 | 0 | | | logic bench, Icarus |
 | Flow rows (route_violations, setup_slack, hold_slack) | | not built | | | |
 
 Notes on the runs:
 
-- In the CI run out_gate's second latch had a clock pair of its own. That pair stopped 54 of the ring bench's runs at tt with a vanishing time step, which voided the tt range figures, so it was reverted. The ring figures at tt above and the gate row come from `signoff sim` one bench at one corner on the reverted out_gate (ring at tt: 0 failed runs, 19.5 CPU minutes; gate at tt, ss, ff: 6.2, 6.0 and 8.3 CPU minutes). With the pair the gate bench gave 46.19, 21.96 and 48.12% in the CI run.
-- The model bench's ss run stopped at its wake-up deck with a vanishing time step, so it printed no standby or scenario figures at ss.
+- The model bench's ss run stopped at its wake-up deck with a vanishing time step, so it printed no standby or scenario figures at ss. The tails there take about 900 ns to settle, measured outside the bench with Gear integration.
+- The standby figure is averaged from 200 to 300 ns after en falls, because the deck now starts awake (the bandgap's off state found no operating point at tt). The output buffer and gate still draw 30 and 7 uA of it at tt while the bias rail rises to vcc.
 - The model bench reads the converter's sign flip at 4.84, 8.05 and 6.20 ps (tt, ss, ff) from its own short transfer-curve run, against 0.22, 0.19 and 0.12 ps on the p2d bench. The two benches drive the converter differently, and the difference is not explained yet.
 - The stretch row relock_fast (8 cycles) gates nothing and is not measured either.
 
-Other figures of the same runs: the ring's tap swing at the 3.2 GHz code is 113, 97 and about 122 mV single-ended (ring bench at tt, ss and ff), far under the replica's 350 mV. The converter's Vernier step is 2.8, 4.1 and 2.7 ps (p2d bench), its latency 520, 760 and 366 ps and its energy 2.3, 2.0 and 2.6 pJ a conversion, and the PFD's outputs fall within 0.94 to 1.3 ps of each other. The model bench finds the 3.2 GHz code at band 22, 41 and 9, a fine gain of 65, 58 and 78 ppm a code, k of 1.04, 1.02 and 1.29 at the trimmed code, a chain latency of 401, 541 and 304 ps, and a ring that speeds up by 1010 ppm/K at tt. The tails wake in 214 ns at tt and 421 ns at ff.
+Other figures of the same runs: the ring's tap swing at the 3.2 GHz code is 113, 97 and about 122 mV single-ended (ring bench at tt, ss and ff), far under the replica's 350 mV. The converter's Vernier step is 2.8, 4.1 and 2.7 ps (p2d bench), its latency 520, 760 and 366 ps and its energy 2.3, 2.0 and 2.6 pJ a conversion, and the PFD's outputs fall within 0.94 to 1.3 ps of each other. The model bench finds the 3.2 GHz code at band 22, 41 and 9, a fine gain of 65, 58 and 78 ppm a code, k of 1.04, 1.02 and 1.29 at the trimmed code, a chain latency of 480, 657 and 360 ps (79, 116 and 56 ps more than before the div delay), and a ring that speeds up by 1008 ppm/K at tt. The tails wake in 256 ns at tt and 421 ns at ff.
 
 ## CI time
 
-CI ran once, on a clean clone of commit d0a4575 on eight cores, and took 104 minutes of wall time. Its signoff verdict was SIGNOFF FAIL, on the range rows at tt (the out_gate clock pair, since reverted) and on power (the loop bench stopped at tt, since changed to print its figures). CPU minutes of each run, as printed by CI:
+CI ran once, on a clean clone of commit b146ed7 on eight cores, and took 95 minutes of wall time, ending SIGNOFF OPEN (10 of 25 spec items met, every other one in `signoff/pending`). CPU minutes of each run, as printed by CI:
 
 | Bench | tt | ss | ff | Mismatch samples at tt |
 |---|---|---|---|---|
-| loop | not printed (about 108 minutes of wall) | not printed (stopped in its code search) | not printed (stopped in its settling run) | |
-| model | 20.7 | 18.3 (stopped at the wake-up deck) | 22.7 | |
-| ring | 10.7 (54 runs stopped; 19.5 on the reverted out_gate) | 27.8 | 19.1 | |
-| p2d | 3.7 | 3.8 | 3.8 | 3.8 to 4.2 each, 47.7 in all |
-| divider | 7.9 | 7.6 | 9.0 | |
-| gate | 6.8 | 6.4 | 8.3 | |
-| logic | 4.3 | | | |
+| loop | 100.9 (83.5 minutes of wall, 55.1 in the transistor run) | 100.9 | 92.3 (no settling run) | |
+| model | 23.6 | 17.4 (stopped at the wake-up deck) | 25.6 | |
+| ring | 19.3 | 25.6 | 17.0 | |
+| p2d | 3.8 | 3.4 | 3.4 | 3.0 to 4.0 each, 41.9 in all |
+| divider | 8.1 | 8.1 | 9.5 | |
+| gate | 6.9 | 6.4 | 7.5 | |
+| logic | 4.0 | | | |
 
-The runs that printed their CPU add up to 229 minutes. The loop bench printed none, because it stopped before its last line. It now prints its CPU on a failure too. The converter bench fell from about 250 CPU minutes in all to 59, and the loop bench now sets CI's wall time.
+All runs add up to 526 CPU minutes, against the 400 aimed at. The three loop runs take 294 of them and set the wall time, because the transistor run alone takes about 55 CPU minutes for its eight cycles at 200 steps a ring period. The ss model run stopped with a vanishing time step at its wake-up deck, before its standby and scenario figures, which only the stretch and pending rows use.
 
 ## Closed loop
 
