@@ -186,4 +186,5 @@ Two-run loop bench
 - At ff the injection fit of the trimmed restart found no stable null (the corrections grow the errors), so ff gives no locked, edge error or spur figure yet. Its injection run shows why: the three pulses met the ring 154, 111 and 81 ps from their centres, so three injected cycles of restart had left the ring about half a period from the null, where a pulse corrects little (3.9 ps at the first). The CI run of d0a4575, with five injected cycles, fitted at ff. Before the first pulse the ring ran at 318.6 ps, 2% slow, because the injection run starts at the restart's own trim (1021) and not at the restart's code (1068), and the tail DAC and replica settle after that step for several nanoseconds. The trim taken 2 to 7 ns after release is itself biased by the slow periods that follow the release: at the trimmed code the restart's last pulses still corrected -41, -61 and -36 ps a cycle at tt, ss and ff, so the ring ran 0.4 to 0.6% fast, and its second trim moved fine by 69, 106 and 47 codes. The trim must be taken later or repeated, so that the restart, the injection run and the transistor run share one code. Five injected cycles, as in the CI run of d0a4575 where ff fitted, may also be needed.
 - At tt, with the null inside the line, the transistor run made 33 ring edges in its first cycle, then corrected every pulse by about 0.5 ps, took the 10 ps step with -9.5 ps (share 0.998) and printed 23.41 mW, but align hunted between 323 and 354 and the logic was not locked at the end. The settling run did not lock (46.5 ps): its oscillator was fitted from an injection run that starts right after the code step, at 3.189 GHz free-running, so its fine code walked from 985 to 991 while the restart's trim said 981. The model's answer to the step differed by 16.9% in the CI run of b146ed7, whose tt figures otherwise match this run. Both failures come from the code step, so one code for the restart and both runs comes first.
 - To cut CPU the transistor run now takes eight cycles with the step at cycle 4 and the edge error over the three cycles after it, and the restart three injected cycles instead of five. At tt a ten-cycle transistor run cost about 80 CPU minutes, about 8 a cycle, and the five-cycle restart 16.6 minutes of wall.
+- Review of this round's loop and model bench changes. The transistor run's edge error is now taken over the three cycles after the step, where the ten-cycle run took four, so it sees fewer settled pulses, and the settling run's last 8 cycles carry the longer view. The code search accepts a band's frequency from four edges (three periods), which serves the search only, because the section trim follows. The loop bench's ``fine_trim`` repeats the fine-trim formula of the model bench's ``section_fine`` in another form (absolute against relative gain), and the two are not merged yet. The standby figure still holds the output buffer's and gate's decaying tails (30 and 7 uA of 839 uA at tt), so it overstates the settled standby current slightly.
 - ``.options klu`` saved 7% on a ring deck but raised a singular-matrix warning at the gate's clock pair, which the bench counts as a failure, so it is not used.
