@@ -140,6 +140,13 @@ Model bench
 - The transistors draw 815 uA in standby at tt, against the 100 uA stretch row. The TSPC counter draws 667 uA while it is reset with its clock stopped, and align_delay 137 uA because ref still toggles it. The counter's cause is not found yet. Gating ref in standby would remove align_delay's share.
 - The random jitter estimate weights the tail DAC, bias and replica by the switched share of the cycle, and the loads, HBTs and next stages by the whole cycle, because only the held bias point could be simulated. Stages 2 and 3 are taken to have stage 1's sensitivity.
 - The planted circuit fault narrows the bias block's injection reference from 24 to 2 um. Every pulse then corrects 2 to 4.5 ps whatever the error, the injection fit stops with no stable null, and no jitter figure is printed, so the row goes unmeasured rather than past its limit. A crash is no catch, so the fault is not entered yet.
+- At 3 um the restarted section ran 311.7 ps a period after its trim, 25 ps a reference cycle ahead of the pulses, while the pulses corrected only 1.9 to 7.3 ps, about 0.07 ps for each ps of error. The ring never locked and the fit stopped again (model bench at tt on a patched copy). At 12 um the fit held with k = 0.63, its largest correction (25.9 ps at an error of -61.5 ps) just covering the drift, but the standby deck then stopped on a time step too small (at xbias.xq1) and the bench gave no jitter figure. The same copy without a patch passes the standby deck and gives 1.634 ps, k = 1.039.
+- A short mirror for the DAC's reference (XMO1 at 4/0.5 um in place of 24/3 um, the same ratio) raised its current so far that band 0 ran at 2.03 GHz instead of 1.35 GHz and band 10 took 3.2 GHz. The injection fit held (k = 1.037), but the standby deck again stopped on a time step too small at xbias.xq1, and no jitter figure was printed.
+- Weaker injection cannot carry the jitter row past 5 ps. The estimate at tt is the ring's own noise high-passed at k f_ref / 2 pi, so the integrated jitter grows roughly as one over the square root of k, and 5 ps needs k below about 0.13. With the section's 0.26% trim error the injection run locks only above about k = 0.55, where the same scaling gives about 2.2 ps. Of the 1.62 ps of random jitter at tt, the sources outside the ring core give 0.41 ps (tail DAC) and under 0.08 ps each (bias, replica, pulse generator, next stages, injection path). Their flicker barely counts, because the ring's sensitivity has almost no mean (-0.028 against 1.46 ps/fC rms). A slip there would have to add about nine times the present in-band noise power, the tail DAC's share alone growing about twelvefold in rms, and we found none in the schematic blocks that does, so the model fault is not entered.
+- The deterministic part cannot carry a slip of the fine sub-DAC either. The model takes one fine gain for every code, and the tuning deck measures it between codes 896 and 1152. Both codes have the lower six bits at zero, so a slip in the fine sub-DAC shifts both points alike and leaves the gain as it was. Only bit 10 against bits 8 and 9 enters it, a net 4 coarse units across the probe.
+- With the clean tt parameters and only the gain scaled, the model's limit cycle gives 3.4, 4.7, 5.2 and 6.8 ps of deterministic jitter at 15, 20, 25 and 28 times the measured 65.3 ppm a code, so the row fails only near 25 times the gain. Raised evenly over the codes, that gain needs the tails to carry about 4% of their present current, and the ring would not run.
+- With bit 10's leg drawn at m = 160 in place of 16, the tuning deck read 2144 ppm a code (33 times the clean gain), band 6 and fine 1143. Across the probe that gain is a single step at code 1024, while one code near 1143 still moves a sixty-fourth of a coarse unit. The ring ran at 3.2913 GHz at fine 1143, 2.9% fast. The section trim, sized from the large gain, moved fine only to 1132, where the section ran at 305.05 ps, about 240 ps a reference cycle ahead of the pulses. The injection fit stopped with no stable null and the bench gave no jitter figure (model bench at tt on a patched copy). A slip that raises the measured gain unevenly defeats the trim in this way, so the model fault is still not entered.
+- ``signoff run --only faults`` is no short run. The clean side of a spec fault runs the spec check over every row (the model bench started first), not the faulted row alone, so a full ``signoff run`` is where the faults are judged.
 
 Converter repairs
 -----------------
@@ -164,6 +171,12 @@ Align line and release
 - The restart settles wherever the release timing puts it, in steps of one ring period, so the align line cannot be centred apart from the release. With the release block's delays (about 200 to 420 ps) the settled place ran from 630 to 1110 ps after ref (restart bench at N = 20, tt, ss and ff). The coarse offset was sized from those runs, so refd now comes later at lower N (+323, +183 and +79 ps at N = 20, 24 and 28 against N = 32, tt), the opposite direction from the loop bench's restart, whose N = 32 reading was -533 ps at mid code.
 - The release delay, sized from early restarts whose tuning was biased by the ring's slow first periods, leaves the first divided edge 28 to 223 ps from its settled place. At ss and N = 32 the divider counted 33 edges, because rst falls 87 to 130 ps after hold. rst must be freed before hold.
 - The ring runs slow for about 10 periods after hold falls, so a frequency taken right after release set fine about 1.3% high (fine 950 against 799 at N = 20, tt). The restart bench measures after 12 periods.
+- The restart bench's section deck found no operating point at N = 24 (tt) from any of its three starts. Newton went to NaN in the bandgap's HBTs, and gmin and source stepping failed as well. At N = 20 the held start had failed as well. With 1 TOhm from every node to ground (``rshunt``, about 1 pA a node) the held start converged at N = 20 to 28, and at N = 32 the balanced start did.
+- With the earlier coarse groups (157, 210 and 293 units) the tt restarts put the null at 794, 780 and 793 ps of align delay at N = 20, 24 and 28 (restart bench, state 00, converter off). That is 39 ps inside the line's top end at N = 20 and 82 and 193 ps beyond it at N = 24 and 28. The null does not move with the ratio in either direction that was expected. At every ratio the counted ring edge settles about 330 ps after ref, on the edge that the injection holds, and the chain adds 481 ps, so neither the groups' sizes nor the estimate from a restart at the reference edge (earlier by the change of ring period) apply to the release block's restart.
+- At N = 20 (tt) the preset run, at the fine code of the lighter tuning decks (0.1% fast), put the null at code 549, 57 ps later than the run at the section's own trim (code 426). Its third reading still moved 61 ps a cycle, so the extrapolation overshot. The bench now judges the null from the runs at the trimmed code where there are any, and fails a null less than 20 ps inside either end.
+- At N = 32 (tt) the release block's restart put the null 316 ps above the line's end, with the third reading still moving 51 ps a cycle. The ring's first crossing after hold falls swings only 0.16 V and does not clock cml_div2, so the chain counts from the second crossing and div comes one ring period later than in the loop bench, whose hold falls at the reference edge from a bench buffer. At N = 20 to 28 the first crossing is counted. This is not mended, because it needs the release timing (``restart_retime``) and no coarse group may be on at N = 32.
+- A single coarse group of 790 units, on below N = 32, put mid code at 789 ps at tt (align_delay alone, loaded as in the restart bench), between the three nulls, so groups B and C were removed. The ff restart at N = 20 then put the null 0.7 ps inside the top end (preset run, 672 ps against a line from 495 to 672 ps, extrapolated from readings that still moved 55 ps a cycle), and the ss restart 68 ps above the bottom (1022 ps against 954 to 1278 ps).
+- With 846 units, sized from those two figures to leave the N = 20 null about 24 ps inside both ends at ss and ff, a ff restart with four readings showed that the three-reading figure had overshot. The readings moved 89, 55 and 14 ps, and the null settled at 603 ps, mid code at ff. The group went back to 790 units, which leaves the N = 20 null 69 ps under the top end at ff, 68 ps above the bottom at ss and about 110 ps inside both ends at tt.
 
 Injection and spur
 ------------------
@@ -188,3 +201,7 @@ Two-run loop bench
 - To cut CPU the transistor run now takes eight cycles with the step at cycle 4 and the edge error over the three cycles after it, and the restart three injected cycles instead of five. At tt a ten-cycle transistor run cost about 80 CPU minutes, about 8 a cycle, and the five-cycle restart 16.6 minutes of wall.
 - Review of this round's loop and model bench changes. The transistor run's edge error is now taken over the three cycles after the step, where the ten-cycle run took four, so it sees fewer settled pulses, and the settling run's last 8 cycles carry the longer view. The code search accepts a band's frequency from four edges (three periods), which serves the search only, because the section trim follows. The loop bench's ``fine_trim`` repeats the fine-trim formula of the model bench's ``section_fine`` in another form (absolute against relative gain), and the two are not merged yet. The standby figure still holds the output buffer's and gate's decaying tails (30 and 7 uA of 839 uA at tt), so it overstates the settled standby current slightly.
 - ``.options klu`` saved 7% on a ring deck but raised a singular-matrix warning at the gate's clock pair, which the bench counts as a failure, so it is not used.
+- The section trim taken 2 to 7 ns after release read 310.61 ps at fine 1144 (tt), where the same code settles at 309.16 ps once the release transient has passed. The slow first periods biased it by 1.4 ps, so the restart ran at 1050, 0.45% fast, and settled at 311.11 ps (a 30 ns free-running run of the section at 1050, which shows the period within 0.05 ps of its end value from 10 ns after release). The bench now runs the section twice, free-running at codes 192 apart, and times both from 10 to 16 ns after release. Their secant gives the code and the section's own fine gain: 981, 968 and 1020 at tt, ss and ff, with gains of 212, 186 and 251 kHz a code (one-bench runs ``build/loop-tt``, ``-ss``, ``-ff``). The restart's free-running stretch then asks for 983 and 966 at tt and ss, within two codes. The restart, the injection run and both runs now share the code, the transistor run one step above it and the settling run four.
+- With the ring on its own frequency the restart sits on the injection's null instead of leaning against it, so the N = 32 reading moved from +4.9 to +57.3 ps at tt and from +41.6 to +147.6 ps at ss, which puts align at 374 and 475 of 511. At ss the null lies 24 ps inside the line's top end.
+- d_cosim with Icarus did not get past the first time point with ``pemtick_ctrl``. ngspice's side of the bridge kept polling while vvp waited in its advance callback, in a deck of the logic alone too, while an Icarus testbench of the same wrapper ran normally. The loop decks now take a Verilator model built with ngspice's vlnggen script. Its shim sets and reads port bits with int shifts, so bits above 31 were lost (align read 511 and the gate opened in reset), and ``rtl/pemtick_ctrl_spice.sv`` splits the buses in halves. vlnggen also skipped its own link step after a good compile, so the Makefile links the library.
+- The logic leaves reset two falling reference edges after the run starts and raises its lock flag after four zero readings, so in a seven-cycle transistor run the step's reading at cycle 3 clears the count before the flag can rise. The transistor run's locked takes the count, the held corrections and the step's sign, and prints the logic's flag beside it. The logic's own lock is judged in the settling run.

@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - align_delay cannot reach the null at N = 20.
      - critical
      - A coarse offset set with the modulus.
-     - At N = 32 the counter's output now carries two inverters of delay, and the loop bench's restart puts the null at align 266, 318 and 119 of 511 at tt, ss and ff. The coarse offsets for N = 20 to 28 are sized from release-block restarts and point the wrong way for a restart at the reference edge (``align_coarse``)
+     - Restart bench through the release block (state 00, converter off). At tt the null lies at 794, 780 and 793 ps of align delay at N = 20, 24 and 28, so one coarse group of 790 units, on below N = 32, centres the line there (about 110 ps inside both ends). At N = 20 the null lies 68 ps inside the line at ss and 69 ps at ff. At N = 32 the release block's restart counts one ring edge late and puts the null 316 ps above the line's end, which needs the release retimed (``restart_retime``). ss and ff at N = 24 and 28 and the four divider states are not run (``align_coarse``)
    * - L14
      - Every injection kicks the ring's edges by about 20 ps even at the null.
      - critical
@@ -181,7 +181,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - A circuit fault on ring_core stops being caught once the ring is drawn.
      - major
      - The model-moving fault aims at a block that stays schematic.
-     - ``tests/faults/fault_circuit_model.patch`` patches the bias block, but the bench stops before a figure with it, so it is not entered yet (``fault_circuit_model``)
+     - Not covered: no slip in a schematic block was found that moves the jitter estimate past 5 ps while the model bench still gives a figure. Weaker injection stops the injection fit, and a tail DAC slip that raises the measured fine gain the 25 times that the deterministic part needs defeats the section trim, so no model fault is entered (``fault_circuit_model``)
    * - M5
      - The standby row would read another bench's result.
      - major

@@ -317,6 +317,8 @@ The reset test holds ``rst_n`` low for 100 ns with both clocks running, releases
 
 ``rtl/pemtick_ctrl_cosim.sv`` puts the top on one input vector and one output vector for d_cosim, and keeps the last defined level of both clocks, because an adc_bridge drives X between its thresholds. A deck lists ``din`` from bit 59 down and ``dout`` from bit 49 down.
 
+The loop decks run the logic as a Verilator model (``rtl/build/pemtick_ctrl_cosim.so``), because d_cosim with Icarus stopped advancing at the first time point with this top, in a deck of the logic alone too. ngspice's Verilator shim sets and reads port bits with int shifts and loses every bit above 31, so ``rtl/pemtick_ctrl_spice.sv`` splits both vectors in halves of 30 and 25 bits. vlnggen writes the port order into its headers, and the loop bench refuses a model whose order is not ``din_high``, ``din_low``, ``dout_high``, ``dout_low``, so a deck still lists ``din`` from bit 59 down. The smoke deck holds the reading half a stage late from preset straps, and align climbs one code a reading from the fourth cycle, lock and the gate follow four zero readings, and tracking skips once in eight cycles.
+
 .. list-table::
    :header-rows: 1
 
@@ -386,13 +388,11 @@ Make targets
    * - Target
      - Action
    * - ``make -C rtl`` (``all``)
-     - Builds both d_cosim wrappers with Icarus
+     - Builds the Verilator model of ``pemtick_ctrl`` for the loop decks
    * - ``lint``
-     - Verilator ``-Wall`` and Yosys synthesis with no latch, for both tops
-   * - ``tb``
-     - Testbench of the tracking logic of the landed loop
+     - Verilator ``-Wall`` of both wrappers and Yosys synthesis with no latch
    * - ``smoke``
-     - ngspice smoke deck of that logic in d_cosim
+     - ngspice smoke deck of that model in d_cosim
    * - ``reset``
      - Reset test of ``pemtick_ctrl``
    * - ``ctrl``
@@ -400,4 +400,4 @@ Make targets
    * - ``test``
      - All of the above
 
-The loop bench still runs ``pemtick_track`` through its own wrapper until it moves to ``pemtick_ctrl``. That wrapper, its testbench and its smoke deck are unchanged.
+The loop bench runs ``pemtick_ctrl`` in both its runs, started from the straps as a preset start at the restart's codes. The tracking module of the earlier loop, its wrapper, testbench and smoke deck are gone.

@@ -11,12 +11,12 @@ TOP = "pemtick_ctrl"
 
 
 def rtl_sources():
-    """The package first, then every module of the controller; the d_cosim wrappers stay out."""
+    """The package first, then every module of the controller; the d_cosim and ngspice wrappers stay out."""
     package = RTL / "pemtick_pkg.sv"
     if not package.is_file() or not (RTL / f"{TOP}.sv").is_file():
         raise FileNotFoundError(f"the controller's RTL is missing under {RTL}")
     modules = sorted(path for path in RTL.glob("pemtick_*.sv")
-                     if path != package and not path.stem.endswith("_cosim") and path.stem != "pemtick_track")
+                     if path != package and not path.stem.endswith(("_cosim", "_spice")))
     return [package] + modules
 
 

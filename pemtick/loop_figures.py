@@ -30,18 +30,23 @@ def refd_to_div(time, refd, div, after, vdd):
     return div_edges[0] - refd_edges[0]
 
 
-def fine_trim(ring_edges, start, stop, fine, target_period, gain_hz_per_code, minimum=10):
-    """Fine code that brings a free-running ring to target_period, from its rising edges between start
-    and stop, and the period it ran at. The fine code raises the frequency."""
+def free_period(ring_edges, start, stop, minimum=10):
+    """Mean period of a free-running ring from its rising edges between start and stop."""
     edges = np.asarray(ring_edges, dtype=float)
     edges = edges[(edges > start) & (edges < stop)]
     if edges.size < minimum:
         raise ValueError(f"{edges.size} free-running ring edges where {minimum} are needed")
+    return float((edges[-1] - edges[0]) / (edges.size - 1))
+
+
+def fine_trim(ring_edges, start, stop, fine, target_period, gain_hz_per_code, minimum=10):
+    """Fine code that brings a free-running ring to target_period, from its rising edges between start
+    and stop, and the period it ran at. The fine code raises the frequency."""
+    period = free_period(ring_edges, start, stop, minimum)
     if gain_hz_per_code <= 0 or target_period <= 0:
         raise ValueError("the fine gain and the target period must be positive")
-    period = (edges[-1] - edges[0]) / (edges.size - 1)
     code = fine + int(round((1 / target_period - 1 / period) / gain_hz_per_code))
-    return code, float(period)
+    return code, period
 
 
 NEEDED = ("time", "v(ref)", "v(op2)", "v(on2)", "v(inj_p)", "v(inj_n)", "v(clk_p)", "v(clk_n)", "v(locked_l)", "i(vvcc)", "i(vvdd)")
@@ -78,6 +83,7 @@ def loop_figures(waves, vcc, vdd, f_ref, ratio, cycles, window=8, hold=4):
         "injections": settled,
         "corrections": correction,
         "locked": int(counted and logic_locked and small),
+        "held": int(counted and small),
         "logic_locked": int(logic_locked),
         "edge_error": measure.edge_error(correction, last=len(correction)),
         "spur_dbc": measure.spur_dbc(time, waves["v(clk_p)"] - waves["v(clk_n)"], f_ref, start, window),

@@ -1,6 +1,7 @@
 import cmath
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -348,10 +349,9 @@ def locked_origin(theta):
     return theta - F_NOMINAL * PHASE_STEP
 
 
-def settling_deck(bench, band, fine, align, fit, cycles):
+def settling_deck(bench, band, fine, align, fit, cycles, state=None):
     edges = [FIRST_EDGE + index * T_REF + (PHASE_STEP if index >= STEP_CYCLE else 0) for index in range(cycles + 1)]
     stop = edges[-1] + 1e-9
-    arm = FIRST_EDGE - T_REF / 2 + 0.5e-9
     theta, number = start_phase(fit, fine)
     index = (number + fit["index"]) % RATIO
     origin = locked_origin(theta)
@@ -369,7 +369,7 @@ def settling_deck(bench, band, fine, align, fit, cycles):
     saved = ["v(theta)", "v(ref)", "v(refd)", "v(div)", "v(inj_p)", "v(inj_n)", "v(sign)", "v(update)",
              "v(locked_l)", "v(skip)", *[f"v(mag{k})" for k in range(6)], *[f"v(fine{k})" for k in range(FINE_BITS)],
              *[f"v(align{k})" for k in range(ALIGN_BITS)]]
-    logic = strip_ip(bench.top(band, fine, align, [(0, 0), (arm, 0), (arm + 30e-12, 1)], edges, stop, [(0, 0)], [(0, 0)]))
+    logic = strip_ip(bench.top(band, fine, align, edges, stop, [(0, 0)], [(0, 0)]))
     deck = bench.head("pemtick settling run, behavioural oscillator and dividers") + "\n".join([
         f'.include "{ROOT}/models/ring_phase.sp"',
         f'.include "{ROOT}/models/divider_phase.sp"',
@@ -388,6 +388,14 @@ def settling_deck(bench, band, fine, align, fit, cycles):
         *logic,
         bench.bias_clamp(),
         f".ic v(theta)={theta - origin:.9f}",
+        *(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in list(state.items())[start:start + 8])
+          for start in range(0, len(state or {}), 8)),
+        # Newton lost the bias block and pulse_gen at ss without this. 1 TOhm from every node to ground,
+        # about 1 pA a node, lets gmin stepping finish.
+        ".options rshunt=1e12",
+        # At ss the run stopped at 627 ns with a vanishing step in the oscillator model's input HBT, with
+        # ten Newton iterations a point. The transistor loop deck takes forty as well.
+        ".options itl4=40",
         ".save " + " ".join(saved),
         f".tran {MAX_STEP:.4e} {stop:.6e} 0 {MAX_STEP:.4e}",
         ".control",
@@ -398,6 +406,45 @@ def settling_deck(bench, band, fine, align, fit, cycles):
         ".end",
     ])
     return deck, edges
+
+
+def operating_point_deck(deck, fine, align):
+    """The settling deck with the control logic replaced by sources at its reset outputs, solving only its
+    operating point. With the logic's Verilator model in the deck, Newton went to NaN in the bias block and
+    pulse_gen (tt and ss), and the full deck starts from this point instead."""
+    levels = bits("fine", fine, FINE_BITS) | bits("align", align, ALIGN_BITS) | {"skip": 0}
+    kept = []
+    for line in deck.splitlines():
+        if line.lower().startswith(".save"):
+            break
+        if not line.lower().startswith("a_"):
+            kept.append(line)
+    if len(kept) == len(deck.splitlines()):
+        raise SettlingError("the settling deck has no .save line to end its circuit")
+    return "\n".join([
+        *kept,
+        *[f"v{net}_reset {net}_l 0 {{vdd*{level}}}" for net, level in levels.items()],
+        # the first point of a transient, because only a transient's operating point honours .ic
+        f".tran {MAX_STEP:.4e} {MAX_STEP:.4e} 0 {MAX_STEP:.4e}",
+        ".control",
+        "set filetype=binary",
+        "run",
+        "write settling_op.raw all",
+        ".endc",
+        ".end",
+    ])
+
+
+def operating_point_state(waves):
+    """Node voltages at the first point of the operating-point run for .ic, the reset sources' nodes left out."""
+    state = {}
+    for key, values in waves.items():
+        match = re.fullmatch(r"v\(([^()#]+)\)", key)
+        if match and not match[1].endswith("_l"):
+            state[match[1]] = float(values[0])
+    if len(state) < 50:
+        raise SettlingError(f"the settling run's operating point holds only {len(state)} nodes")
+    return state
 
 
 # FIGURES

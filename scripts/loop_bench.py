@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pemtick import measure, settling  # noqa: E402
-from pemtick.loop_figures import (fine_trim, injection_centres, loop_figures, model_error, refd_to_div,  # noqa: E402
+from pemtick.loop_figures import (fine_trim, free_period, injection_centres, loop_figures, model_error, refd_to_div,  # noqa: E402
                                   step_response, tie_pp)
 from pemtick.netlist import bits, top_cell  # noqa: E402
 from pemtick.raw import read_operating_point, read_raw  # noqa: E402
@@ -26,10 +26,11 @@ T_RING = T_REF / RATIO
 FIRST_EDGE = 2e-9                # first reference edge of the restart run
 SETTLE_CYCLES = 3                # injected cycles before the snapshot
 SNAPSHOT_AFTER_EDGE = 3e-9       # ref is high, the conversion is over
-TRIM_START = 2e-9                # the ring runs slow for about ten periods after hold falls
-TRIM_STOP = 7e-9
-LOOP_CYCLES = 8
-STEP_CYCLE = 4                   # edges 0 to 3 carry the start-up transient and give the baseline
+TRIM_START = 10e-9               # the period settles to 0.05 ps about 10 ns after hold falls
+TRIM_STOP = 16e-9
+TRIM_SPAN = 192                  # second trim code below the first; the section runs fast of the tuning deck
+LOOP_CYCLES = 7
+STEP_CYCLE = 3                   # edges 0 to 2 give the baseline while the logic leaves its reset
 PHASE_STEP = 10e-12              # kept under the loss-of-lock reading so the step shows one clean correction
 FINE_OFFSET = 1                  # the transistor run starts one fine step above its trim
 WINDOW = LOOP_CYCLES - STEP_CYCLE - 1
@@ -39,7 +40,11 @@ CONTROLS = {"ref", "skip", "hold", "rst", "mod0", "mod1", "gate_en", "en", "vcc"
 BAND_BITS, FINE_BITS, ALIGN_BITS = 6, 11, 9
 FINE_MID = 1 << (FINE_BITS - 1)
 ALIGN_MID = 1 << (ALIGN_BITS - 1)
-COSIM = ROOT / "rtl" / "build" / "pemtick_track_cosim.vvp"
+COSIM = ROOT / "rtl" / "build" / "pemtick_ctrl_cosim.so"
+COSIM_PORTS = ROOT / "rtl" / "build" / "pemtick_ctrl_ports.txt"
+PORT_ORDER = ["din_high", "din_low", "dout_high", "dout_low"]   # so the deck lists din[59:0] and dout[49:0]
+TEST_RATIO = RATIO // 4 - 5
+RESET_POINTS = [(0, 0), (1e-12, 0), (2e-12, 1)]   # the logic posts its straps at once and leaves reset two falling edges later
 TUNING = ("xbias", "xreplica", "xdac", "xring", "xpulse", "xdiv1", "xgate", "xbuf")
 NMOS_DIODE = "sg13_lv_nmos w=1.25u l=0.5u ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06 m=1"
 
@@ -62,9 +67,13 @@ class Bench:
             self.folder = Path(os.environ["SIGNOFF_DIR"])
         except KeyError as missing:
             raise BenchError(f"{missing} is not set: run this bench through signoff") from None
-        for path in (self.header, self.netlist, COSIM):
+        for path in (self.header, self.netlist, COSIM, COSIM_PORTS):
             if not path.is_file():
                 raise BenchError(f"missing input: {path}")
+        # The Verilator bridge takes the ports in the order of the headers that it generated
+        ports = re.findall(r"VL_DATA\(\w*,(\w+),", COSIM_PORTS.read_text())
+        if ports != PORT_ORDER:
+            raise BenchError(f"the control logic's bridge has ports {ports}, where {PORT_ORDER} was expected")
         self.step = T_RING / 200 / step_factor
         self.bias = {}
         self.cpu = {}
@@ -286,9 +295,10 @@ class Bench:
 
     # WHOLE LOOP
 
-    def top(self, band, fine, align, arm_points, ref_edges, stop, hold_points, rst_points):
-        """The IP with the tracking logic in d_cosim and the controls that the sequencer will drive."""
-        cosim = self.folder / "track.vvp"
+    def top(self, band, fine, align, ref_edges, stop, hold_points, rst_points):
+        """The IP with the control logic in d_cosim, started from its straps as a preset start at the given
+        codes. hold, rst, the modulus, the gate and the enable are the bench's own."""
+        cosim = self.folder / "ctrl.so"
         if not cosim.is_symlink():
             cosim.unlink(missing_ok=True)
             cosim.symlink_to(COSIM)
@@ -301,11 +311,20 @@ class Bench:
         for edge in ref_edges:
             ref_points += [(edge, 0), (edge + 30e-12, 1), (edge + T_REF / 2, 1), (edge + T_REF / 2 + 30e-12, 0)]
 
-        codes = bits("init_fine", fine, FINE_BITS) | bits("init_align", align, ALIGN_BITS)
+        straps = (bits("s_align", align, ALIGN_BITS) | bits("s_fine", fine, FINE_BITS) | bits("s_band", band, BAND_BITS)
+                  | bits("s_ratio", TEST_RATIO, 2) | {"s_preset": 1} | bits("s_wdata", 0, 16) | bits("s_addr", 0, 4)
+                  | {"s_write": 0})
         # d_cosim takes the first node of a bus as its most significant bit
-        logic_in = ["ref", "sign", *[f"mag{k}" for k in range(6)], "arm_l",
-                    *[f"init_fine{k}" for k in range(FINE_BITS)], *[f"init_align{k}" for k in range(ALIGN_BITS)], "spare_l"][::-1]
-        logic_out = [*[f"fine{k}" for k in range(FINE_BITS)], *[f"align{k}" for k in range(ALIGN_BITS)], "skip", "locked"][::-1]
+        logic_in = [*[f"s_wdata{k}" for k in range(15, -1, -1)], *[f"s_addr{k}" for k in range(3, -1, -1)], "s_write",
+                    *[f"s_align{k}" for k in range(ALIGN_BITS - 1, -1, -1)],
+                    *[f"s_fine{k}" for k in range(FINE_BITS - 1, -1, -1)],
+                    *[f"s_band{k}" for k in range(BAND_BITS - 1, -1, -1)], "s_ratio1", "s_ratio0", "s_preset",
+                    *[f"mag{k}" for k in range(5, -1, -1)], "sign", "rst_n", "div", "ref"]
+        logic_out = [*[f"rdata{k}" for k in range(15, -1, -1)], "locked", "analog_en", "gate_en", "inj_en", "skip_logic",
+                     "arm", "mod1_logic", "mod0_logic", *[f"align{k}" for k in range(ALIGN_BITS - 1, -1, -1)],
+                     *[f"fine{k}" for k in range(FINE_BITS - 1, -1, -1)],
+                     *[f"band{k}_logic" for k in range(BAND_BITS - 1, -1, -1)]]
+        driven = {f"fine{k}" for k in range(FINE_BITS)} | {f"align{k}" for k in range(ALIGN_BITS)} | {"skip"}
         ports, _ = top_cell()
         ties = {"vcc": "vcc", "vdd": "vdd", "vss": "0", "mod0": "vdd", "mod1": "vdd", "gate_en": "vdd", "en": "vdd"}
         nets = [ties.get(port.lower(), port) for port in ports]
@@ -313,41 +332,68 @@ class Bench:
             "xp " + " ".join(nets) + " pemtick",
             "cclk_p clk_p 0 100f",
             "cclk_n clk_n 0 100f",
-            self.sources(bits("band", band, BAND_BITS) | codes | {"spare_l": 0}),
+            self.sources(bits("band", band, BAND_BITS) | straps),
             self.driven("ref", ref_points),
             self.driven("hold", hold_points),
             self.driven("rst", rst_points),
-            f"varm arm_l 0 pwl({' '.join(f'{t:.6e} {{vdd*{v}}}' for t, v in arm_points)})",
+            f"vrst_n rst_n 0 pwl({' '.join(f'{t:.6e} {{vdd*{v}}}' for t, v in RESET_POINTS)})",
 
             "* LOGIC",
+            # pulse_gen skips a pulse while skip is high, so injection off (inj_en low) reaches it as skip
             "a_in [" + " ".join(logic_in) + "] [" + " ".join(f"d_{net}" for net in logic_in) + "] logic_in",
-            "a_track [" + " ".join(f"d_{net}" for net in logic_in) + "] [" + " ".join(f"d_{net}" for net in logic_out) + "] track",
-            "a_out [" + " ".join(f"d_{net}" for net in logic_out) + "] [" + " ".join(f"{net}_l" for net in logic_out) + "] logic_out",
-            *[f"x{net}_drv {net} {net}_l vbench 0 sg13g2_buf_1" for net in logic_out if net != "locked"],
+            "a_ctrl [" + " ".join(f"d_{net}" for net in logic_in) + "] [" + " ".join(f"d_{net}" for net in logic_out) + "] ctrl",
+            "a_inj_off d_inj_en d_inj_off logic_not",
+            "a_skip [d_skip_logic d_inj_off] d_skip logic_or",
+            "a_out [" + " ".join(f"d_{net}" for net in [*logic_out, "skip"]) + "] ["
+            + " ".join(f"{net}_l" for net in [*logic_out, "skip"]) + "] logic_out",
+            *[f"x{net}_drv {net} {net}_l vbench 0 sg13g2_buf_1" for net in sorted(driven)],
             ".model logic_in adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1e-12 fall_delay=1e-12)",
             ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd*0.5} t_rise=20e-12 t_fall=20e-12 input_load=1e-15)",
-            '.model track d_cosim(simulation="ivlng" sim_args=["./track.vvp"])',
+            ".model logic_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+            ".model logic_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
+            '.model ctrl d_cosim(simulation="./ctrl.so" delay=10e-12)',
         ])
 
-    def section_trim(self, band, fine, gain):
-        """Fine code that puts the section's own free-running ring on 3.2 GHz. The tuning decks carry
-        lighter loads than the section (at tt the section ran 1% fast at the tuning code, which injection
-        cannot pull back, so the ring slipped), so the code is trimmed from the free-running cycle after a
-        release at one reference edge."""
-        waves, edges, _, _, _ = self.restart(band, fine, ALIGN_MID, name="trim", cycles=0,
-                                             stop_after=TRIM_STOP, saved=("op2", "on2"))
-        time = waves["time"]
-        ring = measure.crossings(time, waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
-        trimmed, period = fine_trim(ring, edges + TRIM_START, edges + TRIM_STOP, fine, T_RING, gain)
+    def section_trim(self, band, fine):
+        """Fine code that puts the section's own free-running ring on 3.2 GHz, with the section's own fine
+        gain. The tuning decks carry lighter loads and time their edges while the ring still runs slow after
+        hold falls, so at tt their code put the section about 1% fast. Two free-running runs of the section
+        at codes TRIM_SPAN apart, timed once the period has settled, give the code and the gain."""
+        codes = (fine, fine - TRIM_SPAN if fine >= TRIM_SPAN else fine + TRIM_SPAN)
+        jobs = []
+        for number, code in enumerate(codes):
+            decks, edges = self.restart_decks(band, code, ALIGN_MID, f"trim{number}", 0, TRIM_STOP, ("op2", "on2"))
+            jobs.append((self.start(f"trim{number}", decks[0]), decks))
+        periods = []
+        for number, (job, decks) in enumerate(jobs):
+            try:
+                waves = self.finish(job)
+            except BenchError:
+                if "Transient op failed" not in job.log.read_text(errors="replace"):
+                    raise
+                waves = self.run_either(f"trim{number}", decks[1:])
+            ring = measure.crossings(waves["time"], waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
+            periods.append(free_period(ring, edges[-1] + TRIM_START, edges[-1] + TRIM_STOP))
+        gain = (1 / periods[0] - 1 / periods[1]) / (codes[0] - codes[1])
+        if gain <= 0:
+            raise BenchError("the section's frequency does not rise with the fine code")
+        trimmed = codes[0] + int(round((1 / T_RING - 1 / periods[0]) / gain))
         if not 0 <= trimmed < 1 << FINE_BITS:
             raise BenchError("the section's free-running frequency lies outside the fine range")
-        return trimmed, period
+        return trimmed, periods, gain
 
     def restart(self, band, fine, align, name="restart", cycles=SETTLE_CYCLES, stop_after=SNAPSHOT_AFTER_EDGE,
                 saved=None):
         """The common restart of the oscillator and divider section, injected for a few cycles, ending in a
         snapshot of every node. The section is the IP less the converter, whose inputs get a kit inverter each."""
+        decks, edges = self.restart_decks(band, fine, align, name, cycles, stop_after, saved)
         ports, body = top_cell()
+        waves = self.run_either(name, decks)
+        return waves, edges[-1], edges[-1] + stop_after, ports, body
+
+    def restart_decks(self, band, fine, align, name, cycles, stop_after, saved):
+        """Decks of the restart, from a held ring and from a balanced one, and their reference edges."""
+        _, body = top_cell()
         edges = [FIRST_EDGE + k * T_REF for k in range(cycles + 1)]
         snapshot = edges[-1] + stop_after
         window = max(edges[-1] - 2.5e-9, 0.0)
@@ -379,8 +425,7 @@ class Bench:
             ".endc",
             ".end",
         ]) for start in starts]
-        waves = self.run_either(name, decks)
-        return waves, edges[-1], snapshot, ports, body
+        return decks, edges
 
     def converter_reset(self, waves, snapshot):
         """Every node of the converter alone after two conversions like the restart's last one, ending at
@@ -447,17 +492,20 @@ class Bench:
         return state, float(update[0] - later)
 
     def loop_deck(self, band, fine, align, state, snapshot_phase):
+        # The logic's outputs are undefined at the operating point and reach the straps a few tens of ps
+        # into the run, so the code nets start at the straps
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        codes = bits("fine", fine, FINE_BITS) | bits("align", align, ALIGN_BITS) | {"skip": 0}
+        state = state | {net: vdd * level for net, level in codes.items()}
         first = T_REF - snapshot_phase
         edges = [first + k * T_REF + (PHASE_STEP if k >= STEP_CYCLE else 0) for k in range(LOOP_CYCLES + 1)]
         stop = edges[-1] + 1e-9
-        # arm rises after the first falling edge, so the logic has loaded its init codes by then
-        arm = first - T_REF / 2 + 0.5e-9
         saved = ["v(ref)", "v(refd)", "v(div)", "v(op2)", "v(on2)", "v(inj_p)", "v(inj_n)", "v(clk_p)", "v(clk_n)",
                  "v(sign)", "v(update)", "v(skip)", "v(locked_l)", "i(vvcc)", "i(vvdd)",
                  *[f"v(mag{k})" for k in range(6)], *[f"v(fine{k})" for k in range(FINE_BITS)],
                  *[f"v(align{k})" for k in range(ALIGN_BITS)]]
         deck = self.head("pemtick closed loop at N = 32") + "\n".join([
-            self.top(band, fine, align, [(0, 0), (arm, 0), (arm + 30e-12, 1)], edges, stop, [(0, 0)], [(0, 0)]),
+            self.top(band, fine, align, edges, stop, [(0, 0)], [(0, 0)]),
             *(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in list(state.items())[start:start + 8])
               for start in range(0, len(state), 8)),
             ".save " + " ".join(saved),
@@ -503,17 +551,20 @@ def code_at(waves, name, count, times, vdd):
             for moment in times]
 
 
-def model_parameters(corner, bands, gain, fit, latency, insertion, slope, swing):
+def model_parameters(corner, bands, band, gain, fit, latency, insertion, slope, swing):
     """The model's parameters from this bench's own runs at the corner. The converter's offset and
-    thresholds are its design values, because this bench does not sweep the converter."""
+    thresholds are its design values, because this bench does not sweep the converter. The tuning decks'
+    band frequencies are scaled to the section's own, as the injection run saw it at the run's band."""
     pairs = sorted(zip((value - fit["null"] for value in fit["offsets"]), fit["corrections"]))
+    section_mid = fit["frequency"] / (1 + gain * T_RING * (fit["fine"] - FINE_MID))
+    scale = section_mid / bands[band]
     return {
         "corner": corner,
         "source": f"loop bench at {corner}, schematic, converter offset and thresholds nominal",
         "f_ref_hz": 1 / T_REF,
         "tuning": {
             "band": list(bands),
-            "f_hz": [bands[band] for band in bands],
+            "f_hz": [bands[code] * scale for code in bands],
             "fine_rel_per_code": gain * T_RING,
             "temp_rel_per_k": 0.0,
         },
@@ -578,7 +629,9 @@ def transistor_figures(waves, edges, vcc, vdd):
     except ValueError as error:
         print(f"note: no output TIE in the transistor run: {error}")
     counted = bool(np.all(result["counts"] == RATIO))
-    locked = int(result["locked"] and counted and step["right_sign"])
+    # The logic's own lock flag needs four zero readings after its reset synchroniser frees it, which a
+    # run this short cannot give after its step, so it is printed and the settling run's flag is judged.
+    locked = int(result["held"] and counted and step["right_sign"])
     return {
         "transistor_locked": locked,
         "transistor_logic_locked": result["logic_locked"],
@@ -610,10 +663,13 @@ def main():
     print(f"fine_gain_khz = {gain / 1e3:.3f}")
     print(f"align_step_ps = {slope * 1e12:.4f}")
 
-    # RESTART, at the fine code trimmed on the section's own free-running period
-    trimmed, trim_period = bench.section_trim(band, fine, gain)
-    print(f"trim_period_ps = {trim_period * 1e12:.3f}")
+    # RESTART, at the fine code trimmed on the section's own free-running period, which every later run keeps
+    trimmed, trim_periods, section_gain = bench.section_trim(band, fine)
+    print(f"trim_periods_ps = {trim_periods[0] * 1e12:.3f}, {trim_periods[1] * 1e12:.3f}")
+    print(f"section_fine_gain_khz = {section_gain / 1e3:.3f}")
     print(f"preset_fine_trimmed = {trimmed}")
+    if not 0 <= trimmed + FINE_OFFSET < 1 << FINE_BITS or not 0 <= trimmed + settling.FINE_OFFSET < 1 << FINE_BITS:
+        raise BenchError("the section's free-running frequency lies outside the fine range")
     waves, last_edge, snapshot, ports, body = bench.restart(band, trimmed, ALIGN_MID)
     offset = refd_to_div(waves["time"], waves["v(refd)"], waves["v(div)"], last_edge - 1e-9, vdd)
     # A reading beyond the line's range starts both runs at the nearer end of it: the injection still
@@ -625,17 +681,15 @@ def main():
     print(f"preset_align = {align}")
     print(f"align_in_range = {int(align == wanted)}")
 
-    # The section's free-running period before the last injection trims the fine code, because the
-    # tuning runs saw lighter loads
+    # The free-running stretch before the last injection checks the trim: its own code should come out
+    # within a few codes of the trimmed one
     time = waves["time"]
     edges = measure.crossings(time, waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
     centres = injection_centres(time, waves["v(inj_p)"], waves["v(inj_n)"])
-    best, period = fine_trim(edges, time[0], centres[-1] - T_RING, trimmed, T_RING, gain, minimum=5)
-    if not 0 <= best + FINE_OFFSET < 1 << FINE_BITS or not 0 <= best + settling.FINE_OFFSET < 1 << FINE_BITS:
-        raise BenchError("the section's free-running frequency lies outside the fine range")
+    check, period = fine_trim(edges, time[0], centres[-1] - T_RING, trimmed, T_RING, section_gain, minimum=5)
     swing = float(np.max(waves["v(op2)"] - waves["v(on2)"]))
     print(f"restart_period_ps = {period * 1e12:.3f}")
-    print(f"preset_fine_section = {best}")
+    print(f"restart_fine_check = {check}")
     state = node_state(waves, ports, body)
     converter, latency = bench.converter_reset(waves, snapshot)
     print(f"snapshot_nodes = {len(state)}")
@@ -644,18 +698,22 @@ def main():
 
     # BOTH RUNS SIDE BY SIDE
     # The transistor run goes first; the injection fit and then the settling run take the second process.
-    deck, loop_edges = bench.loop_deck(band, best + FINE_OFFSET, align, state | converter, snapshot - last_edge)
+    deck, loop_edges = bench.loop_deck(band, trimmed + FINE_OFFSET, align, state | converter, snapshot - last_edge)
     # A failure on the settling side leaves the transistor run going, because its own figures, power
     # among them, stand without it. Figures that need both runs are then not printed.
     transistor = bench.start("loop", deck)
     fit, settled = None, None
     try:
-        kick_deck, kick_edges = settling.injection_deck(bench, band, best, ALIGN_MID, body, state, snapshot - last_edge)
+        kick_deck, kick_edges = settling.injection_deck(bench, band, trimmed, ALIGN_MID, body, state, snapshot - last_edge)
         kick = bench.run("kick", kick_deck)
-        fit = settling.fit_models(best, gain, kick, kick_edges)
+        fit = settling.fit_models(trimmed, section_gain, kick, kick_edges)
         for number, (value, correction) in enumerate(zip(fit["offsets"], fit["corrections"])):
             print(f"fit pulse {number}: edge {value * 1e12:+.2f} ps from the centre, correction {correction * 1e12:+.2f} ps")
-        settle_deck, _ = settling.settling_deck(bench, band, best + settling.FINE_OFFSET, align, fit, settling.CYCLES)
+        start = trimmed + settling.FINE_OFFSET
+        settle_deck, _ = settling.settling_deck(bench, band, start, align, fit, settling.CYCLES)
+        point = bench.run("settling_op", settling.operating_point_deck(settle_deck, start, align))
+        settle_deck, _ = settling.settling_deck(bench, band, start, align, fit, settling.CYCLES,
+                                                state=settling.operating_point_state(point))
         settled = bench.run("settling", settle_deck)
     except (BenchError, ValueError) as error:
         print(f"note: the injection fit or the settling run failed, so no figure that needs it is printed: {error}")
@@ -669,7 +727,7 @@ def main():
     slow = None
     if settled is not None:
         try:
-            slow = settling.settling_results(settled, vdd, best, fit, settling.CYCLES)
+            slow = settling.settling_results(settled, vdd, trimmed, fit, settling.CYCLES)
         except ValueError as error:
             print(f"note: the settling run gave no figures: {error}")
     for name, value in (slow or {}).items():
@@ -685,15 +743,20 @@ def main():
         print("note: model_error_pct and locked not printed: the injection fit failed")
         finish(bench, started)
         return
-    parameters = model_parameters(os.environ.get("SIGNOFF_CORNER", "tt"), bench.bands, gain, fit, latency,
+    parameters = model_parameters(os.environ.get("SIGNOFF_CORNER", "tt"), bench.bands, band, section_gain, fit, latency,
                                   insertion, slope, swing)
     (bench.folder / "model_parameters.json").write_text(json.dumps(parameters, indent=2) + "\n")
     try:
         from pemtick import model
         # The model skips the pulses that the logic skipped in the transistor run
         skipped = tuple(cycle for cycle in range(STEP_CYCLE, LOOP_CYCLES) if cycle not in after_step)
-        response = model.phase_step_response(model.Parameters.from_dict(parameters), PHASE_STEP, LOOP_CYCLES - 1,
-                                             fine_offset_codes=FINE_OFFSET, skips=skipped, step_cycle=STEP_CYCLE)
+        # The model runs at the transistor run's own fine code, wherever its best code falls
+        params = model.Parameters.from_dict(parameters)
+        model_band, model_fine = params.best_codes(RATIO)
+        print(f"model_best_codes = {model_band}, {model_fine}")
+        response = model.phase_step_response(params, PHASE_STEP, LOOP_CYCLES - 1,
+                                             fine_offset_codes=trimmed + FINE_OFFSET - model_fine, skips=skipped,
+                                             step_cycle=STEP_CYCLE)
         cycles = sorted(after_step)
         error = model_error([response[cycle] for cycle in cycles], [after_step[cycle] for cycle in cycles], PHASE_STEP)
         for cycle in cycles:

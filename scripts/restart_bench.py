@@ -26,6 +26,7 @@ SWING_MARGIN = 0.1               # of the 350 mV CML swing
 EDGE = 30e-12
 HOLD_FALL = 0.73e-9              # ring runs for tuning
 START_PERIODS = 12               # after hold falls the ring runs slow for about ten periods
+NULL_MARGIN = 20e-12             # null inside both ends of the align line, design review L13
 LOGIC_INPUTS = ["sign", *[f"mag{k}" for k in range(6)], "update"]
 SAVED = ["op2", "on2", "hold", "rst", "ref", "refd", "div", "d1_p", "d1_n", "d2_p", "d2_n", "ck4", "inj_p", "inj_n"]
 
@@ -197,8 +198,11 @@ class RestartBench(Bench):
                  else ["xdiv_load div_load div vbench 0 sg13g2_inv_1", "xrefd_load refd_load refd vbench 0 sg13g2_inv_1"])
         saved = SAVED + (LOGIC_INPUTS if self.converter else [])
         # The held ring and the balanced ring are each a poor starting point at some bands, and at 3.2 GHz
-        # at tt both once lost the bandgap in Newton, so a third start takes more gmin and source steps
-        starts = ([], [".ic v(hold)=0"], [".options itl1=500 gminsteps=100 srcsteps=100"])
+        # at tt both once lost the bandgap in Newton, so a third start takes more gmin and source steps.
+        # With the release block in the deck the held start also failed at N = 20 and went to NaN at N = 24
+        # (tt), and 1 TOhm from every node to ground let gmin stepping finish. It draws about 1 pA a node.
+        shunt = ".options rshunt=1e12"
+        starts = ([shunt], [shunt, ".ic v(hold)=0"], [".options itl1=500 gminsteps=100 srcsteps=100"])
         title = f"pemtick restart at N = {self.ratio} from divider state {state[0]}{state[1]}"
         decks = [self.head(title) + "\n".join([
             "vvss vss 0 0",
@@ -305,7 +309,15 @@ def restart_figures(label, waves, edges, state, bench, vdd, readings_wanted):
 def restart_ratio(ratio, states, converter, vdd, vcc):
     bench = RestartBench(ratio, converter)
     tag = f"n{ratio}"
-    failed = False
+    margins = {}
+
+    def print_null(label, null):
+        print(f"{label}_null_delay_ps = {null['delay'] * 1e12:.2f}")
+        print(f"{label}_null_code = {null['code']:.1f}")
+        print(f"{label}_null_margin_low_ps = {null['margin_low'] * 1e12:.2f}")
+        print(f"{label}_null_margin_high_ps = {null['margin_high'] * 1e12:.2f}")
+        margins[label] = min(null["margin_low"], null["margin_high"])
+
     bench.bias_point()
     band, fine, frequency, gain = bench.preset_band_fine()
     print(f"{tag}_band = {band}")
@@ -331,15 +343,8 @@ def restart_ratio(ratio, states, converter, vdd, vcc):
     result = restart_figures(label, waves, edges, (0, 0), bench, vdd, READINGS)
     null = null_in_line(delays[0], delays[last], delays[ALIGN_MID], result["settled_offset"], 1 << ALIGN_BITS)
     print(f"{tag}_load_shift_ps = {(result['refd_delay'] - delays[ALIGN_MID]) * 1e12:.2f}")
-    print(f"{tag}_null_delay_ps = {null['delay'] * 1e12:.2f}")
-    print(f"{tag}_null_code = {null['code']:.1f}")
-    print(f"{tag}_null_margin_low_ps = {null['margin_low'] * 1e12:.2f}")
-    print(f"{tag}_null_margin_high_ps = {null['margin_high'] * 1e12:.2f}")
-    align = int(round(null["code"]))
-    if not 0 <= align <= last:
-        print(f"{label}: the null lies outside the align range", file=sys.stderr)
-        failed = True
-        align = min(max(align, 0), last)
+    print_null(label, null)
+    align = min(max(int(round(null["code"])), 0), last)
     fine += int(round((result["period"] - bench.period) / bench.period * (ratio / T_REF) / gain))
     if not 0 <= fine < 1 << FINE_BITS:
         raise BenchError(f"{label}: the section's free-running frequency lies outside the fine range")
@@ -352,8 +357,18 @@ def restart_ratio(ratio, states, converter, vdd, vcc):
         print(f"{label}_align = {align}")
         print(f"{label}_fine = {fine}")
         waves, edges = bench.section(label, codes, state, vcc)
-        restart_figures(label, waves, edges, state, bench, vdd, READINGS)
+        result = restart_figures(label, waves, edges, state, bench, vdd, READINGS)
+        null = null_in_line(delays[0], delays[last], delays[0] + align * step, result["settled_offset"], 1 << ALIGN_BITS)
+        print_null(label, null)
         waves = None
+
+    # The preset run takes its fine code from the lighter tuning decks, so the state runs, at the section's
+    # own trim, give the null where there are any
+    judged = [value for label, value in margins.items() if not label.endswith("_preset")] or list(margins.values())
+    print(f"{tag}_null_margin_ps = {min(judged) * 1e12:.2f}")
+    failed = min(judged) < NULL_MARGIN
+    if failed:
+        print(f"{tag}: the null lies less than {NULL_MARGIN * 1e12:.0f} ps inside the align line", file=sys.stderr)
     return failed
 
 
@@ -364,17 +379,20 @@ def main():
 
     # PEMTICK_RESTART_RATIOS and PEMTICK_RESTART_STATES pick runs while designing (an empty list of states
     # leaves the preset run alone); PEMTICK_RESTART_CONVERTER=0 leaves the converter out, for the null and
-    # the start-up error alone at about half the CPU.
+    # the start-up error alone at about half the CPU. PEMTICK_RESTART_READINGS adds reference cycles where
+    # the readings still move at the third.
     ratios = [int(ratio) for ratio in os.environ.get("PEMTICK_RESTART_RATIOS", "20,32").split(",")]
     default = "00,01,10,11" if corner == "tt" else "00"
     states = [(int(text[0]), int(text[1])) for text in os.environ.get("PEMTICK_RESTART_STATES", default).split(",") if text]
     converter = os.environ.get("PEMTICK_RESTART_CONVERTER", "1") != "0"
+    global READINGS
+    READINGS = int(os.environ.get("PEMTICK_RESTART_READINGS", READINGS))
     failed = [ratio for ratio in ratios if restart_ratio(ratio, states, converter, vdd, vcc)]
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     if failed:
-        raise BenchError(f"the null lies outside the align range at N = {', '.join(map(str, failed))}")
+        raise BenchError(f"the null lies less than {NULL_MARGIN * 1e12:.0f} ps inside the align line at N = {', '.join(map(str, failed))}")
 
 
 if __name__ == "__main__":

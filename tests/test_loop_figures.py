@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pemtick.loop_figures import fine_trim, loop_figures, model_error, refd_to_div, step_response, tie_pp
+from pemtick.loop_figures import fine_trim, free_period, loop_figures, model_error, refd_to_div, step_response, tie_pp
 
 F_REF = 100e6
 RATIO = 32
@@ -59,7 +59,8 @@ def test_worst_correction_first_or_last(where):
 def test_large_correction_late_breaks_lock():
     shifts = [2e-12] * (CYCLES + 1)
     shifts[CYCLES - 2] = 20e-12
-    assert figures(loop_waves(shifts))["locked"] == 0
+    result = figures(loop_waves(shifts))
+    assert result["locked"] == 0 and result["held"] == 0
 
 
 def test_large_correction_early_keeps_lock():
@@ -70,13 +71,14 @@ def test_large_correction_early_keeps_lock():
     assert result["edge_error"] == pytest.approx(20e-12, abs=0.1e-12)
 
 
-def test_logic_flag_low_is_not_locked():
-    assert figures(loop_waves([1e-12] * (CYCLES + 1), locked=False))["locked"] == 0
+def test_logic_flag_low_is_not_locked_but_held():
+    result = figures(loop_waves([1e-12] * (CYCLES + 1), locked=False))
+    assert result["locked"] == 0 and result["held"] == 1 and result["logic_locked"] == 0
 
 
 def test_wrong_count_is_not_locked():
     result = figures(loop_waves([0.0] * (CYCLES + 1), ratio=31))
-    assert result["locked"] == 0
+    assert result["locked"] == 0 and result["held"] == 0
     assert RATIO not in list(result["counts"][-8:])
 
 
@@ -207,3 +209,13 @@ def test_fine_trim_keeps_to_its_window_and_refuses_too_few_edges():
         fine_trim([], 0, 1, 900, 312.5e-12, 200e3)
     with pytest.raises(ValueError):
         fine_trim(edges, 4.4e-9, 11e-9, 900, 312.5e-12, -200e3)
+
+
+def test_free_period_takes_its_window_and_refuses_too_few_edges():
+    edges = np.concatenate([2e-9 + 420e-12 * np.arange(3), 3.3e-9 + 311e-12 * np.arange(40)])
+    assert free_period(edges, 4e-9, 14e-9) == pytest.approx(311e-12)
+    assert free_period(edges, 1.9e-9, 14e-9) > 311.5e-12
+    with pytest.raises(ValueError):
+        free_period(edges, 4e-9, 5e-9)
+    with pytest.raises(ValueError):
+        free_period([], 0, 1)

@@ -260,9 +260,9 @@ class FakeBench:
     def head(self, title):
         return title + "\n"
 
-    def top(self, band, fine, align, arm_points, ref_edges, stop, hold_points, rst_points):
+    def top(self, band, fine, align, ref_edges, stop, hold_points, rst_points):
         self.edges = ref_edges
-        return "xp clk_p clk_n sign\n+ fine0 fine1\n+ vdd 0 pemtick\ncclk_p clk_p 0 100f\ncclk_n clk_n 0 100f\n* LOGIC\na_track [d_ref] [d_fine0] track"
+        return "xp clk_p clk_n sign\n+ fine0 fine1\n+ vdd 0 pemtick\ncclk_p clk_p 0 100f\ncclk_n clk_n 0 100f\n* LOGIC\na_ctrl [d_ref] [d_fine0] ctrl"
 
     def bias_clamp(self):
         return ".ic v(xbias.na)=0.7"
@@ -279,7 +279,7 @@ def test_settling_deck_replaces_the_oscillator_and_dividers():
     assert not any(line.startswith(("xring ", "xdiv1 ", "xcount ", "xdac ", "xgate ")) for line in lines)
     assert any(line.startswith("xosc theta inj_p inj_n iref_inj") for line in lines)
     assert any(line.startswith("xdivider div theta") for line in lines)
-    assert "a_track [d_ref] [d_fine0] track" in lines
+    assert "a_ctrl [d_ref] [d_fine0] ctrl" in lines
     assert np.allclose(np.diff(edges), [T_REF + settling.PHASE_STEP, T_REF, T_REF])
 
 
@@ -331,3 +331,28 @@ def test_half_periods_between_refuses_a_moment_off_the_crossings():
         settling.half_periods_between(time, differential, 1.0e-9, 1.08e-9)
     with pytest.raises(ValueError):
         settling.half_periods_between(time, np.ones_like(time), 1e-9, 2e-9)
+
+
+def test_operating_point_deck_drops_the_logic_and_holds_the_codes():
+    deck = "\n".join(["title", "xosc theta inj_p inj_n ring_phase", "a_ctrl [d_ref] [d_fine0] ctrl",
+                      "xfine0_drv fine0 fine0_l vbench 0 sg13g2_buf_1", ".ic v(theta)=0.1", ".save v(theta)",
+                      ".tran 5e-10 6e-7 0 5e-10", ".end"])
+    op = settling.operating_point_deck(deck, 5, 3).splitlines()
+    assert not any(line.startswith("a_") or line.startswith(".save") for line in op)
+    assert "xfine0_drv fine0 fine0_l vbench 0 sg13g2_buf_1" in op and ".ic v(theta)=0.1" in op
+    assert "vfine0_reset fine0_l 0 {vdd*1}" in op and "vfine1_reset fine1_l 0 {vdd*0}" in op
+    assert "vfine2_reset fine2_l 0 {vdd*1}" in op and "valign1_reset align1_l 0 {vdd*1}" in op
+    assert "vskip_reset skip_l 0 {vdd*0}" in op and "write settling_op.raw all" in op
+    with pytest.raises(settling.SettlingError):
+        settling.operating_point_deck("title\nxosc theta ring_phase\n.end", 5, 3)
+
+
+def test_operating_point_state_takes_the_first_point_and_leaves_the_sources_out():
+    waves = {"time": np.array([0.0, 1e-12]), "i(vvcc)": np.array([1e-3, 1e-3]),
+             "v(fine0_l)": np.array([1.2, 1.2]), "v(xp.net#branch)": np.array([0.0, 0.0])}
+    waves |= {f"v(node{k})": np.array([0.01 * k, 9.0]) for k in range(60)}
+    state = settling.operating_point_state(waves)
+    assert len(state) == 60 and state["node7"] == pytest.approx(0.07)
+    assert "fine0_l" not in state and not any("#" in name for name in state)
+    with pytest.raises(settling.SettlingError):
+        settling.operating_point_state({"time": np.array([0.0]), "v(a)": np.array([1.0])})

@@ -79,11 +79,11 @@ All runs add up to 526 CPU minutes, against the 400 aimed at. The three loop run
 A run of the whole transistor loop at 200 time steps a ring cycle costs about 8 CPU minutes a reference cycle at tt, so the loop bench (`scripts/loop_bench.py`) uses the specification's two-run form at every corner:
 
 1. Short runs of the ring with its real loads search band and fine for 3.2 GHz, and a run of align_delay gives its step.
-2. A run of the oscillator and divider section released at one reference edge trims fine on the section's own free-running period, because the tuning decks carry lighter loads and left the section about 1% fast, more than injection can hold.
-3. A restart of the section at the trimmed code: the ring is held, the dividers and counter are reset, the ring is released at a reference edge and injected for three cycles. The refd-to-div time at the last edge sets align, and the free-running period between pulses trims fine once more. A converter-alone run replays the last timing with the PFD reset, and its state starts the transistor run, so conversion 0 does not start from a balanced latch.
-4. Side by side, as two ngspice processes: the settling run, with the oscillator and dividers as phase models fitted at the corner from an injection run and bias, pulse_gen, align_delay, the converter and the tracking logic on transistors and in d_cosim, 64 reference cycles from a 40 ps phase error with fine four steps off; and the transistor run, eight reference cycles of the whole IP started in lock one fine step off its trim, with a 10 ps phase step at cycle 4.
+2. Two runs of the oscillator and divider section, released at one reference edge at fine codes 192 apart, time the free-running period 10 to 16 ns after the release, when the slow first periods have passed. Their secant gives the section's own fine gain and the code for 3.2 GHz, because the tuning decks carry lighter loads and time the ring while it still runs slow, which left the section about 1% fast at tt.
+3. A restart of the section at that code: the ring is held, the dividers and counter are reset, the ring is released at a reference edge and injected for three cycles. The refd-to-div time at the last edge sets align, and the free-running period between pulses checks the trim. A converter-alone run replays the last timing with the PFD reset, and its state starts the transistor run, so conversion 0 does not start from a balanced latch.
+4. Side by side, as two ngspice processes: the settling run, with the oscillator and dividers as phase models fitted at the corner from an injection run at the restart's code and bias, pulse_gen, align_delay, the converter on transistors and the control logic in d_cosim, 64 reference cycles from a 40 ps phase error with fine four steps off; and the transistor run, seven reference cycles of the whole IP started in lock one fine step off the restart's code, with a 10 ps phase step at cycle 3.
 
-locked is 1 only when both runs hold lock, the transistor run makes 32 ring edges in every cycle and corrects the step with the right sign, and the restart's null lies inside the align line. Edge error and spur are the worse of the two runs after settling (the transistor run's three cycles after the step, the settling run's last 8), and each run's figures are printed under its own name, beside the output's peak-to-peak time-interval error over a reference cycle (`tie_pp_ps`). If the injection fit or the settling run fails, the transistor run still finishes and prints its own figures, power among them, and the figures that need both runs are not printed. The bench also writes the model's parameters from its own runs and prints the model's answer to the same phase step (`model_error_pct`). The converter's offset and stage thresholds in those parameters are design values (0 ps and 3 ps a stage), not measured, because the loop bench does not sweep the converter, and the file's source line says so. The tracking logic in the loop deck is still `rtl/pemtick_track.sv`, not `pemtick_ctrl`.
+locked is 1 only when both runs hold lock, the transistor run makes 32 ring edges in every cycle and corrects the step with the right sign, and the restart's null lies inside the align line. Edge error and spur are the worse of the two runs after settling (the transistor run's three cycles after the step, the settling run's last 8), and each run's figures are printed under its own name, beside the output's peak-to-peak time-interval error over a reference cycle (`tie_pp_ps`). If the injection fit or the settling run fails, the transistor run still finishes and prints its own figures, power among them, and the figures that need both runs are not printed. The bench also writes the model's parameters from its own runs and prints the model's answer to the same phase step (`model_error_pct`). The converter's offset and stage thresholds in those parameters are design values (0 ps and 3 ps a stage), not measured, because the loop bench does not sweep the converter, and the file's source line says so. Both runs take `pemtick_ctrl` as a Verilator model in d_cosim, started as a preset start from the straps at the restart's codes (`doc/logic.rst`). The logic frees its reset two falling reference edges after the run starts and raises its lock flag after four zero readings, which a seven-cycle run with its step at cycle 3 cannot show, so the transistor run prints the flag (`transistor_logic_locked`) and its `transistor_locked` takes the count, the held corrections and the step's sign, while the settling run's locked needs the logic's flag.
 
 With the trimmed restart the null at N = 32 lay 13 ps below the align line's end at ff, so two minimum inverters now delay div ahead of the counter's output stage. The restart then reads +4.9, +41.6 and -50.5 ps at mid code, which puts align at 266, 318 and 119 of 511 at tt, ss and ff, at least 44 ps inside both ends. The coarse offsets for N = 20 to 28 have not been matched to this restart yet (`align_coarse` in `signoff/pending`). Per-row attempts and best figures of the loop, model and logic rows that are still open are kept in `doc/open_rows.rst`.
 
