@@ -63,19 +63,35 @@ XV8 bank8 ramp bank8 vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0
 XW8 bank8 vss cparasitic c=12.8f
 
 * COARSE OFFSET
-* With hold freed by the release block, the restart at N = 20, 24 and 28 settles with div about 790 ps
-* after ref at tt, within 15 ps of one place, because the counted edge is the ring edge that injection
-* holds at every ratio. One group of the same unit, on below N = 32, moves the line there. At N = 32 it
-* is off, and its off-state load adds 8.6 ps to the line the loop bench was built on (tt).
-* mod changes only while the ring is held.
-XNGA1 coarse_a mod0 coarse_a_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2 ; NAND, group off at mod 3
+* With hold freed by the release block, the restart settles where injection holds the counted ring
+* edge, one ring period or more after the reference edge, and that place moves with the ratio. Groups
+* of the same unit, chosen by the modulus, move the line with it: group A is on below N = 32, group B
+* below N = 28 and group C at N = 20 alone. At N = 32 all are off, so the line there is the one the
+* loop bench was built on. mod changes only while the ring is held.
+XNGA1 coarse_a mod0 coarse_a_n vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2 ; NAND, group A off at mod 3
 XNGA2 coarse_a_n mod1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2 ; NAND stack
 XPGA1 coarse_a mod0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2 ; static
 XPGA2 coarse_a mod1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=2 ; static
-XNAI coarse_a_b coarse_a vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=790 ; one a unit, holds the channels at vss
+XNAI coarse_a_b coarse_a vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=157 ; one a unit, holds the channels at vss
 XPAI coarse_a_b coarse_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4 ; static
-XV9 coarse_a_b ramp coarse_a_b vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=790 ; 790 units put mid code at 789 ps (tt), between the nulls of N = 20 to 28
-XW9 coarse_a_b vss cparasitic c=39.5f ; share of the bit line
+XV9 coarse_a_b ramp coarse_a_b vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=157 ; 157 units
+XW9 coarse_a_b vss cparasitic c=7.85f
+
+XNGB coarse_b mod1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=4 ; inverter
+XPGB coarse_b mod1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4 ; inverter
+XNBI coarse_b_b coarse_b vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=210 ; one a unit, group B on for mod 0 and 1
+XPBI coarse_b_b coarse_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4 ; static
+XV10 coarse_b_b ramp coarse_b_b vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=210 ; 210 units
+XW10 coarse_b_b vss cparasitic c=10.5f
+
+XNGC1 coarse_c mod0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=2 ; NOR, group C on for mod 0 alone
+XNGC2 coarse_c mod1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=2 ; NOR
+XPGC1 coarse_c_p mod0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4 ; NOR stack, static
+XPGC2 coarse_c mod1 coarse_c_p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4 ; NOR stack, static
+XNCI coarse_c_b coarse_c vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=293 ; one a unit
+XPCI coarse_c_b coarse_c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u m=4 ; static
+XV11 coarse_c_b ramp coarse_c_b vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u m=293 ; 293 units
+XW11 coarse_c_b vss cparasitic c=14.65f
 
 * RESTORE
 XNB edge ramp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; small load on ramp

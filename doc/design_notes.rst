@@ -177,6 +177,7 @@ Align line and release
 - At N = 32 (tt) the release block's restart put the null 316 ps above the line's end, with the third reading still moving 51 ps a cycle. The ring's first crossing after hold falls swings only 0.16 V and does not clock cml_div2, so the chain counts from the second crossing and div comes one ring period later than in the loop bench, whose hold falls at the reference edge from a bench buffer. At N = 20 to 28 the first crossing is counted. This is not mended, because it needs the release timing (``restart_retime``) and no coarse group may be on at N = 32.
 - A single coarse group of 790 units, on below N = 32, put mid code at 789 ps at tt (align_delay alone, loaded as in the restart bench), between the three nulls, so groups B and C were removed. The ff restart at N = 20 then put the null 0.7 ps inside the top end (preset run, 672 ps against a line from 495 to 672 ps, extrapolated from readings that still moved 55 ps a cycle), and the ss restart 68 ps above the bottom (1022 ps against 954 to 1278 ps).
 - With 846 units, sized from those two figures to leave the N = 20 null about 24 ps inside both ends at ss and ff, a ff restart with four readings showed that the three-reading figure had overshot. The readings moved 89, 55 and 14 ps, and the null settled at 603 ps, mid code at ff. The group went back to 790 units, which leaves the N = 20 null 69 ps under the top end at ff, 68 ps above the bottom at ss and about 110 ps inside both ends at tt.
+- The 790-unit group is not installed. In the CI run of 8ca2d3e, which carried it, the model bench's standby deck at tt stopped with a vanishing time step in the output gate's HBT at 2.67 ns, so the jitter row, met before, went unmeasured. The standby deck had run at tt with the three groups in the CI run of b146ed7, so align_delay is back to the three groups, and the single group waits for a standby deck that runs with it.
 
 Injection and spur
 ------------------
@@ -205,3 +206,6 @@ Two-run loop bench
 - With the ring on its own frequency the restart sits on the injection's null instead of leaning against it, so the N = 32 reading moved from +4.9 to +57.3 ps at tt and from +41.6 to +147.6 ps at ss, which puts align at 374 and 475 of 511. At ss the null lies 24 ps inside the line's top end.
 - d_cosim with Icarus did not get past the first time point with ``pemtick_ctrl``. ngspice's side of the bridge kept polling while vvp waited in its advance callback, in a deck of the logic alone too, while an Icarus testbench of the same wrapper ran normally. The loop decks now take a Verilator model built with ngspice's vlnggen script. Its shim sets and reads port bits with int shifts, so bits above 31 were lost (align read 511 and the gate opened in reset), and ``rtl/pemtick_ctrl_spice.sv`` splits the buses in halves. vlnggen also skipped its own link step after a good compile, so the Makefile links the library.
 - The logic leaves reset two falling reference edges after the run starts and raises its lock flag after four zero readings, so in a seven-cycle transistor run the step's reading at cycle 3 clears the count before the flag can rise. The transistor run's locked takes the count, the held corrections and the step's sign, and prints the logic's flag beside it. The logic's own lock is judged in the settling run.
+- In those runs the transistor run still made 33 ring edges in its first cycle at tt, and its first pulses corrected +53.6 ps at tt, +58.2 ps at ss and +32.8 ps at ff. d_cosim holds a model's outputs for its delay parameter, 1 ns by default, after an input event, and the logic's outputs were undefined at the operating point, so the fine DAC saw no code for the first nanosecond. The model's delay is now 10 ps, rst_n rises at 2 ps so that the straps reach the outputs at once, and the code nets start at the strap levels. A two-cycle rerun of the tt transistor run from the same restart counted 32 and 32 edges, with corrections of -8.2 and +0.8 ps.
+- The settling deck's operating point went to NaN in the bias block and pulse_gen once the Verilator model was in it (tt and ss). With 1 TOhm from every node to ground it converged at tt, but not at ss. The deck now first solves its operating point with the logic replaced by sources at its reset outputs and starts from that point. At ss that run then stopped at 627 ns of 647 with a vanishing time step in the oscillator model's input HBT, so the deck takes forty Newton iterations a point, as the transistor deck does. In the CI run of 8ca2d3e the settling runs then ran through at tt, ss and ff and locked in 8, 8 and 13 cycles.
+- The model's answer to the transistor run's step differed by 19.4, 8.8 and 34.6% at tt, ss and ff. The model took its tuning from the tuning decks, about 1% slow of the section, and started at its own best code plus one, while the transistor run started one code above the section's trim. The bench now scales the tuning decks' band frequencies to the section's frequency in the injection run and runs the model at the transistor run's code. Recomputed from the same runs, this gives 9.2, 16.9 and 21.6%, and the CI run of 8ca2d3e, with the start-up mended, printed 9.20, 16.79 and 18.74%.

@@ -31,12 +31,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - At 50 points a ring cycle trap integration shifts the ring by 13 ps a reference period, and 30 cycles hold only three tracking decisions.
      - major
      - 200 points a ring cycle, a start in lock with a 40 ps phase error at a known edge, 20 cycles, figures over the last 8, and the two-run form where a corner takes over 30 minutes.
-     - ``loop`` bench at every corner with its CPU minutes, in the two-run form: the settling run with behavioural oscillator and dividers over 64 cycles beside eight transistor cycles started in lock. Halving the step of the landed ten-cycle run at tt (``make loop-half-step``) moved the edge error from 0.59 to 0.47 ps. The two-run bench has not been halved yet
+     - ``loop`` bench at every corner with its CPU minutes, in the two-run form: the settling run with behavioural oscillator and dividers over 64 cycles beside seven transistor cycles started in lock, both with ``pemtick_ctrl`` in d_cosim. Halving the step of the landed ten-cycle run at tt (``make loop-half-step``) moved the edge error from 0.59 to 0.47 ps. The two-run bench has not been halved yet
    * - R5
      - The edge-error budget missed the larger correction after a skip and the limit cycle of a coarse align step.
      - major
      - Align step of 0.5 ps over at least 160 ps, result taken on the falling reference edge, fine stepped only on two agreeing post-skip readings, budget redone with (1 + k) times the drift.
-     - ``align`` bench (step and range), ``rtl/pemtick_track.sv`` and its testbench, ``loop.edge_error_ps`` over the three transistor cycles after the step and the settling run's last 8; the model's 2000-cycle figure is not printed yet
+     - ``align`` bench (step and range), ``pemtick_tracking`` in ``rtl/`` with the control testbench, ``loop.edge_error_ps`` over the three transistor cycles after the step and the settling run's last 8; the model's 2000-cycle figure is not printed yet
    * - R6
      - A ring whose top band reaches 4.4 GHz on the typical schematic falls to 3.7 to 4.0 GHz at ss, and a drawn ring keeps only 0.45 to 0.8 of that.
      - major
@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - Tracking never acts in the run that judges edge error and spur, and the settling run ran at tt alone, outside CI.
      - critical
      - The settling run moves into the loop bench at every corner, beside the transistor run, which starts one fine step off. The figures are the worse of both runs, each printed under its run.
-     - ``loop`` bench at tt, ss and ff. The two-run bench is built. Its first tt run found the N = 32 null outside the align line, so the loop rows stand in ``signoff/pending``
+     - ``loop`` bench at tt, ss and ff. In the CI run of 8ca2d3e both runs locked at every corner, and the worse of the two gave edge errors of 1.30, 2.95 and 2.92 ps
    * - L2
      - A 10 ps step at edge 1 read a -15 ps correction, and a wrong-signed correction at ss still printed locked = 1.
      - major
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - align_delay cannot reach the null at N = 20.
      - critical
      - A coarse offset set with the modulus.
-     - Restart bench through the release block (state 00, converter off). At tt the null lies at 794, 780 and 793 ps of align delay at N = 20, 24 and 28, so one coarse group of 790 units, on below N = 32, centres the line there (about 110 ps inside both ends). At N = 20 the null lies 68 ps inside the line at ss and 69 ps at ff. At N = 32 the release block's restart counts one ring edge late and puts the null 316 ps above the line's end, which needs the release retimed (``restart_retime``). ss and ff at N = 24 and 28 and the four divider states are not run (``align_coarse``)
+     - Restart bench through the release block (state 00, converter off). At tt the null lies at 794, 780 and 793 ps of align delay at N = 20, 24 and 28, so one coarse group of 790 units, on below N = 32, would centre the line there (about 110 ps inside both ends), and at N = 20 it would leave the null 68 ps inside the line at ss and 69 ps at ff. It is not installed, because the model bench's standby deck stopped at tt with it, and the three earlier groups stay. At N = 32 the release block's restart counts one ring edge late and puts the null 316 ps above the line's end, which needs the release retimed (``restart_retime``). ss and ff at N = 24 and 28 and the four divider states are not run (``align_coarse``)
    * - L14
      - Every injection kicks the ring's edges by about 20 ps even at the null.
      - critical

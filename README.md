@@ -21,7 +21,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, with the r
 
 ## Results
 
-No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. Unless a note says otherwise, each figure was printed in the CI run of commit b146ed7 (`signoff run` whole, on eight cores), which is the run that the CPU table below also comes from. Rows of the specification that are not met or not built yet stand in `signoff/pending`.
+No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. Unless a note says otherwise, each figure was printed in the CI run of commit 8ca2d3e (`signoff run` whole, on eight cores), which is the run that the CPU table below also comes from. That commit carried a single coarse group in align_delay, with which the model bench's standby deck stopped at tt, so jitter went unmeasured there and the run ended SIGNOFF FAIL. The next commit puts the three earlier groups back, and a one-bench model run at tt on it (build/model-tt-check) printed jitter again. Rows of the specification that are not met or not built yet stand in `signoff/pending`.
 
 | Row of the specification | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -34,16 +34,16 @@ No block is drawn yet, so every figure below comes from the schematics, with jun
 | Thermometer bubbles, in 12 samples (magnitude_bubbles, own row) | none | 7 in sample 8, 1 in samples 9 and 10; none at the corners | | | p2d, schematic |
 | TSPC counter, highest input frequency for 5 to 8 (counter_800mhz) | at least 800 MHz | 1750 MHz | 1500 MHz | 3250 MHz | divider (stand-in clock), schematic |
 | Narrowest output pulse across a ratio change (gate_min_pulse) | at least 45% | 45.52% | 7.26% | 47.26% | gate (ring-clocked), schematic, one-bench runs |
-| Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 0: 33 ring edges in the transistor run's first cycle and the logic unlocked at its end, settling run unlocked | 0: the transistor run counted 32 in every cycle but ended with the logic unlocked; settling run locked | no figure: the injection fit found no stable null | loop, schematic |
-| Largest injection correction after settling (edge_error) | at most 5 ps | 46.5 ps (transistor run 0.53, settling run 46.5) | 12.0 ps (transistor run 1.21, settling run 12.0) | no figure | loop, schematic |
-| Largest reference spur at the output (reference_spur) | at most -35 dBc | -20.6 dBc (transistor run -38.5 with 14.7 ps of TIE, settling run -20.6) | -33.8 dBc (transistor run -33.8 with 18.6 ps of TIE, settling run -34.7) | no figure | loop, schematic |
+| Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 1: both runs locked, the settling run from cycle 8 | 1: both runs locked, the settling run from cycle 8 | 1: both runs locked, the settling run from cycle 13 | loop, schematic (settling run with phase models of the oscillator and dividers) |
+| Largest injection correction after settling (edge_error) | at most 5 ps | 1.30 ps (transistor run 0.61, settling run 1.30) | 2.95 ps (transistor run 0.85, settling run 2.95) | 2.92 ps (transistor run 2.92, settling run 1.85) | loop, schematic |
+| Largest reference spur at the output (reference_spur) | at most -35 dBc | -38.44 dBc (transistor run, 14.8 ps of TIE; settling run -51.8) | -33.92 dBc (transistor run, 19.3 ps of TIE; settling run -44.0) | -39.69 dBc (transistor run, 16.2 ps of TIE; settling run -49.3) | loop, schematic |
 | Power from both supplies at 3.2 GHz (power) | at most 30 mW, tt | 23.41 mW | | | loop, transistor run, schematic |
-| Model against transistors after a phase step (model_agreement) | at most 20% | 16.9% | 18.8% | no figure | loop |
-| Integrated jitter, 100 kHz to 50 MHz at 3.2 GHz (jitter) | at most 5 ps, tt | 1.63 ps (1.62 random, 0.20 deterministic) | | | model bench, an estimate from device noise and simulated sensitivities |
-| Relock from standby (relock) | at most 16 cycles | not measured | not measured | not measured | model bench: start-up on the RTL never opened the gate at tt and ff, and the ss run stopped at its wake-up deck |
+| Model against transistors after a phase step (model_agreement) | at most 20% | 9.20% | 16.79% | 18.74% | loop |
+| Integrated jitter, 100 kHz to 50 MHz at 3.2 GHz (jitter) | at most 5 ps, tt | 1.63 ps (1.62 random, 0.20 deterministic), one-bench run build/model-tt-check on the tree after 8ca2d3e | | | model bench, an estimate from device noise and simulated sensitivities |
+| Relock from standby (relock) | at most 16 cycles | not measured | not measured | not measured | model bench: start-up on the RTL never opened the gate at ff, the tt run stopped at its standby deck with the single coarse group, and the ss run stopped at its wake-up deck |
 | Ratio change settled (ratio_change) | at most 32 cycles | not measured | not measured | not measured | model bench, as relock |
 | Narrowest pulse in a ratio change (ratio_change_pulse) | at least 45% | not measured | not measured | not measured | model bench, as relock |
-| Standby current, stretch (standby_current) | at most 100 uA | 839 uA | not measured | 1199 uA | model bench, averaged 200 to 300 ns after en falls; the logic's 19.6 uA (tt) is an estimate from Yosys and Liberty |
+| Standby current, stretch (standby_current) | at most 100 uA | 839 uA (CI run of b146ed7) | not measured | 1205 uA | model bench, averaged 200 to 300 ns after en falls; the logic's 19.6 uA (tt) is an estimate from Yosys and Liberty |
 | Failed cases of the logic bench (logic_failures) | 0 | 5 of 20 | | | logic bench, RTL with the model |
 | Cases of the logic bench (logic_cases) | at least 8 | 20 | | | logic bench |
 | Unknown outputs after reset (reset_unknowns) | 0 | 0 | | | logic bench, Icarus |
@@ -60,19 +60,19 @@ Other figures of the same runs: the ring's tap swing at the 3.2 GHz code is 113,
 
 ## CI time
 
-CI ran once, on a clean clone of commit b146ed7 on eight cores, and took 95 minutes of wall time, ending SIGNOFF OPEN (10 of 25 spec items met, every other one in `signoff/pending`). CPU minutes of each run, as printed by CI:
+CI ran once, on a clean clone of commit 8ca2d3e on eight cores, and took 105 minutes of wall time, over the 95 aimed at, and 602 CPU minutes, over the 400 aimed at. It ended SIGNOFF FAIL, because the model bench's standby deck stopped at tt (see Results). CPU minutes of each run, as printed by CI:
 
 | Bench | tt | ss | ff | Mismatch samples at tt |
 |---|---|---|---|---|
-| loop | 100.9 (83.5 minutes of wall, 55.1 in the transistor run) | 100.9 | 92.3 (no settling run) | |
-| model | 23.6 | 17.4 (stopped at the wake-up deck) | 25.6 | |
-| ring | 19.3 | 25.6 | 17.0 | |
-| p2d | 3.8 | 3.4 | 3.4 | 3.0 to 4.0 each, 41.9 in all |
-| divider | 8.1 | 8.1 | 9.5 | |
-| gate | 6.9 | 6.4 | 7.5 | |
-| logic | 4.0 | | | |
+| loop | 111.8 (91.1 minutes of wall) | 112.4 (91.6) | 123.2 (99.9) | |
+| model | 20.0 (stopped at the standby deck) | 19.6 (stopped at the wake-up deck) | 31.2 | |
+| ring | 22.3 | 30.0 | 19.5 | |
+| p2d | 4.3 | 4.2 | 4.0 | 3.4 to 4.1 each, 46.1 in all |
+| divider | 8.5 | 8.4 | 10.0 | |
+| gate | 6.8 | 6.7 | 9.1 | |
+| logic | 4.3 | | | |
 
-All runs add up to 526 CPU minutes, against the 400 aimed at. The three loop runs take 294 of them and set the wall time, because the transistor run alone takes about 55 CPU minutes for its eight cycles at 200 steps a ring period. The ss model run stopped with a vanishing time step at its wake-up deck, before its standby and scenario figures, which only the stretch and pending rows use.
+The three loop runs take 347 of the 602 minutes and set the wall time. At tt the seven-cycle transistor run took 54.0 CPU minutes, the settling run beside it 19.6, the restart 11.0, the injection run 9.2 and the two section trims 5.6 each, side by side. With two ngspice processes a loop run the machine ran about eleven processes on eight cores, which stretched every run. The faults took 2 minutes after the benches.
 
 ## Closed loop
 
@@ -85,7 +85,7 @@ A run of the whole transistor loop at 200 time steps a ring cycle costs about 8 
 
 locked is 1 only when both runs hold lock, the transistor run makes 32 ring edges in every cycle and corrects the step with the right sign, and the restart's null lies inside the align line. Edge error and spur are the worse of the two runs after settling (the transistor run's three cycles after the step, the settling run's last 8), and each run's figures are printed under its own name, beside the output's peak-to-peak time-interval error over a reference cycle (`tie_pp_ps`). If the injection fit or the settling run fails, the transistor run still finishes and prints its own figures, power among them, and the figures that need both runs are not printed. The bench also writes the model's parameters from its own runs and prints the model's answer to the same phase step (`model_error_pct`). The converter's offset and stage thresholds in those parameters are design values (0 ps and 3 ps a stage), not measured, because the loop bench does not sweep the converter, and the file's source line says so. Both runs take `pemtick_ctrl` as a Verilator model in d_cosim, started as a preset start from the straps at the restart's codes (`doc/logic.rst`). The logic frees its reset two falling reference edges after the run starts and raises its lock flag after four zero readings, which a seven-cycle run with its step at cycle 3 cannot show, so the transistor run prints the flag (`transistor_logic_locked`) and its `transistor_locked` takes the count, the held corrections and the step's sign, while the settling run's locked needs the logic's flag.
 
-With the trimmed restart the null at N = 32 lay 13 ps below the align line's end at ff, so two minimum inverters now delay div ahead of the counter's output stage. The restart then reads +4.9, +41.6 and -50.5 ps at mid code, which puts align at 266, 318 and 119 of 511 at tt, ss and ff, at least 44 ps inside both ends. The coarse offsets for N = 20 to 28 have not been matched to this restart yet (`align_coarse` in `signoff/pending`). Per-row attempts and best figures of the loop, model and logic rows that are still open are kept in `doc/open_rows.rst`.
+At the one code the restart sits on the injection's null, and with the three coarse groups of align_delay it reads +57.3, +147.6 and +58.2 ps at mid code, which puts align at 374, 475 and 413 of 511 at tt, ss and ff (one-bench runs build/loop-tt, -ss, -ff), at least 24 ps inside both ends. The coarse offsets for N = 20 to 28 do not match the release block's restart yet (`align_coarse` in `signoff/pending`). Per-row attempts and best figures of the rows that are still open are kept in `doc/open_rows.rst`.
 
 The earlier claim that the stepped edge overcorrects by half is withdrawn. The -15 ps at that edge came from the decaying restart transient, and the injection fitted at tt gives k of 0.98 to 1.04.
 
@@ -97,7 +97,9 @@ Random jitter is an estimate. The ring's impulse sensitivity comes from charge k
 
 ![Phase noise by source, model bench at tt](doc/phase_noise.png)
 
-`doc/phase_noise.png` is made by `scripts/plot_phase_noise.py` from the model bench's run at tt in the session that built it (build/modelbench/tt-1), and `doc/tuning_curves.png` by `scripts/plot_tuning.py` from ring bench runs at tt, ss and ff on the circuits of commit 4e347c4. The lock transient plot (`scripts/plot_lock.py`) waits for a loop run that locks.
+`doc/phase_noise.png` is made by `scripts/plot_phase_noise.py` from the model bench's run at tt in the session that built it (build/modelbench/tt-1), and `doc/tuning_curves.png` by `scripts/plot_tuning.py` from ring bench runs at tt, ss and ff on the circuits of commit 4e347c4. `doc/lock_transient.png` is made by `scripts/plot_lock.py` from the settling run of the one-bench loop run at ff that built commit 8ca2d3e (build/loop-ff), which locked in both runs. That run was made on the working tree before the last changes of that commit (the align line's single coarse group, the logic's output delay and starting codes, and the settling deck's operating point and iteration limit), so its figures differ from the CI figures above. The oscillator and dividers in it are phase models fitted to schematic runs at the corner, and the rest is schematic.
+
+![Lock transient of the settling run at ff](doc/lock_transient.png)
 
 ![Tuning curves, ring bench at tt, ss and ff](doc/tuning_curves.png)
 
@@ -124,7 +126,7 @@ make test     # the project's own tests, then signoff run on every configuration
 |---|---|
 | `circuits/` | one subcircuit a block, and the parents `p2d.sp` and `pemtick.sp` |
 | `benches/` | ngspice decks of the block benches |
-| `rtl/` | the control logic, the tracking logic of the loop deck, and their d_cosim wrappers |
+| `rtl/` | the control logic, its d_cosim wrapper, and the split wrapper for its Verilator model in the loop decks |
 | `scripts/` | the loop, model, logic, injection and restart benches, and the plot scripts |
 | `models/` | behavioural oscillator and divider of the settling run |
 | `pemtick/` | the model, the cocotb harness, and the measurements shared by the scripts |
