@@ -390,7 +390,7 @@ def settling_deck(bench, band, fine, align, fit, cycles, state=None):
         f".ic v(theta)={theta - origin:.9f}",
         *(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in list(state.items())[start:start + 8])
           for start in range(0, len(state or {}), 8)),
-        # Newton lost the bias block and pulse_gen at ss without this. 1 TOhm from every node to ground,
+        # Newton lost the bias block and pulse_gen at tt and ss without this. 1 TOhm from every node to ground,
         # about 1 pA a node, lets gmin stepping finish.
         ".options rshunt=1e12",
         # At ss the run stopped at 627 ns with a vanishing step in the oscillator model's input HBT, with

@@ -351,6 +351,8 @@ class Bench:
             ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd*0.5} t_rise=20e-12 t_fall=20e-12 input_load=1e-15)",
             ".model logic_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
             ".model logic_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
+            # d_cosim holds outputs for its delay after an input event, 1 ns by default, which left the DAC
+            # without a code for the first nanosecond; 10 ps stands for the logic's clock-to-output delay
             '.model ctrl d_cosim(simulation="./ctrl.so" delay=10e-12)',
         ])
 
@@ -754,6 +756,8 @@ def main():
         params = model.Parameters.from_dict(parameters)
         model_band, model_fine = params.best_codes(RATIO)
         print(f"model_best_codes = {model_band}, {model_fine}")
+        if model_band != band:
+            raise ValueError(f"the model takes band {model_band} for 3.2 GHz, the transistor run band {band}")
         response = model.phase_step_response(params, PHASE_STEP, LOOP_CYCLES - 1,
                                              fine_offset_codes=trimmed + FINE_OFFSET - model_fine, skips=skipped,
                                              step_cycle=STEP_CYCLE)
