@@ -121,12 +121,15 @@ Logic
 - After a wake-up at +10 K (S6) or a reference lost while the die cooled by 30 K (S2) the ring lies 1 to 3% off, so every reading is full scale with one sign, the difference of a pair is zero, and fine never moved. Align ran to its rail, the reference detector fired, and the same restart repeated. A frequency probe now restarts the ring with fine moved by 32 codes after 12 such readings, doubling while the sign holds and halving when it turns. S2 and R3 (``fine_beyond_band_reach``) now pass, and the wake at +10 K relocks in 118 cycles against the specification's 16 (logic bench). A loss of lock while running does not probe, because the testbench's 2% jump expects the counted fine search there.
 - At N = 24 after 40 K of warming, acquisition's two codes a half stage kept fine cycling over 311, 315 and 319. Near zero it now steps one code a half stage.
 - A step of fine by 26 or 8 codes after eight pairs of readings saturated the same way was tried for the wake-up after a temperature change (S2, S6). No case passed that failed without it, and with 26 codes the first change to N = 20 (R2) failed at 400 cycles instead of settling in 113. The rule was removed. Why the wake after a 10 K change does not relock is not found yet.
+- With the tt parameters of this tree the model bench's converter reads zero only within 0.94 ps, so in acquisition and in the align search a step of 6 codes (2.9 ps) at magnitude 1 jumped the zero reading, align hunted between two codes and never saw four zeros, and each of N = 20 and 28 took about 28000 cycles of start-up. Align now steps one code at magnitudes 0 and 1 in every mode, as tracking already did (``make -C rtl ctrl``, check of the tracking module against a 0.9 ps zero band, which failed before).
+- The drift division takes 54 cycles with its divisor read from the live ratio's stored codes, so a ratio change inside it divided N = 32's live codes by N = 24's stored ones, the drift jumped to 1.363 and the next solve for N = 20 ran to a rail (model start-up with the tt parameters, run on a copy). The divisor's ratio is now latched when the live codes are taken (``make -C rtl ctrl``, check of the code store with a change 10 cycles into the division, which failed before).
 
 Model
 -----
 
 - The model moves the ring phase over the pulse width, starting at the null, so an edge at the null is not moved by its own pulse. With the kick centred on the null instead, the counted edge carried half its own correction and start-up failed to acquire. Acquisition is that sensitive to this choice, so a transistor run must decide it.
 - The parameter file has no measured figure for how far the counted ring edge leads the injection null. The model infers it from align's coarse offsets, which put the null at align codes 4 to 34 with the typical case, near the bottom rail at N = 20.
+- With the tt parameters of this tree that inference gives a lead of -2.06 ring periods and puts the null 839 to 942 ps beyond the top of the align line at every ratio, so start-up never opens the gate. The restart bench shows the counted edge is the one that injection holds: with a lead of 0 the model's null at N = 20 lies 771 ps after ref, within 5 to 19 ps of the bench's 794 ps (diagnosis run on a copy with the tt parameters). A lead of 0 is not installed, because it puts the typical case's null beyond the line (align codes 585 to 896) and every logic-bench case then fails, and with this tree's coarse offsets the null at N = 28 and 32 lies 142 and 234 ps beyond the line's top. With lead 0, one 790-unit coarse group on at every ratio, and the two logic fixes above, the model's start-up opened the gate at cycle 68819, ratio changes settled within 17 cycles with no pulse under 49.94%, and relock took up to 133 cycles (the +10 K wake-ups; prototype on a copy). That group moves the N = 32 line by 358 ps, past the null of the loop bench's own restart, so it waits for the release block in the IP (``restart_retime``).
 - The injection fit of the typical case spans only -46 to +13 ps. Outside it the model holds the end values, so it undercorrects late errors above 13 ps. The injection run needs steps of about 60 ps each way.
 
 Model bench
@@ -147,6 +150,9 @@ Model bench
 - With the clean tt parameters and only the gain scaled, the model's limit cycle gives 3.4, 4.7, 5.2 and 6.8 ps of deterministic jitter at 15, 20, 25 and 28 times the measured 65.3 ppm a code, so the row fails only near 25 times the gain. Raised evenly over the codes, that gain needs the tails to carry about 4% of their present current, and the ring would not run.
 - With bit 10's leg drawn at m = 160 in place of 16, the tuning deck read 2144 ppm a code (33 times the clean gain), band 6 and fine 1143. Across the probe that gain is a single step at code 1024, while one code near 1143 still moves a sixty-fourth of a coarse unit. The ring ran at 3.2913 GHz at fine 1143, 2.9% fast. The section trim, sized from the large gain, moved fine only to 1132, where the section ran at 305.05 ps, about 240 ps a reference cycle ahead of the pulses. The injection fit stopped with no stable null and the bench gave no jitter figure (model bench at tt on a patched copy). A slip that raises the measured gain unevenly defeats the trim in this way, so the model fault is still not entered.
 - ``signoff run --only faults`` is no short run. The clean side of a spec fault runs the spec check over every row (the model bench started first), not the faulted row alone, so a full ``signoff run`` is where the faults are judged.
+- In the CI run of 32e9e89 the model bench stopped at ss in its injection fit, whose pulses met errors of up to 70 ps and did not hold the ring. Its trim still took one free-running stretch 2 to 10 ns after release with the tuning deck's gain, which read 311.36 ps at fine 901, where the settled section runs at 310.04 ps. The model bench now trims as the loop bench does, from two free-running runs 192 codes apart timed 10 to 16 ns after release (``secant_trim``, shared by both benches). That gives fine 667, 766 and 1037 at tt, ss and ff, and the fit holds at ss (k 0.96, model bench, ss).
+- At ff the new trim put the section on 312.5 ps, but the release left the ring 135 ps behind the null, and the pulses met it 135, 131, 100, 17 and 41 ps off. The fit refuses points more than a quarter period from its null, so it stopped. The injection run now gives the ring three injected cycles before its five stepped edges and fits those five alone (k 1.01, 0.96 and 1.16 at tt, ss and ff).
+- The wake-up run stopped at ss on a vanishing time step in the bias block's HBT (CI run of 8ca2d3e and a one-bench run of this tree), and neither a shunt of 1 TOhm on every node nor forty Newton iterations a point got it through. With Gear integration as well it runs, and the tails settle 1.25 us after en rises, so that form runs 2 us. It and the standby run's shunted form run only when the first form stops so, because the first form runs through at the other corners.
 
 Converter repairs
 -----------------
@@ -178,6 +184,7 @@ Align line and release
 - A single coarse group of 790 units, on below N = 32, put mid code at 789 ps at tt (align_delay alone, loaded as in the restart bench), between the three nulls, so groups B and C were removed. The ff restart at N = 20 then put the null 0.7 ps inside the top end (preset run, 672 ps against a line from 495 to 672 ps, extrapolated from readings that still moved 55 ps a cycle), and the ss restart 68 ps above the bottom (1022 ps against 954 to 1278 ps).
 - With 846 units, sized from those two figures to leave the N = 20 null about 24 ps inside both ends at ss and ff, a ff restart with four readings showed that the three-reading figure had overshot. The readings moved 89, 55 and 14 ps, and the null settled at 603 ps, mid code at ff. The group went back to 790 units, which leaves the N = 20 null 69 ps under the top end at ff, 68 ps above the bottom at ss and about 110 ps inside both ends at tt.
 - The 790-unit group is not installed. In the CI run of 8ca2d3e, which carried it, the model bench's standby deck at tt stopped with a vanishing time step in the output gate's HBT at 2.67 ns, so the jitter row, met before, went unmeasured. The standby deck had run at tt with the three groups in the CI run of b146ed7, so align_delay is back to the three groups, and the single group waits for a standby deck that runs with it.
+- The 790-unit group was tried once more on a copy of this tree, with the standby run given a shunt of 1 TOhm on every node and forty Newton iterations a point. The tt standby run stopped again at 2.76 ns in the output gate's HBT, and with Gear integration as well at 2.66 ns in the bias block's HBT (model bench, tt, and the standby deck alone). The three groups stay. With them the restart bench at N = 20 (tt, converter off) puts the null at 794 ps, code 426, 39 ps inside the line's top end, from each of the four divider states, with the first divided edge at ring edge 20 from every state.
 
 Injection and spur
 ------------------
@@ -209,3 +216,5 @@ Two-run loop bench
 - In those runs the transistor run still made 33 ring edges in its first cycle at tt, and its first pulses corrected +53.6 ps at tt, +58.2 ps at ss and +32.8 ps at ff. d_cosim holds a model's outputs for its delay parameter, 1 ns by default, after an input event, and the logic's outputs were undefined at the operating point, so the fine DAC saw no code for the first nanosecond. The model's delay is now 10 ps, rst_n rises at 2 ps so that the straps reach the outputs at once, and the code nets start at the strap levels. A two-cycle rerun of the tt transistor run from the same restart counted 32 and 32 edges, with corrections of -8.2 and +0.8 ps.
 - The settling deck's operating point went to NaN in the bias block and pulse_gen once the Verilator model was in it (tt and ss). With 1 TOhm from every node to ground it converged at tt, but not at ss. The deck now first solves its operating point with the logic replaced by sources at its reset outputs and starts from that point. At ss that run then stopped at 627 ns of 647 with a vanishing time step in the oscillator model's input HBT, so the deck takes forty Newton iterations a point, as the transistor deck does. In the CI run of 8ca2d3e the settling runs then ran through at tt, ss and ff and locked in 8, 8 and 13 cycles.
 - The model's answer to the transistor run's step differed by 19.4, 8.8 and 34.6% at tt, ss and ff. The model took its tuning from the tuning decks, about 1% slow of the section, and started at its own best code plus one, while the transistor run started one code above the section's trim. The bench now scales the tuning decks' band frequencies to the section's frequency in the injection run and runs the model at the transistor run's code. Recomputed from the same runs, this gives 9.2, 16.9 and 21.6%, and the CI run of 8ca2d3e, with the start-up mended, printed 9.20, 16.79 and 18.74%.
+- On this tree, with align_delay's three groups, the ss settling run stopped at 537 ns of 647 on a vanishing time step in the oscillator model's input HBT, which forty and a hundred Newton iterations a point did not cure (the deck alone). With Gear integration it ran through and the logic locked from cycle 11. The bench now reruns the settling run with Gear when its first form stops so. The tt and ff runs keep the trapezoidal first form, which ran through there.
+- ``.options klu`` was tried again on every loop-bench deck at ff and stopped the first ring run as singular, so it stays unused.

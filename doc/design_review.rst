@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - After standby or any restart the two CML dividers and the counter start in any state, so the terminal count can fall on any of 32 ring cycles and most wake-ups start far outside the converter's and the align range.
      - critical
      - Dividers and counter reset to the state just after terminal count while the ring is held, and the ring is released at a reference edge. Every restart uses this step. The loop bench starts from this restart.
-     - ``divider.first_edge_count`` (divider bench), the restart inside the loop bench, and the restart bench (``make restart``), now run through the release block at N = 20 and 32. The four states at tt ran with the earlier bench (first divided edge at ring edge 32 from every state) and are not rerun yet (``restart_bench``). The model's relock row with the divider state drawn at random is pending
+     - ``divider.first_edge_count`` (divider bench), the restart inside the loop bench, and the restart bench (``make restart``), now run through the release block at N = 20 and 32. The four states at tt ran again through the release block with the converter off: at N = 20 every state makes its first divided edge at ring edge 20 with the null at 794 ps, and at N = 32 three states count 33 edges and the fourth stopped on a vanishing time step, so the row stays open (``restart_bench``, ``restart_retime``). The model's relock row with the divider state drawn at random is pending
    * - R2
      - A band search over 64 cycles leaves up to 156 ps of drift per reference period, far beyond what injection and tracking can pull, so start-up and a first ratio change cannot lock.
      - critical
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The lost-reference flag clears itself before the reference-clocked logic acts, and its sample sits inside the reference toggle's window every cycle.
      - major
      - Sticky flag set in the divided domain and cleared only by the sequencer, gate enable taken from the sequencer, toggle sampled on the falling divided edge.
-     - Logic bench case ``reference_stop_at_eight_phases`` (passes). The case with the sample inside the synchroniser window over 10^4 cycles is not built (``logic_sync_window``)
+     - Logic bench case ``reference_stop_at_eight_phases`` (passes). Case ``divided_edge_in_synchroniser_window`` (passes): 10^4 locked cycles with the detector's flags changing 50 ps before the synchronisers' edge, inside a window of -200 to +100 ps whose first flip-flops resolve from a seeded draw, then 8 stops of one and of four edges
    * - R8
      - cml2cmos and the counter rated to 0.8 GHz drop pulses while band search probes faster bands, so the search walks to the top band and marks a reachable ratio failed.
      - major

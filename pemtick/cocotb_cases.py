@@ -1,5 +1,7 @@
 import dataclasses
 import math
+import statistics
+from random import Random
 
 import cocotb
 
@@ -8,13 +10,18 @@ from pemtick.cocotb_checks import (
     check_searches,
     frequency_error, load_parameters, midway_scale, preset_start, product_start, read_register, ready, run_case,
     settle, shared_case, status_bits, until, with_tuning, write_request)
-from pemtick.cocotb_harness import (CONTROL, OVERRIDE_ALIGN, OVERRIDE_BAND, OVERRIDE_FINE, STATUS, STORE_BASE,
-                                    control_word)
+from pemtick.cocotb_harness import (CONTROL, HOLD_S, OVERRIDE_ALIGN, OVERRIDE_BAND, OVERRIDE_FINE, SETUP_S, STATUS,
+                                    STORE_BASE, DetectorLog, Synchroniser, control_word)
 from pemtick.model import EDGE_LIMIT, RATIOS, mod_of
 
 CYCLES_PER_CODE = 20             # tracking moves fine at most one code in 16 cycles
 RELOCK_LIMIT = 16                # the specification's relock from standby
 CHANGE_LIMIT = 32                # and its ratio change
+WINDOW_CYCLES = 10000            # design review, R7
+WINDOW_PLACE_S = -50e-12         # flag change against the synchronisers' edge, mid-window
+WINDOW_STOPS = 8                 # reference stops of each length
+WINDOW_SEED = 7
+TOGGLE_MARGIN_S = 1e-9           # the toggle's sample from its change, design review, R7
 
 
 async def stored_codes(bench, ratio):
@@ -417,3 +424,130 @@ async def reference_gaps_at_eight_phases(dut, params):
             narrowest = min(narrowest, check_gate_rules(bench, since=stop, name=f"a gap of {missing} at "
                                                                                  f"phase {phase}/8") or 100.0)
     return {"narrowest_pulse_pct": narrowest}
+
+
+@case
+async def divided_edge_in_synchroniser_window(dut, params):
+    """R7: for 10^4 cycles in lock the divided falling edge sits inside the window of the detector's
+    synchronisers, whose first flip-flops resolve at random; then stops of the reference, held high over one and
+    over four edges, must still be caught at the first missed edge."""
+    bench = await preset_start(dut, params)
+    await ready(bench, 100)
+    stored = await stored_codes(bench, 32)
+    detector = dut.lost_reference
+    draws = Random(WINDOW_SEED)
+    log = DetectorLog(dut)
+    synchronisers = {"miss": Synchroniser(detector.miss, detector.miss_meta, draws),
+                     "lost": Synchroniser(detector.lost, detector.lost_meta, draws)}
+    bench.watchers = [log, *synchronisers.values()]
+
+    # The divided edge trails the falling reference edge in lock, so a reference that stays high a little
+    # longer than half a period puts the detector's flags inside the synchronisers' window
+    await bench.run(64)
+    natural = statistics.mean(log.positions[-48:])
+    bench.fall_offset_s = natural - WINDOW_PLACE_S
+    await bench.run(1)
+
+    # LOCK WITH THE EDGE IN THE WINDOW
+    start = bench.cycle + 1
+    first_divided, first_reference = len(log.divided), len(log.reference)
+    band, fine, align = (bench.outputs[name] for name in ("band", "fine", "align"))
+    await bench.run(WINDOW_CYCLES)
+    divided = log.divided[first_divided:]
+    positions = log.positions[first_divided:]
+    inside = sum(-SETUP_S <= position <= HOLD_S for position in positions)
+    check(inside == len(positions) >= WINDOW_CYCLES,
+          f"{inside} of {len(positions)} divided edges inside the synchronisers' window in {WINDOW_CYCLES} cycles")
+    flagged = [edge for edge in divided if edge.miss or edge.lost]
+    check(not flagged, f"{len(flagged)} divided edges saw a miss or lost flag in lock, first at "
+                       f"{flagged[0].time * 1e9 if flagged else 0:.2f} ns")
+    synchronised = [edge for edge in log.reference[first_reference:] if edge.miss_sync or edge.lost_sync]
+    check(not synchronised, f"{len(synchronised)} falling reference edges saw a synchronised flag in lock")
+    dropped = [edge for edge in divided if not (edge.gate_en and edge.inj_en)]
+    check(not dropped, f"gate or injection low after {len(dropped)} divided edges in lock")
+    records = [record for record in bench.cycles if record.number >= start]
+    for name in ("gate_en", "inj_en", "locked", "arm"):
+        low = [record.number for record in records if not record.outputs[name]]
+        check(not low, f"{name} low in {len(low)} of {len(records)} cycles in lock, first at cycle "
+                       f"{low[0] if low else 0}")
+    uninjected = [record.number for record in records if not record.outputs["skip"] and not record.injected]
+    check(not uninjected, f"{len(uninjected)} cycles without a skip did not inject")
+    skips = sum(record.outputs["skip"] for record in records)
+    check(abs(skips - len(records) / 8) <= 1, f"{skips} skips in {len(records)} cycles, one in eight expected")
+    bands = {record.outputs["band"] for record in records}
+    fines = [record.outputs["fine"] for record in records]
+    aligns = [record.outputs["align"] for record in records]
+    check(bands == {band}, f"band moved from {band} to {sorted(bands)} in lock")
+    check(max(abs(code - fine) for code in fines) <= 2, f"fine moved from {fine} over {min(fines)} to "
+                                                       f"{max(fines)} in lock")
+    check(max(abs(code - align) for code in aligns) <= 6, f"align moved from {align} over {min(aligns)} to "
+                                                         f"{max(aligns)} in lock")
+    check_gate_rules(bench, since=start, name="lock with the divided edge in the window")
+    check(await stored_codes(bench, 32) == stored, "the stored codes moved in lock")
+
+    # The toggle changes on the rising reference edge and must stay clear of the divided edge that samples it
+    opened = divided[0].time if divided else math.inf
+    margins = [margin for time, margin in log.toggle_samples if time >= opened]
+    check(len(margins) >= WINDOW_CYCLES - 1, f"the toggle was sampled {len(margins)} times in {WINDOW_CYCLES} "
+                                             f"cycles")
+    check(min(margins) >= TOGGLE_MARGIN_S, f"the toggle's sample came {min(margins) * 1e9:.2f} ns from its change")
+    lock_draws = sum(len(synchroniser.draws) for synchroniser in synchronisers.values())
+
+    # STOPS IN THE SAME CONDITIONS
+    # The reference stays high and falls again at its own phase, so that fall meets the divided edge that sets
+    # miss after one missing edge, or lost after four
+    arrivals = {"miss": [], "lost": []}
+    for missing, name in ((1, "miss"), (4, "lost")):
+        for trial in range(WINDOW_STOPS):
+            await ready(bench, 600)
+            await bench.run(20)
+            where = f"a stop of {missing} at trial {trial}"
+            gone = bench.next_rise
+            stop = bench.cycle
+            first_divided, first_reference = len(log.divided), len(log.reference)
+            first_draw = {key: len(value.draws) for key, value in synchronisers.items()}
+            bench.stop_reference_high(missing)
+            back = await until(bench, lambda b: b.outputs["gate_en"] == 1, 600)
+            check(back is not None, f"no relock after {where}")
+            check_gate_rules(bench, since=stop, name=where)
+            returning = next(record for record in bench.cycles if record.number == stop + 1)
+            check(not returning.injected, f"the returning edge injected after {where}")
+
+            # first missed divided edge
+            before = [edge for edge in log.divided[first_divided:] if edge.time <= gone]
+            edges = [edge for edge in log.divided[first_divided:] if edge.time > gone]
+            check(before and not before[-1].miss, f"miss already set before {where}")
+            check(len(edges) >= missing, f"only {len(edges)} divided edges after {where}")
+            check(edges[0].miss and not edges[0].gate_en and not edges[0].inj_en,
+                  f"the first missed divided edge left miss {edges[0].miss}, gate {edges[0].gate_en}, "
+                  f"injection {edges[0].inj_en} in {where}")
+            if missing == 4:
+                check(not edges[2].lost and edges[3].lost,
+                      f"lost at the first four missed divided edges {[edge.lost for edge in edges[:4]]} in {where}")
+            else:
+                check(not any(edge.lost for edge in edges), f"lost set after {where}")
+            changed = edges[missing - 1].time
+
+            # The first flip-flop takes the flag at the falling edge in whose window it changed or at the next
+            # one, so the synchronised flag rises two or three falling edges after the change
+            new_draws = synchronisers[name].draws[first_draw[name]:]
+            check(len(new_draws) == 1 and new_draws[0][0] == changed,
+                  f"{len(new_draws)} draws of the {name} synchroniser in {where}")
+            other = "lost" if name == "miss" else "miss"
+            check(len(synchronisers[other].draws) == first_draw[other], f"the {other} synchroniser drew in {where}")
+            falls = [edge for edge in log.reference[first_reference:] if edge.time > changed]
+            arrival = next((number for number, edge in enumerate(falls, 1) if getattr(edge, f"{name}_sync")), None)
+            expected = 2 if new_draws[0][1] else 3
+            check(arrival == expected, f"{name}_sync rose at falling edge {arrival} after the change, expected "
+                                       f"{expected}, in {where}")
+            arrivals[name].append(arrival)
+            if missing == 1:
+                check(not any(edge.lost_sync for edge in falls), f"lost_sync rose after {where}")
+
+    for name, found in arrivals.items():
+        check(set(found) == {2, 3}, f"the {name} synchroniser resolved only to {sorted(set(found))} edges "
+                                    f"in {WINDOW_STOPS} stops")
+    return {"natural_place_ps": natural * 1e12, "fall_offset_ps": bench.fall_offset_s * 1e12,
+            "inside": inside, "toggle_margin_ns": min(margins) * 1e9, "lock_draws": lock_draws,
+            "codes": [band, fine, align], "fine_span": [min(fines), max(fines)],
+            "align_span": [min(aligns), max(aligns)], "arrivals": arrivals}

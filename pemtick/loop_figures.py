@@ -49,6 +49,19 @@ def fine_trim(ring_edges, start, stop, fine, target_period, gain_hz_per_code, mi
     return code, period
 
 
+def secant_trim(codes, periods, target_period):
+    """Fine code that brings a free-running ring to target_period, from its periods at two codes, and the
+    gain in Hz a code that those two give. The fine code raises the frequency."""
+    if len(codes) != 2 or len(periods) != 2 or codes[0] == codes[1]:
+        raise ValueError("the secant trim needs periods at two different codes")
+    if min(periods) <= 0 or target_period <= 0:
+        raise ValueError("the periods and the target period must be positive")
+    gain = (1 / periods[0] - 1 / periods[1]) / (codes[0] - codes[1])
+    if gain <= 0:
+        raise ValueError("the ring's frequency does not rise with the fine code")
+    return codes[0] + int(round((1 / target_period - 1 / periods[0]) / gain)), gain
+
+
 NEEDED = ("time", "v(ref)", "v(op2)", "v(on2)", "v(inj_p)", "v(inj_n)", "v(clk_p)", "v(clk_n)", "v(locked_l)", "i(vvcc)", "i(vvdd)")
 
 

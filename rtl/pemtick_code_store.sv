@@ -61,6 +61,7 @@ module pemtick_code_store
   logic        pending;              // muldiv started, result not yet taken
   logic        request;              // solve request waiting for the refresh to end
   logic        drift_fresh;          // drift taken in this round of refreshes
+  logic [1:0]  drift_ratio;          // ratio of the live codes in the drift division
   logic        stale;                // the ratio or the drift changed during its refresh
   logic        fresh;                // a refresh result still holds at its end
 
@@ -94,7 +95,7 @@ module pemtick_code_store
   always_comb begin
     case (state)
       SOLVER_DRIFT_LIVE:  begin product_band = live_band;                  product_fine = live_fine; end
-      SOLVER_DRIFT_RATIO: begin product_band = stored_band[live_ratio];    product_fine = stored_fine[live_ratio]; end
+      SOLVER_DRIFT_RATIO: begin product_band = stored_band[drift_ratio];   product_fine = stored_fine[drift_ratio]; end
       SOLVER_SCALE:       begin product_band = stored_band[refresh_ratio]; product_fine = stored_fine[refresh_ratio]; end
       default:            begin product_band = solve_band;                 product_fine = solve_fine; end
     endcase
@@ -163,6 +164,7 @@ module pemtick_code_store
       state         <= SOLVER_IDLE;
       background    <= 1'b0;
       refresh_ratio <= '0;
+      drift_ratio   <= '0;
       current       <= '0;
       band_work     <= '0;
       iterations    <= '0;
@@ -293,9 +295,12 @@ module pemtick_code_store
             state <= SOLVER_IDLE;
           end
 
+        // The division takes 54 cycles and a ratio change can start inside it,
+        // so the divisor stays on the ratio whose live codes were taken.
         SOLVER_DRIFT_LIVE: begin
-          current <= product;
-          state   <= SOLVER_DRIFT_RATIO;
+          current     <= product;
+          drift_ratio <= live_ratio;
+          state       <= SOLVER_DRIFT_RATIO;
         end
 
         SOLVER_DRIFT_RATIO:

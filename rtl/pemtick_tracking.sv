@@ -59,10 +59,10 @@ module pemtick_tracking
   assign align_magnitude = deferred ? 3'((injected_value[4] ? 5'd0 - injected_value : injected_value) >> 1)
                                     : magnitude;
 
+  // One code at magnitudes 0 and 1 in every mode, because the zero reading can
+  // be under 1 ps wide and a 3 ps step jumps it, so align never sees four zeros.
   always_comb begin
-    if (mode == MODE_TRACK && align_magnitude <= 3'd1)
-      align_step = 6'd1;
-    else if (align_magnitude == 3'd0)
+    if (align_magnitude <= 3'd1)
       align_step = 6'd1;
     else
       align_step = {1'b0, align_magnitude, 2'b00} + {2'b00, align_magnitude, 1'b0};   // 3 ps a stage

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from pemtick import measure, settling  # noqa: E402
 from pemtick.loop_figures import (fine_trim, free_period, injection_centres, loop_figures, model_error, refd_to_div,  # noqa: E402
-                                  step_response, tie_pp)
+                                  secant_trim, step_response, tie_pp)
 from pemtick.netlist import bits, top_cell  # noqa: E402
 from pemtick.raw import read_operating_point, read_raw  # noqa: E402
 from pemtick.restart import conversions  # noqa: E402
@@ -36,6 +36,7 @@ FINE_OFFSET = 1                  # the transistor run starts one fine step above
 WINDOW = LOOP_CYCLES - STEP_CYCLE - 1
 HOLD = LOOP_CYCLES - STEP_CYCLE - 1   # cycles after the step correction, over which edge_error is taken
 CONVERTER_STEP = 5e-12
+SETTLING_STIFF = "method=gear"    # second form of the settling run
 CONTROLS = {"ref", "skip", "hold", "rst", "mod0", "mod1", "gate_en", "en", "vcc", "vdd", "vss"}
 BAND_BITS, FINE_BITS, ALIGN_BITS = 6, 11, 9
 FINE_MID = 1 << (FINE_BITS - 1)
@@ -167,6 +168,17 @@ class Bench:
 
     def run(self, name, deck):
         return self.finish(self.start(name, deck))
+
+    def run_stiff(self, name, deck, options):
+        """run, once more with further options if the run stops on a vanishing time step. The first form
+        ran through at the other corners, so it stays the first."""
+        try:
+            return self.run(name, deck)
+        except BenchError:
+            if "timestep too small" not in (self.folder / f"{name}.log").read_text(errors="replace").lower():
+                raise
+        print(f"note: {name} stopped on a vanishing time step; running it again with .options {options}")
+        return self.run(name, re.sub(r"(?m)^\.tran ", f".options {options}\n.tran ", deck, count=1))
 
     @staticmethod
     def sources(levels):
@@ -376,10 +388,7 @@ class Bench:
                 waves = self.run_either(f"trim{number}", decks[1:])
             ring = measure.crossings(waves["time"], waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
             periods.append(free_period(ring, edges[-1] + TRIM_START, edges[-1] + TRIM_STOP))
-        gain = (1 / periods[0] - 1 / periods[1]) / (codes[0] - codes[1])
-        if gain <= 0:
-            raise BenchError("the section's frequency does not rise with the fine code")
-        trimmed = codes[0] + int(round((1 / T_RING - 1 / periods[0]) / gain))
+        trimmed, gain = secant_trim(codes, periods, T_RING)
         if not 0 <= trimmed < 1 << FINE_BITS:
             raise BenchError("the section's free-running frequency lies outside the fine range")
         return trimmed, periods, gain
@@ -716,7 +725,8 @@ def main():
         point = bench.run("settling_op", settling.operating_point_deck(settle_deck, start, align))
         settle_deck, _ = settling.settling_deck(bench, band, start, align, fit, settling.CYCLES,
                                                 state=settling.operating_point_state(point))
-        settled = bench.run("settling", settle_deck)
+        # At ss the settling run stopped at 537 ns in the oscillator model's input HBT on this tree
+        settled = bench.run_stiff("settling", settle_deck, SETTLING_STIFF)
     except (BenchError, ValueError) as error:
         print(f"note: the injection fit or the settling run failed, so no figure that needs it is printed: {error}")
     except BaseException:

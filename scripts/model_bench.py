@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pemtick import characterise, jitter, measure  # noqa: E402
-from pemtick.loop_figures import injection_centres  # noqa: E402
+from pemtick.loop_figures import free_period, injection_centres, secant_trim  # noqa: E402
 from pemtick.netlist import bits, top_cell  # noqa: E402
 from pemtick.raw import _read, read_operating_point, read_raw  # noqa: E402
 from pemtick.restart import conversions  # noqa: E402
@@ -40,8 +40,12 @@ TUNING_STOP = 5e-9
 TUNING_AFTER = 2.2e-9
 
 FIRST_EDGE = 2e-9                # reference edge that releases the ring
-REF_DELAYS = (0, 40e-12, 0, -20e-12, 0, 10e-12)   # steps of +40, -40, -20, +20 and +10 ps
+SETTLE_PULSES = 3                # at ff the release left the ring 135 ps from the null, beyond the fit's reach
+REF_DELAYS = (0,) * (1 + SETTLE_PULSES) + (40e-12, 0, -20e-12, 0, 10e-12)   # steps of +40, -40, -20, +20 and +10 ps
 INJECTION_TAIL = 3.5e-9
+TRIM_START = 10e-9               # the free-running period settles to 0.05 ps about 10 ns after hold falls
+TRIM_STOP = 16e-9
+TRIM_SPAN = 192                  # second trim code below the first, as in the loop bench
 
 CONVERSION = 4.5e-9
 CONVERSION_HIGH = 2.6e-9         # update ends about 2.3 ns after the later input edge at tt
@@ -60,6 +64,8 @@ SWING_AFTER = 1.4e-9             # the ring is released at 0.73 ns
 
 WAKE_EDGE = 10e-9
 WAKE_STOP = 1e-6
+WAKE_STOP_STIFF = 2e-6
+STIFF_OPTIONS = "rshunt=1e12 itl4=40"
 STANDBY_CYCLES = 30
 STANDBY_OFF = 0.5e-9              # en falls; the output stages' tails still draw 255 uA 60 ns later at tt
 STANDBY_FROM = 1e-9 + 20 * T_REF
@@ -174,6 +180,21 @@ class Bench:
                 if "Transient op failed" not in text or attempt == len(decks) - 1:
                     raise
                 print(f"note: {name} found no operating point from start {attempt + 1}; trying the next", file=sys.stderr)
+
+    def run_stiff(self, name, decks, retry=None):
+        """run_either, then the retry decks if the run stops on a vanishing time step. The bias block's and
+        output gate's HBTs stopped the wake-up and standby runs so at some corners, while their first form
+        ran through at others, so that form stays the first. Without retry decks the first ones run again
+        with a shunt on every node and forty Newton iterations a point."""
+        try:
+            return self.run_either(name, decks)
+        except BenchError:
+            if "timestep too small" not in (self.folder / f"{name}.log").read_text(errors="replace").lower():
+                raise
+        # 1 TOhm from every node to ground draws about 1 pA a node
+        retry = retry or [re.sub(r"(?m)^\.tran ", f".options {STIFF_OPTIONS}\n.tran ", deck, count=1) for deck in decks]
+        print(f"note: {name} stopped on a vanishing time step; running its second form", file=sys.stderr)
+        return self.run_either(name, retry)
 
     def driven(self, net, points):
         """A bench control through a kit buffer on the bench supply, so the IP sees real edges."""
@@ -303,20 +324,21 @@ class Bench:
         ]) for start in starts]
         return self.run_either(name, decks), edges
 
-    def section_fine(self, band, fine, gain):
+    def section_fine(self, band, fine):
         """Fine code that puts the section's own free-running ring on 3.2 GHz. The section's loads differ
-        from the tuning deck's, so the code is trimmed from one free-running cycle after a restart."""
-        waves, edges = self.restarted("trim", band, fine, (0, 0), -T_RING)
-        time = waves["time"]
-        ring = measure.crossings(time, waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
-        clean = ring[(ring > edges[0] + 2e-9) & (ring < edges[1] - T_RING)]
-        if clean.size < 10:
-            raise BenchError("too few free-running ring edges after the restart")
-        period = (clean[-1] - clean[0]) / (clean.size - 1)
-        trimmed = fine + int(round((period - T_RING) / T_RING / gain))
+        from the tuning deck's, and the ring runs slow for about 10 ns after hold falls, so two free-running
+        runs of the section at codes TRIM_SPAN apart, timed once the period has settled, give the code and
+        the section's own gain, as in the loop bench."""
+        codes = (fine, fine - TRIM_SPAN if fine >= TRIM_SPAN else fine + TRIM_SPAN)
+        periods = []
+        for number, code in enumerate(codes):
+            waves, edges = self.restarted(f"trim{number}", band, code, (0,), TRIM_STOP)
+            ring = measure.crossings(waves["time"], waves["v(op2)"] - waves["v(on2)"], 0.0, "rising")
+            periods.append(free_period(ring, edges[0] + TRIM_START, edges[0] + TRIM_STOP))
+        trimmed, gain = secant_trim(codes, periods, T_RING)
         if not 0 <= trimmed < 1 << FINE_BITS:
             raise BenchError("the section's free-running frequency lies outside the fine range")
-        return trimmed, period
+        return trimmed, periods, gain
 
     def injection(self, band, fine):
         """The section restarted at a reference edge, then the reference stepped by known amounts."""
@@ -332,8 +354,8 @@ class Bench:
         if clean.size < 6:
             raise BenchError("too few free-running ring edges before the second pulse")
         frequency = (clean.size - 1) / (clean[-1] - clean[0])
-        # The pulse at release has no free-running edges before it
-        response = characterise.injection_response(ring, centres[1:], ref, frequency)
+        # The pulse at release has no free-running edges before it, and the next ones pull the ring in
+        response = characterise.injection_response(ring, centres[1 + SETTLE_PULSES:], ref, frequency)
         chain = divider_timing(waves, self.vdd, edges[-2])
 
         # Slew of ref at the pulse generator's input, for its timing noise
@@ -458,14 +480,16 @@ class Bench:
             nets[nets.index("itail0")] = "itail0_ring"
             return " ".join(nets)
 
-        deck = self.head("pemtick wake-up from standby") + "\n".join([
+        decks = [self.head("pemtick wake-up from standby") + "\n".join([
             self.section(RING_ONLY, levels, {"en": enable}, rename=metered),
             "vmeter_tail itail0_ring itail0 0",
+            *options,
             ".save all i(vmeter_tail)",
-            f".tran 0.1e-9 {WAKE_STOP:.4e} 0 1e-9",
+            f".tran 0.1e-9 {stop:.4e} 0 1e-9",
             self.control("run", "write wake.raw"),
-        ])
-        waves = self.run("wake", deck)
+        ]) for options, stop in (((), WAKE_STOP), ((f".options {STIFF_OPTIONS} method=gear",), WAKE_STOP_STIFF))]
+        # At ss the tails take about 900 ns and the run needs Gear integration, so its second form runs longer
+        waves = self.run_stiff("wake", decks[:1], retry=decks[1:])
         time = waves["time"]
         self.rest = {}
         for name, values in waves.items():
@@ -519,7 +543,7 @@ class Bench:
                 f".tran 1e-12 {stop:.6e} 0 200e-12",
                 self.control("run", "write standby.raw"),
             ]))
-        waves = self.run_either("standby", decks)
+        waves = self.run_stiff("standby", decks)
         time = waves["time"]
         start, end = STANDBY_FROM, time[-1]
         currents = {}
@@ -754,8 +778,9 @@ def main():
     print(f"isf_rms_ps_per_fc = {sensitivity['moments']['rms'] * 1e-3:.4f}")
     print(f"isf_dc_ps_per_fc = {sensitivity['moments']['dc'] * 1e-3:.4f}")
 
-    section_fine, section_period = bench.section_fine(band, fine, tuning["fine_rel"])
-    print(f"section_period_ps = {section_period * 1e12:.3f}")
+    section_fine, section_periods, section_gain = bench.section_fine(band, fine)
+    print(f"section_periods_ps = {section_periods[0] * 1e12:.3f}, {section_periods[1] * 1e12:.3f}")
+    print(f"section_fine_gain_khz = {section_gain / 1e3:.3f}")
     print(f"fine_section = {section_fine}")
     injection = bench.injection(band, section_fine)
     for error, correction in zip(injection["error"], injection["correction"]):

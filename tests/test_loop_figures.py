@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from pemtick.loop_figures import fine_trim, free_period, loop_figures, model_error, refd_to_div, step_response, tie_pp
+from pemtick.loop_figures import (fine_trim, free_period, loop_figures, model_error, refd_to_div, secant_trim,
+                                  step_response, tie_pp)
 
 F_REF = 100e6
 RATIO = 32
@@ -219,3 +220,24 @@ def test_free_period_takes_its_window_and_refuses_too_few_edges():
         free_period(edges, 4e-9, 5e-9)
     with pytest.raises(ValueError):
         free_period([], 0, 1)
+
+
+def test_secant_trim_finds_the_code_and_gain_in_either_order():
+    # 3.2 GHz at code 1000 with 200 kHz a code: code 1000 runs at 3.2 GHz, code 808 at 3.1616 GHz
+    periods = (1 / 3.21e9, 1 / (3.21e9 - 192 * 200e3))
+    code, gain = secant_trim((1050, 858), periods, 312.5e-12)
+    assert gain == pytest.approx(200e3)
+    assert code == 1000
+    code, gain = secant_trim((858, 1050), periods[::-1], 312.5e-12)
+    assert gain == pytest.approx(200e3) and code == 1000
+
+
+def test_secant_trim_refuses_a_falling_gain_and_garbled_input():
+    with pytest.raises(ValueError):
+        secant_trim((1050, 858), (1 / 3.1e9, 1 / 3.2e9), 312.5e-12)
+    with pytest.raises(ValueError):
+        secant_trim((900, 900), (312e-12, 313e-12), 312.5e-12)
+    with pytest.raises(ValueError):
+        secant_trim((900,), (312e-12,), 312.5e-12)
+    with pytest.raises(ValueError):
+        secant_trim((900, 708), (0.0, 313e-12), 312.5e-12)

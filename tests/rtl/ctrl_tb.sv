@@ -431,6 +431,155 @@ module ctrl_tb;
     return $rtoi(ideal + 0.5);
   endfunction
 
+  // TRACKING ALONE, A ZERO READING 0.9 PS WIDE
+  // The converter reads the align error in 3 ps stages outside a zero band far
+  // narrower than one stage. Align starts 18.7 ps off, which puts a 3 ps step
+  // at magnitude 1 on either side of the band.
+  logic        unit_clk = 1'b0;
+  logic        unit_rst_n = 1'b0;
+  logic        unit_load = 1'b0;
+  logic        unit_sign;
+  logic [2:0]  unit_magnitude;
+  logic [10:0] unit_fine;
+  logic [8:0]  unit_align;
+  logic        unit_skip;
+  track_mode_t unit_mode;
+  logic        unit_reading_valid;
+  real         unit_null_code = 293.4;   // align code at zero error
+  real         unit_zero_ps   = 0.9;
+  real         unit_error;
+  bit          tracking_done = 1'b0;
+
+  always #5000 unit_clk = !unit_clk;
+
+  pemtick_tracking unit_tracking (
+    .clk(unit_clk), .rst_n(unit_rst_n), .run(1'b1), .load(unit_load),
+    .load_fine(11'd1024), .load_align(9'd256), .load_mode(pemtick_pkg::MODE_ALIGN),
+    .freeze(1'b0), .active(1'b1), .edge_seen(1'b1),
+    .sign(unit_sign), .magnitude(unit_magnitude),
+    .fine(unit_fine), .align(unit_align), .skip(unit_skip), .mode(unit_mode),
+    .reading_valid(unit_reading_valid)
+  );
+
+  always @(unit_align) begin
+    real size;
+    unit_error = 0.5 * (unit_null_code - unit_align);
+    size = magnitude_of(unit_error);
+    unit_sign = unit_error > 0.0;
+    if (size < unit_zero_ps / 2.0)
+      unit_magnitude = 3'd0;
+    else if (size >= unit_zero_ps / 2.0 + 15.0)
+      unit_magnitude = 3'd6;
+    else
+      unit_magnitude = 3'(1 + $rtoi((size - unit_zero_ps / 2.0) / 3.0));
+  end
+
+  initial begin
+    int zeros;
+    int longest;
+    int steps;
+    #20000;
+    unit_rst_n = 1'b1;
+    @(posedge unit_clk);
+    unit_load = 1'b1;
+    @(posedge unit_clk);
+    unit_load = 1'b0;
+    zeros   = 0;
+    longest = 0;
+    steps   = 0;
+    while (unit_mode == MODE_ALIGN && steps < 100) begin
+      @(posedge unit_clk);
+      zeros   = unit_magnitude == 3'd0 ? zeros + 1 : 0;
+      longest = zeros > longest ? zeros : longest;
+      steps++;
+    end
+    check(unit_mode == MODE_ACQUIRE && longest >= 4 && magnitude_of(unit_error) < unit_zero_ps / 2.0,
+          $sformatf("zero band of %.1f ps: align settles with %0d zero readings in %0d cycles (align %0d, %.1f ps)",
+                    unit_zero_ps, longest, steps, unit_align, unit_error));
+    tracking_done = 1'b1;
+  end
+
+  // CODE STORE ALONE, A RATIO CHANGE INSIDE THE DRIFT DIVISION
+  // Ratio 0 runs 1% fast on its stored codes. Ratio 2, stored at another
+  // band, takes over 10 cycles into the division.
+  logic        unit_store = 1'b0;
+  logic [1:0]  unit_store_ratio = 2'd0;
+  logic [5:0]  unit_store_band = 6'd32;
+  logic        unit_drift_enable = 1'b0;
+  logic [1:0]  unit_live_ratio = 2'd0;
+  logic [5:0]  unit_live_band = 6'd20;
+  logic [10:0] unit_live_fine = 11'd1152;
+  logic        unit_solve_done, unit_solve_ok;
+  logic [5:0]  unit_result_band;
+  logic [10:0] unit_result_fine;
+  logic [5:0]  unit_stored_band [4];
+  logic [10:0] unit_stored_fine [4];
+  logic [8:0]  unit_stored_align [4];
+  logic [3:0]  unit_valid, unit_failed;
+  logic [15:0] unit_drift;
+  logic [5:0]  unit_ready_band [4];
+  logic [10:0] unit_ready_fine [4];
+  logic [3:0]  unit_ready_ok, unit_ready_valid;
+  bit          store_done = 1'b0;
+
+  pemtick_code_store unit_code_store (
+    .clk(unit_clk), .rst_n(unit_rst_n), .run(1'b1),
+    .store(unit_store), .mark_failed(1'b0), .store_ratio(unit_store_ratio), .store_band(unit_store_band),
+    .store_fine(11'd1024), .store_align(9'd256), .drift_reset(1'b0),
+    .drift_enable(unit_drift_enable), .live_ratio(unit_live_ratio), .live_band(unit_live_band),
+    .live_fine(unit_live_fine),
+    .solve_start(1'b0), .solve_offset(2'd0), .solve_band(6'd32), .solve_fine(11'd1024),
+    .solve_done(unit_solve_done), .solve_ok(unit_solve_ok),
+    .result_band(unit_result_band), .result_fine(unit_result_fine),
+    .stored_band(unit_stored_band), .stored_fine(unit_stored_fine), .stored_align(unit_stored_align),
+    .valid(unit_valid), .failed(unit_failed), .drift(unit_drift),
+    .ready_band(unit_ready_band), .ready_fine(unit_ready_fine),
+    .ready_ok(unit_ready_ok), .ready_valid(unit_ready_valid)
+  );
+
+  initial begin
+    int steps;
+    int expected;
+    bit in_division;
+    wait (unit_rst_n);
+
+    // ratio 0 at band 20, ratio 2 at band 40
+    @(posedge unit_clk);
+    unit_store       = 1'b1;
+    unit_store_ratio = 2'd0;
+    unit_store_band  = 6'd20;
+    @(posedge unit_clk);
+    unit_store_ratio = 2'd2;
+    unit_store_band  = 6'd40;
+    @(posedge unit_clk);
+    unit_store = 1'b0;
+
+    unit_drift_enable = 1'b1;
+    steps = 0;
+    while (unit_code_store.state != 3'd5 && steps < 500) begin
+      @(posedge unit_clk);
+      steps++;
+    end
+    repeat (10) @(posedge unit_clk);
+    in_division = unit_code_store.state == 3'd5;
+    unit_drift_enable = 1'b0;
+    unit_live_ratio   = 2'd2;
+    unit_live_band    = 6'd40;
+    unit_live_fine    = 11'd1024;
+
+    steps = 0;
+    while (unit_code_store.state == 3'd5 && steps < 100) begin
+      @(posedge unit_clk);
+      steps++;
+    end
+    @(posedge unit_clk);
+    expected = (32768 * (11776 + 1152)) / (11776 + 1024);
+    check(in_division && unit_drift >= expected - 1 && unit_drift <= expected + 1,
+          $sformatf("ratio change inside the drift division: drift %0d for ratio 0 (%0d expected)",
+                    unit_drift, expected));
+    store_done = 1'b1;
+  end
+
   // STIMULUS AND CHECKS
   logic [15:0] word;
   int          taken;
@@ -780,6 +929,7 @@ module ctrl_tb;
     check(cosim_mismatches == 0 && cosim_cycles > 50000,
           $sformatf("d_cosim wrapper matches the top on %0d cycles (%0d mismatches)", cosim_cycles, cosim_mismatches));
 
+    wait (tracking_done && store_done);
     foreach (misses[i])
       $display("miss: %s", misses[i]);
     $display("%0d passed, %0d failed", passed, failed);

@@ -21,7 +21,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, with the r
 
 ## Results
 
-No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. Unless a note says otherwise, each figure was printed in the CI run of commit 8ca2d3e (`signoff run` whole, on eight cores), which is the run that the CPU table below also comes from. That commit carried a single coarse group in align_delay, with which the model bench's standby deck stopped at tt, so jitter went unmeasured there and the run ended SIGNOFF FAIL. The next commit puts the three earlier groups back, and a one-bench model run at tt on it (build/model-tt-check) printed jitter again. Rows of the specification that are not met or not built yet stand in `signoff/pending`.
+No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. The loop and model figures were printed by one-bench runs of this tree (`signoff sim`, one bench at one corner: build/loop-tt, -ss, -ff and build/model-tt, -ss, -ff). The ring, converter, divider and gate figures were printed in the CI run of commit 8ca2d3e (`signoff run` whole, on eight cores); the circuits of those benches have not changed since. The ss loop run's settling run stopped at 537 ns on a vanishing time step, so the bench now runs it once more with Gear integration when that happens; the Gear form of that deck, run alone, locked from cycle 11, and its edge error and spur were not computed. The loop and model runs were made before the logic's two fixes of this round (design notes, Logic). The loop runs stay in tracking mode at one ratio, where neither fix acts, and the model's start-up on the fixed logic with this tree's parameters still never opened the gate (run on a copy). Rows of the specification that are not met or not built yet stand in `signoff/pending`.
 
 | Row of the specification | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -34,33 +34,33 @@ No block is drawn yet, so every figure below comes from the schematics, with jun
 | Thermometer bubbles, in 12 samples (magnitude_bubbles, own row) | none | 7 in sample 8, 1 in samples 9 and 10; none at the corners | | | p2d, schematic |
 | TSPC counter, highest input frequency for 5 to 8 (counter_800mhz) | at least 800 MHz | 1750 MHz | 1500 MHz | 3250 MHz | divider (stand-in clock), schematic |
 | Narrowest output pulse across a ratio change (gate_min_pulse) | at least 45% | 45.52% | 7.26% | 47.26% | gate (ring-clocked), schematic, one-bench runs |
-| Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 1: both runs locked, the settling run from cycle 8 | 1: both runs locked, the settling run from cycle 8 | 1: both runs locked, the settling run from cycle 13 | loop, schematic (settling run with phase models of the oscillator and dividers) |
-| Largest injection correction after settling (edge_error) | at most 5 ps | 1.30 ps (transistor run 0.61, settling run 1.30) | 2.95 ps (transistor run 0.85, settling run 2.95) | 2.92 ps (transistor run 2.92, settling run 1.85) | loop, schematic |
-| Largest reference spur at the output (reference_spur) | at most -35 dBc | -38.44 dBc (transistor run, 14.8 ps of TIE; settling run -51.8) | -33.92 dBc (transistor run, 19.3 ps of TIE; settling run -44.0) | -39.69 dBc (transistor run, 16.2 ps of TIE; settling run -49.3) | loop, schematic |
+| Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 1: both runs locked, the settling run from cycle 8 | transistor run held the step; the settling run's first form stopped at 537 ns, its Gear form locked from cycle 11 (the deck alone) | 1: both runs locked, the settling run from cycle 13 | loop, schematic (settling run with phase models of the oscillator and dividers) |
+| Largest injection correction after settling (edge_error) | at most 5 ps | 0.83 ps (transistor run 0.61, settling run 0.83) | transistor run 0.85 ps; settling run not computed (CI run of 8ca2d3e: 2.95 ps) | 2.92 ps (transistor run 2.92, settling run 1.83) | loop, schematic |
+| Largest reference spur at the output (reference_spur) | at most -35 dBc | -38.44 dBc (transistor run, 14.8 ps of TIE; settling run -51.7) | -33.92 dBc (transistor run, 19.3 ps of TIE) | -39.69 dBc (transistor run, 16.2 ps of TIE; settling run -49.3) | loop, schematic |
 | Power from both supplies at 3.2 GHz (power) | at most 30 mW, tt | 23.41 mW | | | loop, transistor run, schematic |
-| Model against transistors after a phase step (model_agreement) | at most 20% | 9.20% | 16.79% | 18.74% | loop |
-| Integrated jitter, 100 kHz to 50 MHz at 3.2 GHz (jitter) | at most 5 ps, tt | 1.63 ps (1.62 random, 0.20 deterministic), one-bench run build/model-tt-check on the tree after 8ca2d3e | | | model bench, an estimate from device noise and simulated sensitivities |
-| Relock from standby (relock) | at most 16 cycles | not measured | not measured | not measured | model bench: start-up on the RTL never opened the gate at ff, the tt run stopped at its standby deck with the single coarse group, and the ss run stopped at its wake-up deck |
+| Model against transistors after a phase step (model_agreement) | at most 20% | 9.19% | 16.79% | 18.80% | loop |
+| Integrated jitter, 100 kHz to 50 MHz at 3.2 GHz (jitter) | at most 5 ps, tt | 1.66 ps (1.65 random, 0.19 deterministic), one-bench run build/model-tt of this tree | | | model bench, an estimate from device noise and simulated sensitivities |
+| Relock from standby (relock) | at most 16 cycles | not measured | not measured | not measured | model bench (one-bench runs build/model-tt, -ss, -ff of this tree): start-up on the RTL never opened the gate, see `doc/open_rows.rst` |
 | Ratio change settled (ratio_change) | at most 32 cycles | not measured | not measured | not measured | model bench, as relock |
 | Narrowest pulse in a ratio change (ratio_change_pulse) | at least 45% | not measured | not measured | not measured | model bench, as relock |
-| Standby current, stretch (standby_current) | at most 100 uA | 839 uA (CI run of b146ed7) | not measured | 1205 uA | model bench, averaged 200 to 300 ns after en falls; the logic's 19.6 uA (tt) is an estimate from Yosys and Liberty |
-| Failed cases of the logic bench (logic_failures) | 0 | 5 of 20 | | | logic bench, RTL with the model |
+| Standby current, stretch (standby_current) | at most 100 uA | 839 uA | 638 uA | 1199 uA | model bench (one-bench runs build/model-tt, -ss, -ff of this tree), averaged 200 to 300 ns after en falls; the logic's 19.6 uA (tt) is an estimate from Yosys and Liberty |
+| Failed cases of the logic bench (logic_failures) | 0 | 5 of 21 | | | logic bench, RTL with the model |
 | Cases of the logic bench (logic_cases) | at least 8 | 20 | | | logic bench |
 | Unknown outputs after reset (reset_unknowns) | 0 | 0 | | | logic bench, Icarus |
 | Flow rows (route_violations, setup_slack, hold_slack) | | not built | | | |
 
 Notes on the runs:
 
-- The model bench's ss run stopped at its wake-up deck with a vanishing time step, so it printed no standby or scenario figures at ss. The tails there take about 900 ns to settle, measured outside the bench with Gear integration.
+- At ss the model bench's wake-up run stops on a vanishing time step in its first form, and its second form, with Gear integration and a shunt on every node, runs 2 us. The tails there settle 1.25 us after en rises, and the bias 0.99 us.
 - The standby figure is averaged from 200 to 300 ns after en falls, because the deck now starts awake (the bandgap's off state found no operating point at tt). The output buffer and gate still draw 30 and 7 uA of it at tt while the bias rail rises to vcc.
 - The model bench reads the converter's sign flip at 4.84, 8.05 and 6.20 ps (tt, ss, ff) from its own short transfer-curve run, against 0.22, 0.19 and 0.12 ps on the p2d bench. The two benches drive the converter differently, and the difference is not explained yet.
 - The stretch row relock_fast (8 cycles) gates nothing and is not measured either.
 
-Other figures of the same runs: the ring's tap swing at the 3.2 GHz code is 113, 97 and about 122 mV single-ended (ring bench at tt, ss and ff), far under the replica's 350 mV. The converter's Vernier step is 2.8, 4.1 and 2.7 ps (p2d bench), its latency 520, 760 and 366 ps and its energy 2.3, 2.0 and 2.6 pJ a conversion, and the PFD's outputs fall within 0.94 to 1.3 ps of each other. The model bench finds the 3.2 GHz code at band 22, 41 and 9, a fine gain of 65, 58 and 78 ppm a code, k of 1.04, 1.02 and 1.29 at the trimmed code, a chain latency of 480, 657 and 360 ps (79, 116 and 56 ps more than before the div delay), and a ring that speeds up by 1008 ppm/K at tt. The tails wake in 256 ns at tt and 421 ns at ff.
+Other figures of the same runs: the ring's tap swing at the 3.2 GHz code is 113, 97 and about 122 mV single-ended (ring bench at tt, ss and ff), far under the replica's 350 mV. The converter's Vernier step is 2.8, 4.1 and 2.7 ps (p2d bench), its latency 520, 760 and 366 ps and its energy 2.3, 2.0 and 2.6 pJ a conversion, and the PFD's outputs fall within 0.94 to 1.3 ps of each other. The model bench (one-bench runs build/model-tt, -ss, -ff of this tree) finds the 3.2 GHz code at band 22, 41 and 9, a fine gain of 65, 58 and 78 ppm a code, k of 1.01, 0.96 and 1.16 at the section's own trim (fine 667, 766 and 1037), a chain latency of 480, 657 and 360 ps, and a ring that speeds up by 1008 ppm/K at tt. The tails wake in 256, 1248 and 421 ns at tt, ss and ff.
 
 ## CI time
 
-CI ran once, on a clean clone of commit 8ca2d3e on eight cores, and took 105 minutes of wall time, over the 95 aimed at, and 602 CPU minutes, over the 400 aimed at. It ended SIGNOFF FAIL, because the model bench's standby deck stopped at tt (see Results). CPU minutes of each run, as printed by CI:
+CI ran on a clean clone of commit 8ca2d3e on eight cores and took 105 minutes of wall time, over the 95 aimed at, and 602 CPU minutes, over the 400 aimed at. It ended SIGNOFF FAIL, because the model bench's standby deck stopped at tt. CPU minutes of each run, as printed by that CI run:
 
 | Bench | tt | ss | ff | Mismatch samples at tt |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ CI ran once, on a clean clone of commit 8ca2d3e on eight cores, and took 105 min
 | gate | 6.8 | 6.7 | 9.1 | |
 | logic | 4.3 | | | |
 
-The three loop runs take 347 of the 602 minutes and set the wall time. At tt the seven-cycle transistor run took 54.0 CPU minutes, the settling run beside it 19.6, the restart 11.0, the injection run 9.2 and the two section trims 5.6 each, side by side. With two ngspice processes a loop run the machine ran about eleven processes on eight cores, which stretched every run. The faults took 2 minutes after the benches.
+The landing CI run of commit 32e9e89 took 94 minutes (5652 s) and ended SIGNOFF FAIL. The part of its output on record gives 104.1, 102.0 and 115.0 CPU minutes for the loop at tt, ss and ff and 23.6, 17.0 and 25.5 for the model bench, whose ss run stopped in its injection fit. Which rows failed is not in the part of its output on record. A one-bench ss loop run of the same loop code lost its settling run on a vanishing time step, which leaves lock_corners and edge_error unmeasured at ss (see Results). The three loop runs take 347 of the 602 minutes and set the wall time. Run with fewer processes beside them, the same loop runs take about 66 to 84 CPU minutes (build/loop-tt, -ss, -ff), so much of CI's figure is the cost of eleven processes sharing eight cores. At tt the seven-cycle transistor run took 54.0 CPU minutes, the settling run beside it 19.6, the restart 11.0, the injection run 9.2 and the two section trims 5.6 each, side by side. With two ngspice processes a loop run the machine ran about eleven processes on eight cores, which stretched every run. The faults took 2 minutes after the benches.
 
 ## Closed loop
 
@@ -91,9 +91,9 @@ The earlier claim that the stepped edge overcorrects by half is withdrawn. The -
 
 ## Model and jitter
 
-`pemtick/model.py` follows the loop edge by edge: ring edges from the tuning curve measured at the corner, a phase correction at each injection from the fitted correction against error, the dividers' count from the restart with their latency, and the converter's offset, stage thresholds and latency. The RTL itself closes the loops under cocotb (`pemtick/cocotb_*.py`). The model bench (`scripts/model_bench.py`) measures its parameters at the corner through signoff's header and netlist and writes them as `parameters.json` in its run folder: the tuning curve at eight bands with the fine gain and the temperature coefficient, the injection's correction from a restarted section stepped by several phase errors, the converter's transfer curve, the chain latency, the wake-up times and the standby current.
+`pemtick/model.py` follows the loop edge by edge: ring edges from the tuning curve measured at the corner, a phase correction at each injection from the fitted correction against error, the dividers' count from the restart with their latency, and the converter's offset, stage thresholds and latency. The RTL itself closes the loops under cocotb (`pemtick/cocotb_*.py`). The model bench (`scripts/model_bench.py`) measures its parameters at the corner through signoff's header and netlist and writes them as `parameters.json` in its run folder: the tuning curve at eight bands with the fine gain and the temperature coefficient, the injection's correction from a restarted section stepped by several phase errors after three injected cycles, at a fine code trimmed on the section's own free-running period as in the loop bench, the converter's transfer curve, the chain latency, the wake-up times and the standby current.
 
-Random jitter is an estimate. The ring's impulse sensitivity comes from charge kicks in one transient, the device noise from `.noise` at the ring's held bias point, and their product gives the free-running phase noise by source, which the injection shapes as a high-pass with its corner near k f_ref / 2 pi (about 16.5 MHz at tt). At tt the loads give 1.21 ps, the HBTs 0.91 ps, the tail DAC 0.41 ps and the other ring devices 0.40 ps of the 1.62 ps random figure. The deterministic part, 0.23 ps rms, comes from the model's skip pattern and fine limit cycle in lock over 2000 cycles. The row takes the two in quadrature. Because only the held bias point converges in `.noise`, the tail, bias and replica sources are weighted by the switched share of the cycle, and stages 2 and 3 are taken to have stage 1's sensitivity.
+Random jitter is an estimate. The ring's impulse sensitivity comes from charge kicks in one transient, the device noise from `.noise` at the ring's held bias point, and their product gives the free-running phase noise by source, which the injection shapes as a high-pass with its corner near k f_ref / 2 pi (about 16.5 MHz at tt). At tt the loads give 1.23 ps, the HBTs 0.92 ps, the tail DAC 0.42 ps and the other ring devices 0.41 ps of the 1.65 ps random figure (build/model-tt). The deterministic part, 0.19 ps rms, comes from the model's skip pattern and fine limit cycle in lock over 2000 cycles. The row takes the two in quadrature. Because only the held bias point converges in `.noise`, the tail, bias and replica sources are weighted by the switched share of the cycle, and stages 2 and 3 are taken to have stage 1's sensitivity.
 
 ![Phase noise by source, model bench at tt](doc/phase_noise.png)
 
@@ -105,7 +105,7 @@ Random jitter is an estimate. The ring's impulse sensitivity comes from charge k
 
 ## Logic
 
-`pemtick_ctrl` (`rtl/`, notes and tables in `doc/logic.rst`) has one module for each function: sequencer, band search, tracking integrator, lock detection, lost reference, code store and registers. It is Verilator -Wall clean and Yosys maps it with no latch (5773 cells, 660 flip-flops and 82600 um2 of cells at tt, counted from the model bench's mapping to the kit's cells with the typical Liberty areas). Its behavioural testbench (`make -C rtl ctrl`) passes 95 of 95 checks. The logic bench (`scripts/logic_bench.py`) runs 20 self-checking cases under cocotb with the model and the typical case `tests/cases/typical_parameters.json`, generated by `scripts/make_typical_case.py` from the model bench's tt run. Five cases still fail, listed in `signoff/pending`, among them a relock from standby of 40 cycles, because the tails need 256 ns to wake at tt.
+`pemtick_ctrl` (`rtl/`, notes and tables in `doc/logic.rst`) has one module for each function: sequencer, band search, tracking integrator, lock detection, lost reference, code store and registers. It is Verilator -Wall clean and Yosys maps it with no latch (5773 cells, 660 flip-flops and 82600 um2 of cells at tt, counted from the model bench's mapping to the kit's cells with the typical Liberty areas). Its behavioural testbench (`make -C rtl ctrl`) passes 97 of 97 checks. The logic bench (`scripts/logic_bench.py`) runs 21 self-checking cases under cocotb with the model and the typical case `tests/cases/typical_parameters.json`, generated by `scripts/make_typical_case.py` from the model bench's tt run. Five cases still fail, listed in `signoff/pending`, among them a relock from standby of 40 cycles, because the tails need 256 ns to wake at tt.
 
 ## Set-up
 
