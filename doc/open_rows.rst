@@ -27,6 +27,9 @@ The rows ``lock_typical``, ``lock_corners``, ``edge_error``, ``reference_spur`` 
    * - 4
      - One fine code for the restart, the injection run and both runs, trimmed from two free-running runs of the section timed 10 to 16 ns after release, and ``pemtick_ctrl`` in both runs (one-bench runs ``build/loop-tt``, ``-ss``, ``-ff``; the tt and ss settling runs by a driver of the bench's own functions)
      - ff locked in both runs (2.99 and 1.52 ps, -39.7 and -49.3 dBc). At tt the settling run locked in 8 cycles (0.60 ps, -54.2 dBc) and the transistor run held the step (0.61 ps, -38.4 dBc, 23.41 mW) but made 33 edges in its first cycle, because the logic's outputs stayed undefined for the first nanosecond (mended since, 32 and 32 edges in a two-cycle rerun). At ss the transistor run locked (0.84 ps, -33.9 dBc) and the settling run stopped at 627 ns with a vanishing time step. The model differed by 19.4, 8.8 and 34.6%. In the CI run of 8ca2d3e, with the start-up mended and the ss settling run at forty Newton iterations, both runs locked at every corner (edge error 1.30, 2.95 and 2.92 ps, model difference 9.20, 16.79 and 18.74%), which meets lock_typical, lock_corners, edge_error and model_agreement; the spur at ss, -33.92 dBc on the transistor run, stays open
+   * - 5
+     - The same bench with align_delay's three coarse groups back, and a Gear form of the settling run for a first form that stops on a vanishing time step (CI run of 6b82dab)
+     - Both runs locked at every corner, the ss settling run in its Gear form after the first stopped at 537 ns. Edge error 0.83, 3.26 and 2.92 ps, model difference 9.19, 16.79 and 18.80%, 23.41 mW at tt. The spur stays at -38.44, -33.92 and -39.69 dBc on the transistor run, so reference_spur stays open
 
 The spur also carries the injection attempts of the injection bench, none installed yet: a fifth of a ring tail with the old pulse (9.6 ps of output TIE), two fifths with an 84 ps pulse (15.9 ps), a quarter of a tail (4.9 and 8.7 ps at tt and ss) and the stage-3 tap with a tail mirrored from the DAC (4.4 and 7.2 ps, -41.6 and -38.9 dBc on the injection bench), which broke the top band's convergence at tt.
 

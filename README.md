@@ -21,29 +21,29 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, with the r
 
 ## Results
 
-No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. The loop and model figures were printed by one-bench runs of this tree (`signoff sim`, one bench at one corner: build/loop-tt, -ss, -ff and build/model-tt, -ss, -ff). The ring, converter, divider and gate figures were printed in the CI run of commit 8ca2d3e (`signoff run` whole, on eight cores); the circuits of those benches have not changed since. The ss loop run's settling run stopped at 537 ns on a vanishing time step, so the bench now runs it once more with Gear integration when that happens; the Gear form of that deck, run alone, locked from cycle 11, and its edge error and spur were not computed. The loop and model runs were made before the logic's two fixes of this round (design notes, Logic). The loop runs stay in tracking mode at one ratio, where neither fix acts, and the model's start-up on the fixed logic with this tree's parameters still never opened the gate (run on a copy). Rows of the specification that are not met or not built yet stand in `signoff/pending`.
+No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. Unless a note says otherwise, each figure was printed in the CI run of commit 6b82dab (`signoff run` whole, on eight cores), which ended SIGNOFF OPEN and is the run that the CPU table below comes from. At ss the loop bench's settling run stopped at 537 ns on a vanishing time step in its first form, and its Gear form ran through. Rows of the specification that are not met or not built yet stand in `signoff/pending`.
 
 | Row of the specification | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 and fine 0 (range_low) | at most 2.0 GHz | 1.266 GHz | 0.931 GHz | 1.792 GHz | ring, schematic |
-| Highest frequency, band 63 and fine 2047 (range_high) | at least 3.2 GHz | 5.872 GHz | 4.242 GHz | 8.272 GHz | ring, schematic |
+| Lowest frequency, band 0 and fine 0 (range_low) | at most 2.0 GHz | 1.266 GHz | 0.931 GHz | 1.791 GHz | ring, schematic |
+| Highest frequency, band 63 and fine 2047 (range_high) | at least 3.2 GHz | 5.872 GHz | 4.241 GHz | 8.271 GHz | ring, schematic |
 | Least overlap of adjacent bands (band_overlap) | at least 20% | 71.5% | 79.6% | 65.6% | ring, schematic |
 | Decision offset, untrimmed (decision_offset) | at most 3 ps | 0.22 ps | 0.19 ps | 0.12 ps | p2d, schematic |
 | Decision offset in 12 mismatch samples at tt (decision_offset_mismatch) | at most 3 ps | 2.65 ps, worst of 12 | | | p2d, schematic |
 | Magnitude codes at +5 and -5 ps, in 12 samples (magnitude_symmetry, own row) | at most 1 stage apart | 3 stages, worst of 12 (samples 4 and 8); 0 at the corners | | | p2d, schematic |
 | Thermometer bubbles, in 12 samples (magnitude_bubbles, own row) | none | 7 in sample 8, 1 in samples 9 and 10; none at the corners | | | p2d, schematic |
 | TSPC counter, highest input frequency for 5 to 8 (counter_800mhz) | at least 800 MHz | 1750 MHz | 1500 MHz | 3250 MHz | divider (stand-in clock), schematic |
-| Narrowest output pulse across a ratio change (gate_min_pulse) | at least 45% | 45.52% | 7.26% | 47.26% | gate (ring-clocked), schematic, one-bench runs |
-| Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 1: both runs locked, the settling run from cycle 8 | transistor run held the step; the settling run's first form stopped at 537 ns, its Gear form locked from cycle 11 (the deck alone) | 1: both runs locked, the settling run from cycle 13 | loop, schematic (settling run with phase models of the oscillator and dividers) |
-| Largest injection correction after settling (edge_error) | at most 5 ps | 0.83 ps (transistor run 0.61, settling run 0.83) | transistor run 0.85 ps; settling run not computed (CI run of 8ca2d3e: 2.95 ps) | 2.92 ps (transistor run 2.92, settling run 1.83) | loop, schematic |
-| Largest reference spur at the output (reference_spur) | at most -35 dBc | -38.44 dBc (transistor run, 14.8 ps of TIE; settling run -51.7) | -33.92 dBc (transistor run, 19.3 ps of TIE) | -39.69 dBc (transistor run, 16.2 ps of TIE; settling run -49.3) | loop, schematic |
+| Narrowest output pulse across a ratio change (gate_min_pulse) | at least 45% | 45.52% | 7.26% | 47.26% | gate (ring-clocked), schematic |
+| Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 1: both runs locked, the settling run from cycle 8 | 1: both runs locked, the settling run (its Gear form) from cycle 10 | 1: both runs locked, the settling run from cycle 13 | loop, schematic (settling run with phase models of the oscillator and dividers) |
+| Largest injection correction after settling (edge_error) | at most 5 ps | 0.83 ps (transistor run 0.61, settling run 0.83) | 3.26 ps (transistor run 0.85, settling run 3.26) | 2.92 ps (transistor run 2.92, settling run 1.83) | loop, schematic |
+| Largest reference spur at the output (reference_spur) | at most -35 dBc | -38.44 dBc (transistor run, 14.8 ps of TIE; settling run -51.7) | -33.92 dBc (transistor run, 19.3 ps of TIE; settling run -44.0) | -39.69 dBc (transistor run, 16.2 ps of TIE; settling run -49.3) | loop, schematic |
 | Power from both supplies at 3.2 GHz (power) | at most 30 mW, tt | 23.41 mW | | | loop, transistor run, schematic |
 | Model against transistors after a phase step (model_agreement) | at most 20% | 9.19% | 16.79% | 18.80% | loop |
-| Integrated jitter, 100 kHz to 50 MHz at 3.2 GHz (jitter) | at most 5 ps, tt | 1.66 ps (1.65 random, 0.19 deterministic), one-bench run build/model-tt of this tree | | | model bench, an estimate from device noise and simulated sensitivities |
-| Relock from standby (relock) | at most 16 cycles | not measured | not measured | not measured | model bench (one-bench runs build/model-tt, -ss, -ff of this tree): start-up on the RTL never opened the gate, see `doc/open_rows.rst` |
+| Integrated jitter, 100 kHz to 50 MHz at 3.2 GHz (jitter) | at most 5 ps, tt | 1.66 ps (1.65 random, 0.19 deterministic) | | | model bench, an estimate from device noise and simulated sensitivities |
+| Relock from standby (relock) | at most 16 cycles | not measured | not measured | not measured | model bench: start-up on the RTL never opened the gate, see `doc/open_rows.rst` |
 | Ratio change settled (ratio_change) | at most 32 cycles | not measured | not measured | not measured | model bench, as relock |
 | Narrowest pulse in a ratio change (ratio_change_pulse) | at least 45% | not measured | not measured | not measured | model bench, as relock |
-| Standby current, stretch (standby_current) | at most 100 uA | 839 uA | 638 uA | 1199 uA | model bench (one-bench runs build/model-tt, -ss, -ff of this tree), averaged 200 to 300 ns after en falls; the logic's 19.6 uA (tt) is an estimate from Yosys and Liberty |
+| Standby current, stretch (standby_current) | at most 100 uA | 839 uA | 638 uA | 1199 uA | model bench, averaged 200 to 300 ns after en falls; the logic's 19.6 uA (tt) is an estimate from Yosys and Liberty |
 | Failed cases of the logic bench (logic_failures) | 0 | 5 of 21 | | | logic bench, RTL with the model |
 | Cases of the logic bench (logic_cases) | at least 8 | 20 | | | logic bench |
 | Unknown outputs after reset (reset_unknowns) | 0 | 0 | | | logic bench, Icarus |
@@ -56,23 +56,25 @@ Notes on the runs:
 - The model bench reads the converter's sign flip at 4.84, 8.05 and 6.20 ps (tt, ss, ff) from its own short transfer-curve run, against 0.22, 0.19 and 0.12 ps on the p2d bench. The two benches drive the converter differently, and the difference is not explained yet.
 - The stretch row relock_fast (8 cycles) gates nothing and is not measured either.
 
-Other figures of the same runs: the ring's tap swing at the 3.2 GHz code is 113, 97 and about 122 mV single-ended (ring bench at tt, ss and ff), far under the replica's 350 mV. The converter's Vernier step is 2.8, 4.1 and 2.7 ps (p2d bench), its latency 520, 760 and 366 ps and its energy 2.3, 2.0 and 2.6 pJ a conversion, and the PFD's outputs fall within 0.94 to 1.3 ps of each other. The model bench (one-bench runs build/model-tt, -ss, -ff of this tree) finds the 3.2 GHz code at band 22, 41 and 9, a fine gain of 65, 58 and 78 ppm a code, k of 1.01, 0.96 and 1.16 at the section's own trim (fine 667, 766 and 1037), a chain latency of 480, 657 and 360 ps, and a ring that speeds up by 1008 ppm/K at tt. The tails wake in 256, 1248 and 421 ns at tt, ss and ff.
+Other figures of the same runs: the ring's tap swing at the 3.2 GHz code is 113, 97 and about 122 mV single-ended (ring bench at tt, ss and ff), far under the replica's 350 mV. The converter's Vernier step is 2.8, 4.1 and 2.7 ps (p2d bench), its latency 520, 760 and 366 ps and its energy 2.3, 2.0 and 2.6 pJ a conversion, and the PFD's outputs fall within 0.94 to 1.3 ps of each other. The model bench finds the 3.2 GHz code at band 22, 41 and 9, a fine gain of 65, 58 and 78 ppm a code, k of 1.01, 0.96 and 1.16 at the section's own trim (fine 667, 766 and 1037), a chain latency of 480, 657 and 360 ps, and a ring that speeds up by 1008 ppm/K at tt. The tails wake in 256, 1248 and 421 ns at tt, ss and ff.
 
 ## CI time
 
-CI ran on a clean clone of commit 8ca2d3e on eight cores and took 105 minutes of wall time, over the 95 aimed at, and 602 CPU minutes, over the 400 aimed at. It ended SIGNOFF FAIL, because the model bench's standby deck stopped at tt. CPU minutes of each run, as printed by that CI run:
+CI ran on a clean clone of commit 6b82dab on eight cores, with nothing else running, and took 51 minutes of wall time and 326 CPU minutes, under the 95 and 400 aimed at. It ended SIGNOFF OPEN. CPU minutes of each run, as printed by that CI run:
 
 | Bench | tt | ss | ff | Mismatch samples at tt |
 |---|---|---|---|---|
-| loop | 111.8 (91.1 minutes of wall) | 112.4 (91.6) | 123.2 (99.9) | |
-| model | 20.0 (stopped at the standby deck) | 19.6 (stopped at the wake-up deck) | 31.2 | |
-| ring | 22.3 | 30.0 | 19.5 | |
-| p2d | 4.3 | 4.2 | 4.0 | 3.4 to 4.1 each, 46.1 in all |
-| divider | 8.5 | 8.4 | 10.0 | |
-| gate | 6.8 | 6.7 | 9.1 | |
-| logic | 4.3 | | | |
+| loop | 56.9 (44.5 minutes of wall) | 65.2 (44.5) | 61.2 (49.2) | |
+| model | 17.8 | 19.8 | 19.8 | |
+| ring | 10.9 | 14.6 | 9.6 | |
+| p2d | 2.2 | 2.3 | 2.1 | 1.5 to 2.2 each, 23.0 in all |
+| divider | 3.0 | 3.1 | 3.6 | |
+| gate | 2.5 | 2.5 | 2.9 | |
+| logic | 2.6 | | | |
 
-The landing CI run of commit 32e9e89 took 94 minutes (5652 s) and ended SIGNOFF FAIL. The part of its output on record gives 104.1, 102.0 and 115.0 CPU minutes for the loop at tt, ss and ff and 23.6, 17.0 and 25.5 for the model bench, whose ss run stopped in its injection fit. Which rows failed is not in the part of its output on record. A one-bench ss loop run of the same loop code lost its settling run on a vanishing time step, which leaves lock_corners and edge_error unmeasured at ss (see Results). The three loop runs take 347 of the 602 minutes and set the wall time. Run with fewer processes beside them, the same loop runs take about 66 to 84 CPU minutes (build/loop-tt, -ss, -ff), so much of CI's figure is the cost of eleven processes sharing eight cores. At tt the seven-cycle transistor run took 54.0 CPU minutes, the settling run beside it 19.6, the restart 11.0, the injection run 9.2 and the two section trims 5.6 each, side by side. With two ngspice processes a loop run the machine ran about eleven processes on eight cores, which stretched every run. The faults took 2 minutes after the benches.
+The loop runs set the wall time. At tt the seven-cycle transistor run took 25.2 CPU minutes, the settling run beside it 10.3, the restart 6.3, the injection run 5.2 and the two section trims 3.2 each, side by side. At ss the settling run took 18.1, because its first form stopped at 537 ns and its Gear form ran again from the start. The faults took 50 seconds after the benches.
+
+The same benches cost about twice as much in earlier CI runs on a more loaded machine: 105 minutes and 602 CPU minutes for commit 8ca2d3e, and 94 minutes for the landing run of 32e9e89. Every run's CPU time grows when more processes than cores share the machine, so these figures depend on the host.
 
 ## Closed loop
 
@@ -85,7 +87,7 @@ A run of the whole transistor loop at 200 time steps a ring cycle costs about 8 
 
 locked is 1 only when both runs hold lock, the transistor run makes 32 ring edges in every cycle and corrects the step with the right sign, and the restart's null lies inside the align line. Edge error and spur are the worse of the two runs after settling (the transistor run's three cycles after the step, the settling run's last 8), and each run's figures are printed under its own name, beside the output's peak-to-peak time-interval error over a reference cycle (`tie_pp_ps`). If the injection fit or the settling run fails, the transistor run still finishes and prints its own figures, power among them, and the figures that need both runs are not printed. The bench also writes the model's parameters from its own runs and prints the model's answer to the same phase step (`model_error_pct`). The converter's offset and stage thresholds in those parameters are design values (0 ps and 3 ps a stage), not measured, because the loop bench does not sweep the converter, and the file's source line says so. Both runs take `pemtick_ctrl` as a Verilator model in d_cosim, started as a preset start from the straps at the restart's codes (`doc/logic.rst`). The logic frees its reset two falling reference edges after the run starts and raises its lock flag after four zero readings, which a seven-cycle run with its step at cycle 3 cannot show, so the transistor run prints the flag (`transistor_logic_locked`) and its `transistor_locked` takes the count, the held corrections and the step's sign, while the settling run's locked needs the logic's flag.
 
-At the one code the restart sits on the injection's null, and with the three coarse groups of align_delay it reads +57.3, +147.6 and +58.2 ps at mid code, which puts align at 374, 475 and 413 of 511 at tt, ss and ff (one-bench runs build/loop-tt, -ss, -ff), at least 24 ps inside both ends. The coarse offsets for N = 20 to 28 do not match the release block's restart yet (`align_coarse` in `signoff/pending`). Per-row attempts and best figures of the rows that are still open are kept in `doc/open_rows.rst`.
+At the one code the restart sits on the injection's null, and with the three coarse groups of align_delay it reads +57.3, +147.6 and +58.2 ps at mid code, which puts align at 374, 475 and 413 of 511 at tt, ss and ff (CI run of 6b82dab), at least 24 ps inside both ends. The coarse offsets for N = 20 to 28 do not match the release block's restart yet (`align_coarse` in `signoff/pending`). Per-row attempts and best figures of the rows that are still open are kept in `doc/open_rows.rst`.
 
 The earlier claim that the stepped edge overcorrects by half is withdrawn. The -15 ps at that edge came from the decaying restart transient, and the injection fitted at tt gives k of 0.98 to 1.04.
 
@@ -93,7 +95,7 @@ The earlier claim that the stepped edge overcorrects by half is withdrawn. The -
 
 `pemtick/model.py` follows the loop edge by edge: ring edges from the tuning curve measured at the corner, a phase correction at each injection from the fitted correction against error, the dividers' count from the restart with their latency, and the converter's offset, stage thresholds and latency. The RTL itself closes the loops under cocotb (`pemtick/cocotb_*.py`). The model bench (`scripts/model_bench.py`) measures its parameters at the corner through signoff's header and netlist and writes them as `parameters.json` in its run folder: the tuning curve at eight bands with the fine gain and the temperature coefficient, the injection's correction from a restarted section stepped by several phase errors after three injected cycles, at a fine code trimmed on the section's own free-running period as in the loop bench, the converter's transfer curve, the chain latency, the wake-up times and the standby current.
 
-Random jitter is an estimate. The ring's impulse sensitivity comes from charge kicks in one transient, the device noise from `.noise` at the ring's held bias point, and their product gives the free-running phase noise by source, which the injection shapes as a high-pass with its corner near k f_ref / 2 pi (about 16.5 MHz at tt). At tt the loads give 1.23 ps, the HBTs 0.92 ps, the tail DAC 0.42 ps and the other ring devices 0.41 ps of the 1.65 ps random figure (build/model-tt). The deterministic part, 0.19 ps rms, comes from the model's skip pattern and fine limit cycle in lock over 2000 cycles. The row takes the two in quadrature. Because only the held bias point converges in `.noise`, the tail, bias and replica sources are weighted by the switched share of the cycle, and stages 2 and 3 are taken to have stage 1's sensitivity.
+Random jitter is an estimate. The ring's impulse sensitivity comes from charge kicks in one transient, the device noise from `.noise` at the ring's held bias point, and their product gives the free-running phase noise by source, which the injection shapes as a high-pass with its corner near k f_ref / 2 pi (about 16.5 MHz at tt). At tt the loads give 1.23 ps, the HBTs 0.92 ps, the tail DAC 0.42 ps and the other ring devices 0.41 ps of the 1.65 ps random figure. The deterministic part, 0.19 ps rms, comes from the model's skip pattern and fine limit cycle in lock over 2000 cycles. The row takes the two in quadrature. Because only the held bias point converges in `.noise`, the tail, bias and replica sources are weighted by the switched share of the cycle, and stages 2 and 3 are taken to have stage 1's sensitivity.
 
 ![Phase noise by source, model bench at tt](doc/phase_noise.png)
 
