@@ -56,7 +56,7 @@ The rows ``relock``, ``ratio_change`` and ``ratio_change_pulse`` come from the m
      - The first change to N = 20 now settles in 13 cycles in the logic bench. The wake-up changes left an offset or an undershoot that decays with the bias loop's 200 ns, so none was installed. The model bench's start-up still never opens the gate, because align_delay's coarse offsets put the null outside the line at N = 20 to 28 (``align_coarse``)
    * - 4
      - Model bench at tt, ss and ff on this tree (one-bench runs build/model-tt, -ss, -ff), with the section trim of the loop bench and the wake-up run's Gear form at ss, then the start-up traced cycle by cycle on the tt parameters and prototyped on copies
-     - Every corner ran through, and start-up still never opened the gate. The model's inferred lead of -2.06 ring periods puts the null 839 to 942 ps beyond the line at every ratio. With lead 0, one 790-unit coarse group at every ratio and the two logic fixes (align's one-code step near zero, now installed, and the drift division's latched ratio, now installed) the gate opened at cycle 68819, every ratio change settled within 17 cycles (narrowest pulse 49.94%), and relock took 54 to 133 cycles, over 16 at the +10 K wake-ups and near the tails' 40-cycle floor at the others. The lead and the group are not installed (design notes, Model)
+     - Every corner ran through, and start-up still never opened the gate. The model's inferred advance of the counted edge, -2.06 ring periods, puts the null 839 to 942 ps beyond the line at every ratio. With no advance, one 790-unit coarse group at every ratio and the two logic fixes (align's one-code step near zero, now installed, and the drift division's latched ratio, now installed) the gate opened at cycle 68819, every ratio change settled within 17 cycles (narrowest pulse 49.94%), and relock took 54 to 133 cycles, over 16 at the +10 K wake-ups and near the tails' 40-cycle floor at the others. The zero advance and the group are not installed (design notes, Model)
 
 Logic bench
 -----------

@@ -488,7 +488,7 @@ class Bench:
             f".tran 0.1e-9 {stop:.4e} 0 1e-9",
             self.control("run", "write wake.raw"),
         ]) for options, stop in (((), WAKE_STOP), ((f".options {STIFF_OPTIONS} method=gear",), WAKE_STOP_STIFF))]
-        # At ss the tails take about 900 ns and the run needs Gear integration, so its second form runs longer
+        # At ss the run needs Gear integration and the tails take about 1.25 us, so its second form runs 2 us
         waves = self.run_stiff("wake", decks[:1], retry=decks[1:])
         time = waves["time"]
         self.rest = {}

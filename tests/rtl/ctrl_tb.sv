@@ -556,6 +556,7 @@ module ctrl_tb;
 
     unit_drift_enable = 1'b1;
     steps = 0;
+    // state 5 is SOLVER_DRIFT_RATIO, the division
     while (unit_code_store.state != 3'd5 && steps < 500) begin
       @(posedge unit_clk);
       steps++;
@@ -573,7 +574,9 @@ module ctrl_tb;
       steps++;
     end
     @(posedge unit_clk);
-    expected = (32768 * (11776 + 1152)) / (11776 + 1024);
+    // Both codes sit at band 20, so the band factor cancels: live over stored
+    // current at unity 32768
+    expected = (32768 * (FINE_OFFSET + 1152)) / (FINE_OFFSET + 1024);
     check(in_division && unit_drift >= expected - 1 && unit_drift <= expected + 1,
           $sformatf("ratio change inside the drift division: drift %0d for ratio 0 (%0d expected)",
                     unit_drift, expected));
