@@ -8,13 +8,16 @@ Vvccpg vccpg 0 {vcc}
 Vvddpg vddpg 0 {vdd}
 
 * STIMULUS
-* ref rises at 2 ns and every 10 ns after. skip changes on falling ref edges and covers the rising edges at 32 and 62 ns. en falls at 75 ns.
+* ref rises at 2 ns and every 10 ns after. skip changes on falling ref edges and covers the rising edges at 32 and 62 ns,
+* inj_en is low over the edge at 22 ns, and en falls at 75 ns.
 Vref refraw 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
 Xrefbuf refbuf refraw vdd 0 sg13g2_buf_4
 Rref refbuf ref 100
 XCref ref 0 cparasitic c=10f
 Vskip skipraw 0 pulse(0 {vdd} 27n 50p 50p 9.95n 30n)
 Xskipbuf skip skipraw vdd 0 sg13g2_buf_1
+Vinjen injenraw 0 pwl(0 {vdd} 17n {vdd} 17.05n 0 27n 0 27.05n {vdd})
+Xinjenbuf inj_en injenraw vdd 0 sg13g2_buf_1
 Ven enraw 0 pwl(0 {vdd} 75n {vdd} 75.05n 0)
 Xenbuf en enraw vdd 0 sg13g2_buf_1
 
@@ -33,7 +36,7 @@ X9 ib9 0 diode
 XCiref iref 0 cparasitic c=100f
 
 * DEVICE UNDER TEST
-Xdut inj_p inj_n ref skip iref en vccpg vddpg 0 pulse_gen
+Xdut inj_p inj_n ref skip inj_en iref en vccpg vddpg 0 pulse_gen
 
 * INJECTION PAIR COPY
 * An npn13G2 pair with a 0.6 mA tail mirrored twelve times from iref_inj, collectors on 600 ohm, behind the top level's wire estimate.
@@ -81,11 +84,14 @@ meas tran vs1 max vd from=31n to=37n
 meas tran vs2 max vd from=61n to=67n
 meas tran vs3 max vd from=81n to=87n
 meas tran vs4 max vd from=91n to=97n
+meas tran vs0 max vd from=21n to=27n
 let skipped = (vs1 gt 0) + (vs2 gt 0)
 print skipped
 let disabled_pulses = (vs3 gt 0) + (vs4 gt 0)
 print disabled_pulses
-let skip_margin_mv = -1e3*max(vs1, vs2)
+let injection_off_pulses = vs0 gt 0
+print injection_off_pulses
+let skip_margin_mv = -1e3*max(max(vs1, vs2), vs0)
 print skip_margin_mv
 
 * LEVELS

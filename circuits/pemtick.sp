@@ -2,7 +2,7 @@
 + ref band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10
 + align0 align1 align2 align3 align4 align5 align6 align7 align8
-+ skip hold rst mod0 mod1 gate_en en vcc vdd vss
++ skip inj_en hold rst mod0 mod1 gate_en en vcc vdd vss
 
 * BIAS AND OSCILLATOR
 xbias vswing iref_dac iref_rep iref_inj iref_pg iref_div1 iref_div2 iref_c2c iref_gate iref_buf en vcc vdd vss bias
@@ -10,7 +10,7 @@ xreplica vload itail_copy vswing iref_rep en vcc vdd vss replica
 xdac itail0 itail1 itail2 itail_copy band0 band1 band2 band3 band4 band5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 iref_dac en vdd vss tail_dac
 xring op1 on1 op2 on2 op3 on3 itail0 itail1 itail2 vload inj_p inj_n iref_inj hold vcc vdd vss ring_core
-xpulse inj_p inj_n ref skip iref_pg en vcc vdd vss pulse_gen
+xpulse inj_p inj_n ref skip inj_en iref_pg en vcc vdd vss pulse_gen
 
 * DIVISION
 xdiv1 d1_p d1_n op2 on2 rst iref_div1 en vcc vdd vss cml_div2

@@ -1,4 +1,4 @@
-.subckt pulse_gen inj_p inj_n ref skip iref en vcc vdd vss
+.subckt pulse_gen inj_p inj_n ref skip inj_en iref en vcc vdd vss
 
 * INPUT DELAY
 * Two unit inverters put the pulse 46 ps later at ff and 98 ps later at ss. After hold falls the ring's
@@ -17,10 +17,14 @@ XMI2N refi refb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e
 XMI2P refi refb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1 ; unit inverter
 XMENN enb en vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1 ; unit, static path
 XMENP enb en vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1 ; unit, static path
-XMGP1 ngp skip vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1 ; gate = NOR(skip, enb), settles half a period ahead
-XMGP2 gate enb ngp vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1 ; as XMGP1
+XMIEN inj_off inj_en vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1 ; unit, static path
+XMIEP inj_off inj_en vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1 ; unit, static path
+XMGP1 ngp skip vdd vdd sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=5.712e-13 as=5.712e-13 pd=3.92e-06 ps=3.92e-06 m=1 ; gate = NOR(skip, enb, inj_off), one and a half unit for the three-high stack, settles half a period ahead
+XMGP2 ngp2 enb ngp vdd sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=5.712e-13 as=5.712e-13 pd=3.92e-06 ps=3.92e-06 m=1 ; as XMGP1
+XMGP3 gate inj_off ngp2 vdd sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=5.712e-13 as=5.712e-13 pd=3.92e-06 ps=3.92e-06 m=1 ; as XMGP1
 XMGN1 gate skip vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1 ; small, timing is not critical
 XMGN2 gate enb vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1 ; as XMGN1
+XMGN3 gate inj_off vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1 ; as XMGN1
 XMGBN gateb gate vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1 ; unit inverter
 XMGBP gateb gate vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06 m=1 ; unit inverter
 

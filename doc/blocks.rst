@@ -35,8 +35,8 @@ Port table
      - ``op1 on1 op2 on2 op3 on3 itail0 itail1 itail2 vload inj_p inj_n iref hold vcc vdd vss``
      - Three differential stages. ``op1/on1`` feed the output gate and ``op2/on2`` feed the first divider. The injection pair steers its tail between stage 1's output and a dummy load while ``inj_p`` is above ``inj_n``. ``hold`` high stops the ring in a fixed state, and the ring starts from that state when ``hold`` falls.
    * - pulse_gen
-     - ``inj_p inj_n ref skip iref en vcc vdd vss``
-     - A pulse of about 100 ps on ``inj_p`` (``inj_n`` its complement) after each rising ``ref`` edge, at ``vcc`` levels. No pulse while ``skip`` is high.
+     - ``inj_p inj_n ref skip inj_en iref en vcc vdd vss``
+     - A pulse of about 100 ps on ``inj_p`` (``inj_n`` its complement) after each rising ``ref`` edge, at ``vcc`` levels. No pulse while ``skip`` is high or ``inj_en`` is low.
    * - cml_div2
      - ``q_p q_n ck_p ck_n rst iref en vcc vdd vss``
      - Divide by two. While ``rst`` is high ``q_p`` is high. After ``rst`` falls, ``q_p`` falls at the first rising ``ck`` edge and rises at the second.

@@ -31,6 +31,7 @@ Pulse generator
 - The first version gave a pulse 344 ps wide and 282 ps late from a chain of long-channel inverters. One current-starved stage fed from iref and a small output pair replaced it.
 - With en low both outputs sat at vcc and left the ring's injection pair half on. A thick-oxide PMOS switch in the inj_p load and a weak pull-down now hold inj_p low.
 - Matching the stage counts so that the starved stage alone set the width removed the window of the complement, and no pulse came out. That change was reverted.
+- The IP had no injection-enable input, so the loop decks ORed the logic's inverted ``inj_en`` into ``skip`` with an ideal XSPICE gate. ``inj_en`` is now a pin of pulse_gen and of the top cell, and the pulse gate is a three-input NOR of ``skip``, the inverted ``en`` and the inverted ``inj_en``, with its PMOS stack widened by half. The pulse bench drops ``inj_en`` over one reference edge and counts no pulse there (``injection_off_pulses`` = 0 at tt), and width and delay are unchanged at 97.3 and 206 ps.
 
 Output gate and buffer
 ----------------------
@@ -165,6 +166,13 @@ Converter repairs
 - Six mux stages (403 ps) were shorter than the PDC's sign rise (520 ps), so when the sign changed between conversions the magnitude read 0. Eight stages leave 75 to 135 ps of select margin at the corners, and every chain device is four separate units.
 - The drivers' own skew depends on the conversion before by about 0.8 ps, so the bench measures it on the second conversion, at -5 ps.
 - The magnitude still skews under mismatch: codes at +5 and -5 ps differ by 2 or 3 stages in samples 4, 5, 8 and 11, and samples 8, 9 and 10 show bubbles. The select gates and the Vernier arbiters are still single devices.
+- Probes of the unchanged converter in samples 4, 5 and 8 split the gap that reaches the first Vernier stage into its parts. The select swaps the up and dn delay chains between the two signs, so their skew counts twice in the asymmetry. In sample 4 it was -5 ps (codes 0 and -3). In sample 5 the select gates made the two routes differ by 5 ps. In sample 8 the Vernier steps ranged from -1.4 to 3.7 ps, and the negative step gave the bubbles.
+- A deck of 24 mux copies driven by ideal edges gives a spread (one sigma) of 7.1 ps in the difference between the two signs' gaps, 5.4 ps of it from the chains and 3.3 ps from the select gates. Chain units four times wider bring the skew of the two chains from 2.7 to 1.9 ps, and eight times wider does no better, because the kit draws a 2 nm length error for each device whatever its width. Only more units reduce that part, about nine times as many to cut it to a third.
+- A deck of Vernier lines with the gap swept in 1 ps steps puts neighbouring thresholds 3.0 ps apart on average with a spread of 4.2 ps. The deciding pair, the filter and latch, the input inverters and the output and tap inverters each add 1.5 to 2.8 ps. Every device twice as wide, with the input NMOS, the output and tap PMOS and the deciding NMOS in two units, brings the spread to 2.2 ps for 18% more devices.
+- The first attempt made the chain units two and four times wider, split the select path in four units of twice the width and took the Vernier change above. In the 12 samples the codes at +5 and -5 ps differed by 2 or 3 stages in 7 samples, samples 4 and 11 showed 3 and 5 bubbles, and samples 5 and 7 gave decision offsets of 7.6 and 7.9 ps, because the wider first chain stage doubled the load on up and dn and slowed the edges that the PDC compares.
+- The second attempt put the first chain stage back at its old size, made the second twice as wide and kept the sign-gated select units at the old total width. The decision offsets returned to those of the unchanged converter (worst 2.65 ps), but the codes differed by 2 or 3 stages in 8 of 12 samples and 3 samples showed 1 or 2 bubbles. In sample 4 the chain skew was still -4.5 ps against -5.1 ps before, because wider units keep each device's length draw. The run took 2.0 CPU minutes at tt, where the unchanged converter took 1.3 on the same machine, and 4.7 pJ a conversion against 2.3.
+- The third attempt split only the select path in four units, with the sign-gated units at the old total width, and cost 1.4 CPU minutes at tt. The first short run of sample 2 stopped at 4 ns on a vanishing time step at div_in, which voided that sample. The codes differed by 2 to 4 stages in samples 6, 9, 11 and 12, and 8 of the 11 valid samples showed bubbles (13 in sample 9), although the Vernier itself was unchanged, so the result moves with the draws as much as with the sizes. None of the three attempts is kept.
+- The asymmetry is set by the skew of two separate 700 ps chains that the select swaps between the signs. Selecting the first and the second edge (OR and AND of up and dn) ahead of the chains sends both signs through the same chains, and in the 24-copy deck the difference between the signs fell from 7.1 to 0.27 ps. The chain skew then shifts both magnitudes alike (4.6 ps spread in that deck), and that structure has no up_late or dn_late for the bench's select margin, so it needs a new form of that measure before it can be built. The bubbles need the spread of neighbouring thresholds brought from 4.2 to about 1.2 ps, which sizing alone cannot do within the bench's CPU time.
 
 Output gate on the ring
 -----------------------
@@ -187,6 +195,16 @@ Align line and release
 - With 846 units, sized from those two figures to leave the N = 20 null about 24 ps inside both ends at ss and ff, a ff restart with four readings showed that the three-reading figure had overshot. The readings moved 89, 55 and 14 ps, and the null settled at 603 ps, mid code at ff. The group went back to 790 units, which leaves the N = 20 null 69 ps under the top end at ff, 68 ps above the bottom at ss and about 110 ps inside both ends at tt.
 - The 790-unit group is not installed. In the CI run of 8ca2d3e, which carried it, the model bench's standby deck at tt stopped with a vanishing time step in the output gate's HBT at 2.67 ns, so the jitter row, met before, went unmeasured. The standby deck had run at tt with the three groups in the CI run of b146ed7, so align_delay is back to the three groups, and the single group waits for a standby deck that runs with it.
 - The 790-unit group was tried once more on a copy of this tree, with the standby run given a shunt of 1 TOhm on every node and forty Newton iterations a point. The tt standby run stopped again at 2.76 ns in the output gate's HBT, and with Gear integration as well at 2.66 ns in the bias block's HBT (model bench, tt, and the standby deck alone). The three groups stay. With them the restart bench at N = 20 (tt, converter off) puts the null at 794 ps, code 426, 39 ps inside the line's top end, from each of the four divider states, with the first divided edge at ring edge 20 from every state.
+- The N = 32 restart did not miss the first crossing for want of swing. That crossing swings 0.16 V against 0.11 V for the steady ring, but it came only 84 ps after rst fell, while cml_div2's reset level (up to 0.5 ns to leave) still held the first divider. At N = 20 the gap was 162 ps and the crossing was counted. rst now falls with armed, in the low phase of ref about 0.54 ns before the timed edge at tt, and the stopped ring keeps every divider clock still until hold falls. The first restart of the state-00 deck with that change counted 32 edges (section deck alone, tt).
+- With 32 edges counted and the old 190 ps of hold delay, the first divided edge came 145 ps after the reference edge where injection holds the counted edge near 290 ps. The release delay was therefore raised at every ratio. A sweep on the state-00 section decks (tt) put the first divided edge at 793 and 777 ps after ref with hold at 380 and 357 ps at N = 32 (settling near 770 ps), and at 814 and 805 ps with hold at 434 and 418 ps at N = 20 (settling near 799 ps). The edge moves about 0.7 ps (N = 32) and 0.5 ps (N = 20) for each ps of hold delay, because the first injections pull it part of the way back.
+- The needed delay changes little with the ratio (about 345 ps at N = 32 and 400 ps at N = 20 at tt), so the discharge device on slow is now 0.3 um wide with a 25 fF fixed load, and the switched groups are one, one and two varactor units (14, 20 and 28 ps). The block alone, with 10 fF on hold and 20 fF on rst, gives 300, 315, 335 and 362 ps at N = 32, 28, 24 and 20 at tt, 470 to 557 ps at ss and 201 to 247 ps at ff. The corner spread follows the narrow device and is larger than that of the old block, so the slow and fast corners must show that the counted edge still lands on the injection's own edge.
+- With the retimed block the tt restarts (converter off) count exactly N edges from every state that ran (all four at N = 32, states 00 and 01 at N = 20). At N = 20 the first divided edge comes 3.0 to 3.7 ps before its settled place (799.2 ps after ref) and the null lies at 773.9 ps of align delay, code 381 of the N = 20 line (states 00 and 01 and the preset run). At N = 32 it comes 5.3 ps early from states 00 and 01 and 19.4 ps late from states 10 and 11, and the null lies at 745.3 to 745.7 ps, code 964 of a line that ends at 524.9 ps, because no coarse group is on at N = 32.
+- The 24 ps between the two N = 32 pairs does not come from the divider state. States 00 and 01 found their operating point only from the second start, which holds the ring from a running operating point at t = 0, and their first period after release is 377.8 ps. States 10 and 11 started from the held operating point and ran 384.2 ps. The first edge therefore depends on how long the ring was held, and a hold of a reference period or more is nearer the held start. Moving about 25 ps of delay from the fixed load into the first group (on below N = 32) would centre N = 32 for a long hold without moving the other ratios. That change has not been run.
+- The N = 20 run from state 10 found no operating point from any of the three starts, the last one stopping on a vanishing time step with the bias block's HBTs at NaN. Gear integration does not help, because the failure is in the operating point. The same deck converges from the first start with the 1 TOhm shunt and a gmin of 1e-11 S (10 pS, against the default 1 pS). The bench now reruns every start in that form when the last start stops on a vanishing time step.
+- With the converter on, the N = 20 preset run found no update pulse after the first divided edge because the converter was still busy with an older edge. While the counter is reset, div stays high and gives no rising edge, so the refd edge of the release cycle (2.38 ns) sets the PFD's up with no divided partner. The Vernier line ran out (update rose at 3.59 ns) and stayed there until the first divided edge (12.31 ns) reset the PFD, so update fell at 13.94 ns and the refd edge of that cycle, 76 ps after div, was lost in the PFD's reset. The first reading after a restart therefore compares the first divided edge with the release cycle's refd edge and is always full scale. The second divided edge is the first one that the converter pairs with its own refd edge, and in that run, before the retiming, it read magnitude 1 at -6.9 ps. A first reading that is paired would need the PFD cleared while rst is high, which lies outside the release block. The bench now takes each reading from the first update pulse that ends after its divided edge and prints whether it was paired.
+- At N = 24 and 28 (tt, preset run from state 00) the count is N, the first divided edge comes 9.0 and 16.4 ps late, and the nulls lie at 754.5 and 741.7 ps, so the four tt nulls span 742 to 774 ps.
+- At ff (state 00, converter off) the count is N at both ratios. The first divided edge comes 87 ps early at N = 20 and 11 ps early at N = 32, and the nulls lie at 607.6 and 566.4 ps. At ss the count is N as well, but hold falls 529 to 614 ps after ref and the first divided edge comes 120 to 277 ps late at N = 20 (null about 939 ps, readings still moving 69 ps a cycle). At N = 32 the preset run was pulled back to a null of 939 ps, while the state-00 run, 208 ps late, was pulled on to the next injected edge, one ring period later (null 1399 ps). The ring needs about the same release delay at every corner, and the narrow discharge device stretches it by half at ss and shortens it by a third at ff. The retiming therefore holds at tt and ff but not at ss, and the delay must come from a source that tracks the corners less, such as an rppd resistor into a fixed capacitor.
+- Where the counted edge held its place, the nulls lie at 745 to 774 ps (tt), 939 ps (ss) and 566 to 608 ps (ff). One coarse group on at every ratio, with its unit taken from the N = 20 line's insertion (0.489, 0.677 and 0.371 ps at tt, ss and ff), keeps them 20 ps inside both ends for 684 to 760 units. At 722 units the smallest margins are 90 ps (tt), 46 ps (ss) and 34 ps (ff).
 
 Injection and spur
 ------------------

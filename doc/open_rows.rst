@@ -57,6 +57,9 @@ The rows ``relock``, ``ratio_change`` and ``ratio_change_pulse`` come from the m
    * - 4
      - Model bench at tt, ss and ff on this tree (one-bench runs build/model-tt, -ss, -ff), with the section trim of the loop bench and the wake-up run's Gear form at ss, then the start-up traced cycle by cycle on the tt parameters and prototyped on copies
      - Every corner ran through, and start-up still never opened the gate. The model's inferred advance of the counted edge, -2.06 ring periods, puts the null 839 to 942 ps beyond the line at every ratio. With no advance, one 790-unit coarse group at every ratio and the two logic fixes (align's one-code step near zero, now installed, and the drift division's latched ratio, now installed) the gate opened at cycle 68819, every ratio change settled within 17 cycles (narrowest pulse 49.94%), and relock took 54 to 133 cycles, over 16 at the +10 K wake-ups and near the tails' 40-cycle floor at the others. The zero advance and the group are not installed (design notes, Model)
+   * - 5
+     - On a copy not installed (branch ``wip/integration``): the release block in the IP, one fixed coarse group of 722 units in align_delay, no advance in the model, the bias kept on in standby with the counter's and align line's standby paths closed, then the stage-3 output tap with the DAC-mirrored injection tail (one-bench model runs at tt and ss)
+     - Before the injection change the start-up opened the gate at tt and ss, every ratio change settled in 13 cycles (narrowest pulse 49.97% at tt and 49.93% at ss), the tails woke in about 40 ns and relock took 123 cycles at tt, because the ring moves 1008 ppm/K and the 10 K warmer wake-ups start about 1% off (27 and 31 cycles after the colder ones); at ss one warmer wake-up did not relock in 400 cycles. With the injection change the tt start-up never opened the gate again, and the loop's model difference at ss rose to 25.57%, so none of it is installed
 
 Logic bench
 -----------

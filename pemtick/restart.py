@@ -55,9 +55,11 @@ def first_divided_edge(release, ring_edges, stage_edges, div_edges):
 def conversions(time, vdd, refd, div, update, sign, magnitude, release, count, settle=0.2e-9):
     """Converter readings of the first `count` divided edges after release.
 
-    Each reading is taken `settle` after the end of the first update pulse that follows its divided edge,
-    from sign and the thermometer bits magnitude[0] (first stage) to magnitude[-1]. The refd-to-div time
-    is the divided edge less the nearest refd edge (positive: div late, as a high sign).
+    Each reading is taken `settle` after the first update pulse that ends after its divided edge and before
+    the next one, from sign and the thermometer bits magnitude[0] (first stage) to magnitude[-1]. The
+    refd-to-div time is the divided edge less the nearest refd edge (positive: div late, as a high sign).
+    A reading is paired when its update pulse rose after the earlier of those two edges. One that rose
+    before both was started by an older edge, such as a refd edge while the reset counter held div high.
     """
     time, refd = measure._waveform(time, refd)
     vdd = measure._positive(vdd, "vdd")
@@ -84,16 +86,19 @@ def conversions(time, vdd, refd, div, update, sign, magnitude, release, count, s
     for number in range(count):
         edge = divided[number]
         following = divided[number + 1] if number + 1 < divided.size else np.inf
-        started = rises[(rises > edge) & (rises < following)]
-        if started.size == 0:
+        ended = falls[falls > edge]
+        inside = rises[(rises > edge) & (rises < following)]
+        if (ended.size == 0 or ended[0] >= following) and inside.size == 0:
             raise ValueError(f"no update pulse after the divided edge at {edge:.4e} s")
-        ended = falls[falls > started[0]]
         if ended.size == 0 or ended[0] + settle > min(following, time[-1]):
             raise ValueError(f"the update pulse after the divided edge at {edge:.4e} s does not end in time")
+        started = rises[rises < ended[0]]
+        begun = started[-1] if started.size else time[0]
         instant = ended[0] + settle
         bits = [int(np.interp(instant, time, bit) > level) for bit in magnitude]
         nearest = refd_edges[np.argmin(np.abs(refd_edges - edge))]
         readings.append({
+            "paired": bool(begun > min(edge, nearest)),
             "divided_edge": float(edge),
             "sign": int(np.interp(instant, time, sign) > level),
             "magnitude": sum(bits),

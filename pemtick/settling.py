@@ -233,7 +233,7 @@ def injection_deck(bench, band, fine, align, body, state, snapshot_phase):
         "xrefd_load refd_load refd vdd 0 sg13g2_inv_1",
         "cclk_p clk_p 0 100f",
         "cclk_n clk_n 0 100f",
-        bench.sources(codes | {"skip": 0, "mod0": 1, "mod1": 1, "gate_en": 1, "en": 1}),
+        bench.sources(codes | {"skip": 0, "inj_en": 1, "mod0": 1, "mod1": 1, "gate_en": 1, "en": 1}),
         bench.driven("ref", reference_points(edges)),
         bench.driven("hold", [(0, 0)]),
         bench.driven("rst", [(0, 0)]),
@@ -412,7 +412,7 @@ def operating_point_deck(deck, fine, align):
     """The settling deck with the control logic replaced by sources at its reset outputs, solving only its
     operating point. With the logic's Verilator model in the deck, Newton went to NaN in the bias block and
     pulse_gen (tt and ss), and the full deck starts from this point instead."""
-    levels = bits("fine", fine, FINE_BITS) | bits("align", align, ALIGN_BITS) | {"skip": 0}
+    levels = bits("fine", fine, FINE_BITS) | bits("align", align, ALIGN_BITS) | {"skip_logic": 0, "inj_en": 1}
     kept = []
     for line in deck.splitlines():
         if line.lower().startswith(".save"):

@@ -37,7 +37,7 @@ SETTLED = 5e-12
 NULL_GUESS = 40e-12
 BLOCKS = ("xbias", "xreplica", "xdac", "xring", "xpulse", "xdiv1", "xgate", "xbuf")
 HELD_LOW = {"skip", "rst"}
-HELD_HIGH = {"en", "gate_en"}
+HELD_HIGH = {"en", "gate_en", "inj_en"}
 SAVED = ["v(ref)", "v(op1)", "v(on1)", "v(op2)", "v(on2)", "v(op3)", "v(on3)", "v(inj_p)", "v(inj_n)",
          "v(clk_p)", "v(clk_n)", "i(vvcc)", "i(vvdd)"]
 

@@ -37,7 +37,7 @@ WINDOW = LOOP_CYCLES - STEP_CYCLE - 1
 HOLD = LOOP_CYCLES - STEP_CYCLE - 1   # cycles after the step correction, over which edge_error is taken
 CONVERTER_STEP = 5e-12
 SETTLING_STIFF = "method=gear"    # second form of the settling run
-CONTROLS = {"ref", "skip", "hold", "rst", "mod0", "mod1", "gate_en", "en", "vcc", "vdd", "vss"}
+CONTROLS = {"ref", "skip", "inj_en", "hold", "rst", "mod0", "mod1", "gate_en", "en", "vcc", "vdd", "vss"}
 BAND_BITS, FINE_BITS, ALIGN_BITS = 6, 11, 9
 FINE_MID = 1 << (FINE_BITS - 1)
 ALIGN_MID = 1 << (ALIGN_BITS - 1)
@@ -206,7 +206,7 @@ class Bench:
             *wires,
             "cclk_p clk_p 0 100f",
             "cclk_n clk_n 0 100f",
-            self.sources(codes | {"ref": 0, "skip": 1, "rst": 0, "gate_en": 1, "en": 1}),
+            self.sources(codes | {"ref": 0, "skip": 1, "inj_en": 1, "rst": 0, "gate_en": 1, "en": 1}),
             self.driven("hold", start),
             self.bias_clamp(),
             ".save v(op2) v(on2)",
@@ -336,7 +336,8 @@ class Bench:
                      "arm", "mod1_logic", "mod0_logic", *[f"align{k}" for k in range(ALIGN_BITS - 1, -1, -1)],
                      *[f"fine{k}" for k in range(FINE_BITS - 1, -1, -1)],
                      *[f"band{k}_logic" for k in range(BAND_BITS - 1, -1, -1)]]
-        driven = {f"fine{k}" for k in range(FINE_BITS)} | {f"align{k}" for k in range(ALIGN_BITS)} | {"skip"}
+        driven = ({f"fine{k}": f"fine{k}" for k in range(FINE_BITS)} | {f"align{k}": f"align{k}" for k in range(ALIGN_BITS)}
+                  | {"skip": "skip_logic", "inj_en": "inj_en"})
         ports, _ = top_cell()
         ties = {"vcc": "vcc", "vdd": "vdd", "vss": "0", "mod0": "vdd", "mod1": "vdd", "gate_en": "vdd", "en": "vdd"}
         nets = [ties.get(port.lower(), port) for port in ports]
@@ -351,18 +352,13 @@ class Bench:
             f"vrst_n rst_n 0 pwl({' '.join(f'{t:.6e} {{vdd*{v}}}' for t, v in RESET_POINTS)})",
 
             "* LOGIC",
-            # pulse_gen skips a pulse while skip is high, so injection off (inj_en low) reaches it as skip
             "a_in [" + " ".join(logic_in) + "] [" + " ".join(f"d_{net}" for net in logic_in) + "] logic_in",
             "a_ctrl [" + " ".join(f"d_{net}" for net in logic_in) + "] [" + " ".join(f"d_{net}" for net in logic_out) + "] ctrl",
-            "a_inj_off d_inj_en d_inj_off logic_not",
-            "a_skip [d_skip_logic d_inj_off] d_skip logic_or",
-            "a_out [" + " ".join(f"d_{net}" for net in [*logic_out, "skip"]) + "] ["
-            + " ".join(f"{net}_l" for net in [*logic_out, "skip"]) + "] logic_out",
-            *[f"x{net}_drv {net} {net}_l vbench 0 sg13g2_buf_1" for net in sorted(driven)],
+            "a_out [" + " ".join(f"d_{net}" for net in logic_out) + "] [" + " ".join(f"{net}_l" for net in logic_out)
+            + "] logic_out",
+            *[f"x{net}_drv {net} {output}_l vbench 0 sg13g2_buf_1" for net, output in sorted(driven.items())],
             ".model logic_in adc_bridge(in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=1e-12 fall_delay=1e-12)",
             ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd*0.5} t_rise=20e-12 t_fall=20e-12 input_load=1e-15)",
-            ".model logic_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
-            ".model logic_or d_or(rise_delay=1e-12 fall_delay=1e-12)",
             # d_cosim holds outputs for its delay after an input event, 1 ns by default, which left the DAC
             # without a code for the first nanosecond; 10 ps stands for the logic's clock-to-output delay
             '.model ctrl d_cosim(simulation="./ctrl.so" delay=10e-12)',
@@ -422,7 +418,7 @@ class Bench:
             "xrefd_load refd_load refd vdd 0 sg13g2_inv_1",
             "cclk_p clk_p 0 100f",
             "cclk_n clk_n 0 100f",
-            self.sources(codes | {"skip": 0, "mod0": 1, "mod1": 1, "gate_en": 1, "en": 1}),
+            self.sources(codes | {"skip": 0, "inj_en": 1, "mod0": 1, "mod1": 1, "gate_en": 1, "en": 1}),
             self.driven("ref", ref_points),
             self.driven("hold", start),
             self.driven("rst", fall),
@@ -506,7 +502,7 @@ class Bench:
         # The logic's outputs are undefined at the operating point and reach the straps a few tens of ps
         # into the run, so the code nets start at the straps
         vdd = float(os.environ["SIGNOFF_VDD"])
-        codes = bits("fine", fine, FINE_BITS) | bits("align", align, ALIGN_BITS) | {"skip": 0}
+        codes = bits("fine", fine, FINE_BITS) | bits("align", align, ALIGN_BITS) | {"skip": 0, "inj_en": 1}
         state = state | {net: vdd * level for net, level in codes.items()}
         first = T_REF - snapshot_phase
         edges = [first + k * T_REF + (PHASE_STEP if k >= STEP_CYCLE else 0) for k in range(LOOP_CYCLES + 1)]

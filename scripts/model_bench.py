@@ -77,7 +77,7 @@ NOISE_SWEEP = (1e4, 2e10)
 OUTPUTS = {"clk_p", "clk_n", "sign", "mag0", "mag1", "mag2", "mag3", "mag4", "mag5", "update", "div", "refd",
            "inj_p", "inj_n", "op2", "on2"}
 SUPPLIES = {"vcc", "vdd", "vss"}
-CONTROLS = {"ref", "skip", "hold", "rst", "mod0", "mod1", "gate_en", "en"}
+CONTROLS = {"ref", "skip", "inj_en", "hold", "rst", "mod0", "mod1", "gate_en", "en"}
 CODE = re.compile(r"(band|fine|align)\d+")
 HOLD_STARTS = ([(0, 1), (0.7e-9, 1), (0.73e-9, 0)], [(0, 0), (0.05e-9, 0), (0.08e-9, 1), (0.7e-9, 1), (0.73e-9, 0)])
 RING_ONLY = ("xp2d", "xalign", "xdiv2", "xc2c", "xcount")
@@ -264,7 +264,7 @@ class Bench:
     # TUNING
 
     def ring_deck(self, title, band, fine, hold_points, extra=(), temp=None):
-        levels = self.codes(band, fine) | {"ref": 0, "skip": 1, "rst": 0, "gate_en": 1, "en": 1, "mod0": 1, "mod1": 1}
+        levels = self.codes(band, fine) | {"ref": 0, "skip": 1, "inj_en": 1, "rst": 0, "gate_en": 1, "en": 1, "mod0": 1, "mod1": 1}
         return self.head(title, temp) + "\n".join([
             self.section(RING_ONLY, levels, {"hold": hold_points}),
             self.clamp_lines(),
@@ -309,7 +309,7 @@ class Bench:
         ref_points = [(0.0, 0)]
         for edge in edges:
             ref_points += [(edge, 0), (edge + 30e-12, 1), (edge + T_REF / 2, 1), (edge + T_REF / 2 + 30e-12, 0)]
-        levels = self.codes(band, fine) | {"skip": 0, "mod0": 1, "mod1": 1, "gate_en": 1, "en": 1}
+        levels = self.codes(band, fine) | {"skip": 0, "inj_en": 1, "mod0": 1, "mod1": 1, "gate_en": 1, "en": 1}
         rst = [(0, 1), (FIRST_EDGE - 0.5e-9, 1), (FIRST_EDGE - 0.47e-9, 0)]
         starts = ([(0, 1), (FIRST_EDGE, 1), (FIRST_EDGE + 30e-12, 0)],
                   [(0, 0), (0.05e-9, 0), (0.08e-9, 1), (FIRST_EDGE, 1), (FIRST_EDGE + 30e-12, 0)])
@@ -468,7 +468,7 @@ class Bench:
 
     def wake(self, band, fine):
         """Standby release with the ring held: bias, replica and the tails settle."""
-        levels = self.codes(band, fine) | {"ref": 0, "skip": 1, "rst": 1, "gate_en": 0, "hold": 1, "mod0": 1, "mod1": 1}
+        levels = self.codes(band, fine) | {"ref": 0, "skip": 1, "inj_en": 0, "rst": 1, "gate_en": 0, "hold": 1, "mod0": 1, "mod1": 1}
         enable = [(0, 0), (WAKE_EDGE, 0), (WAKE_EDGE + 30e-12, 1)]
 
         def metered(line):
@@ -511,7 +511,7 @@ class Bench:
         """Supply current of the whole IP after en falls, with the reference running, block by block. Each
         block gets supplies of its own, so the table shows where the current goes. The run starts awake,
         because Newton often finds no operating point for the bandgap's off state."""
-        levels = self.codes(band, fine) | {"skip": 1, "rst": 1, "gate_en": 0, "mod0": 1, "mod1": 1}
+        levels = self.codes(band, fine) | {"skip": 1, "inj_en": 0, "rst": 1, "gate_en": 0, "mod0": 1, "mod1": 1}
         ref = [(0.0, 0)]
         for index in range(STANDBY_CYCLES + 1):
             edge = 1e-9 + index * T_REF
@@ -610,7 +610,7 @@ class Bench:
             lines += [f"cshort_{net} {net} ac_{net} 10n", f"vshort_{net} ac_{net} 0 0"]
         for stage in (1, 2, 3):
             lines.append(f"hstage{stage} stage{stage} 0 poly(2) vshort_op{stage} vshort_on{stage} 0 1 -1")
-        levels = self.codes(band, fine) | {"ref": 0, "skip": 1, "rst": 1, "gate_en": 0, "en": 1, "mod0": 1,
+        levels = self.codes(band, fine) | {"ref": 0, "skip": 1, "inj_en": 1, "rst": 1, "gate_en": 0, "en": 1, "mod0": 1,
                                            "mod1": 1, "hold": 1}
         items = [(node, value) for node, value in state.items() if node not in ("itail0_ring", "en", "en_src")
                  and not node.startswith("xen_drv")]
@@ -638,7 +638,7 @@ class Bench:
         """Input-referred noise of the pulse generator's input chain, with ref at the level that puts refb
         at mid-rail. Over the slew of ref it gives the timing noise of the injection."""
         keep = {"xbias", "xpulse"}
-        levels = {"skip": 0, "en": 1}
+        levels = {"skip": 0, "inj_en": 1, "en": 1}
         lines = [line for line in self.body if instance(line) in keep]
         taken = {net for line in lines if instance(line) == "xpulse" for net in line.split()[1:]}
         deck = self.head("pemtick pulse generator timing noise") + "\n".join([

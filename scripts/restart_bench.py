@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -28,6 +29,7 @@ HOLD_FALL = 0.73e-9              # ring runs for tuning
 START_PERIODS = 12               # after hold falls the ring runs slow for about ten periods
 NULL_MARGIN = 20e-12             # null inside both ends of the align line, design review L13
 LOGIC_INPUTS = ["sign", *[f"mag{k}" for k in range(6)], "update"]
+SECOND_FORM = "rshunt=1e12 gmin=1e-11"   # for a section run whose operating point stops on a vanishing time step
 SAVED = ["op2", "on2", "hold", "rst", "ref", "refd", "div", "d1_p", "d1_n", "d2_p", "d2_n", "ck4", "inj_p", "inj_n"]
 
 
@@ -83,7 +85,7 @@ class RestartBench(Bench):
             *wires,
             "cclk_p clk_p 0 100f",
             "cclk_n clk_n 0 100f",
-            self.sources(codes | {"ref": 0, "skip": 1, "rst": 0, "gate_en": 1, "en": 1}),
+            self.sources(codes | {"ref": 0, "skip": 1, "inj_en": 1, "rst": 0, "gate_en": 1, "en": 1}),
             self.driven("hold", start),
             self.bias_clamp(),
             ".save v(op2) v(on2)",
@@ -211,7 +213,7 @@ class RestartBench(Bench):
             "xrelease hold rst ref arm en mod0 mod1 vdd vss release",
             "cclk_p clk_p 0 100f",
             "cclk_n clk_n 0 100f",
-            self.sources(codes | self.mod | {"skip": 0, "gate_en": 1, "en": 1}),
+            self.sources(codes | self.mod | {"skip": 0, "inj_en": 1, "gate_en": 1, "en": 1}),
             self.driven("ref", ref_points),
             self.driven("arm", [(0, 0), (ARM_RISE, 0), (ARM_RISE + EDGE, 1)]),
             self.bias_clamp(),
@@ -226,7 +228,20 @@ class RestartBench(Bench):
             ".endc",
             ".end",
         ]) for start in starts]
-        return self.run_either(name, decks), edges
+        return self.run_section(name, decks), edges
+
+    def run_section(self, name, decks):
+        """run_either, and where the last start stops on a vanishing time step, every start once more with the
+        shunt and ten times the default gmin. Some divider states lose the bias block's HBTs to NaN in gmin
+        and source stepping from all three starts, and that form finds their operating point."""
+        try:
+            return self.run_either(name, decks)
+        except BenchError:
+            if "timestep too small" not in (self.folder / f"{name}.log").read_text(errors="replace").lower():
+                raise
+        print(f"note: {name} stopped on a vanishing time step; running it again with .options {SECOND_FORM}", file=sys.stderr)
+        print(f"{name}_second_form = 1")
+        return self.run_either(name, [re.sub(r"(?m)^\.tran ", f".options {SECOND_FORM}\n.tran ", deck, count=1) for deck in decks])
 
 
 def first_crossing(time, value, level, edge, after):
@@ -298,7 +313,10 @@ def restart_figures(label, waves, edges, state, bench, vdd, readings_wanted):
     if bench.converter:
         readings = conversions(time, vdd, waves["v(refd)"], waves["v(div)"], waves["v(update)"],
                                waves["v(sign)"], [waves[f"v(mag{k})"] for k in range(6)], release, readings_wanted)
+        # The reset counter holds div high through the release cycle, so its refd edge has no divided
+        # partner and the first divided edge ends that conversion instead of its own
         for number, reading in enumerate(readings, 1):
+            print(f"{label}_reading_{number}_paired = {int(reading['paired'])}")
             print(f"{label}_reading_{number}_sign = {reading['sign']}")
             print(f"{label}_reading_{number}_mag = {reading['magnitude']}")
         print(f"{label}_bubbles = {sum(not reading['thermometer'] for reading in readings)}")

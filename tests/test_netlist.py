@@ -6,7 +6,7 @@ from pemtick.netlist import top_cell
 def test_ports_and_body_of_the_ip():
     ports, body = top_cell()
     assert ports[:2] == ["clk_p", "clk_n"] and ports[-3:] == ["vcc", "vdd", "vss"]
-    assert len(ports) == 53
+    assert len(ports) == 54 and "inj_en" in ports
     assert any(line.startswith("xring ") for line in body)
     assert not any(line.startswith(("+", "*")) for line in body)
 

@@ -163,6 +163,39 @@ def test_conversions_fail_on_missing_edges_or_pulses():
         read(time, dict(traces, sign=traces["sign"][:-1]), 1)
 
 
+def held_update(time, traces, rise, fall):
+    """update high from rise to fall, as when the converter's PFD waits on a refd edge with no divided partner"""
+    update = traces["update"].copy()
+    update[(time >= rise) & (time < fall)] = VDD
+    return dict(traces, update=update)
+
+
+def test_conversions_mark_a_reading_started_before_its_edges():
+    time, traces = converter(CASES)
+    first_pulse_end = RELEASE + T_REF + 300 * PS + 6 * PS + 1.4e-9
+    stale = read(time, held_update(time, traces, RELEASE + 0.77e-9, first_pulse_end), 3)
+    assert [reading["paired"] for reading in stale] == [False, True, True]
+    assert [reading["magnitude"] for reading in stale] == [2, 3, 0]
+    assert [reading["sign"] for reading in stale] == [1, 0, 1]
+    assert all(reading["paired"] for reading in read(time, traces, 3))
+
+
+@pytest.mark.parametrize("rise, paired", [(-10 * PS, False), (3 * PS, True)])
+def test_conversions_pair_from_the_earlier_edge(rise, paired):
+    # refd at the edge plus 300 ps, div 6 ps after it: a pulse rising between them belongs to this pair
+    time, traces = converter(CASES[:1])
+    refd = RELEASE + T_REF + 300 * PS
+    pulse_end = refd + 6 * PS + 1.4e-9
+    assert read(time, held_update(time, traces, refd + rise, pulse_end), 1)[0]["paired"] is paired
+
+
+def test_conversions_fail_on_a_pulse_held_past_the_next_edge():
+    time, traces = converter(CASES)
+    held = held_update(time, traces, RELEASE + 0.77e-9, RELEASE + 2 * T_REF + 1.5e-9)
+    with pytest.raises(ValueError, match="no update pulse"):
+        read(time, held, 1)
+
+
 # NULL_IN_LINE
 
 def test_null_in_line_places_a_late_and_an_early_divided_edge():

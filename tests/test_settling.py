@@ -342,7 +342,8 @@ def test_operating_point_deck_drops_the_logic_and_holds_the_codes():
     assert "xfine0_drv fine0 fine0_l vbench 0 sg13g2_buf_1" in op and ".ic v(theta)=0.1" in op
     assert "vfine0_reset fine0_l 0 {vdd*1}" in op and "vfine1_reset fine1_l 0 {vdd*0}" in op
     assert "vfine2_reset fine2_l 0 {vdd*1}" in op and "valign1_reset align1_l 0 {vdd*1}" in op
-    assert "vskip_reset skip_l 0 {vdd*0}" in op and "write settling_op.raw all" in op
+    assert "vskip_logic_reset skip_logic_l 0 {vdd*0}" in op and "vinj_en_reset inj_en_l 0 {vdd*1}" in op
+    assert "write settling_op.raw all" in op
     with pytest.raises(settling.SettlingError):
         settling.operating_point_deck("title\nxosc theta ring_phase\n.end", 5, 3)
 

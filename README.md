@@ -30,8 +30,8 @@ No block is drawn yet, so every figure below comes from the schematics, with jun
 | Least overlap of adjacent bands (band_overlap) | at least 20% | 71.5% | 79.6% | 65.6% | ring, schematic |
 | Decision offset, untrimmed (decision_offset) | at most 3 ps | 0.22 ps | 0.19 ps | 0.12 ps | p2d, schematic |
 | Decision offset in 12 mismatch samples at tt (decision_offset_mismatch) | at most 3 ps | 2.65 ps, worst of 12 | | | p2d, schematic |
-| Magnitude codes at +5 and -5 ps, in 12 samples (magnitude_symmetry, own row) | at most 1 stage apart | 3 stages, worst of 12 (samples 4 and 8); 0 at the corners | | | p2d, schematic |
-| Thermometer bubbles, in 12 samples (magnitude_bubbles, own row) | none | 7 in sample 8, 1 in samples 9 and 10; none at the corners | | | p2d, schematic |
+| Magnitude codes at +5 and -5 ps, in 12 samples (magnitude_symmetry, own row) | at most 1 stage apart | 3 stages, worst of 12 (samples 4 and 8); 0 at the corners; three sizing attempts (design notes) gave 3, 3 and 4 at worst | | | p2d, schematic |
+| Thermometer bubbles, in 12 samples (magnitude_bubbles, own row) | none | 7 in sample 8, 1 in samples 9 and 10; none at the corners; three sizing attempts (design notes) left bubbles in 2, 3 and 8 samples | | | p2d, schematic |
 | TSPC counter, highest input frequency for 5 to 8 (counter_800mhz) | at least 800 MHz | 1750 MHz | 1500 MHz | 3250 MHz | divider (stand-in clock), schematic |
 | Narrowest output pulse across a ratio change (gate_min_pulse) | at least 45% | 45.52% | 7.26% | 47.26% | gate (ring-clocked), schematic |
 | Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 1: both runs locked, the settling run from cycle 8 | 1: both runs locked, the settling run (its Gear form) from cycle 10 | 1: both runs locked, the settling run from cycle 13 | loop, schematic (settling run with phase models of the oscillator and dividers) |
