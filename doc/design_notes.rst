@@ -181,6 +181,18 @@ Output gate on the ring
 - At ss the first pulse after the gate opens in a 2.0 GHz segment, one reference cycle after a change, is 110 ps wide, 22% of the nominal period (gate bench, ss; 7.3% with the earlier out_gate). The replica has not settled one cycle after the change (vload slews about 14 mV/ns), so the ring runs at 418 ps with a reduced swing and the first latch resolves the enable slowly. This is not fixed. The first periods after a change ran 325.6 and 477.5 ps at tt, 373.3 and 417.7 ps at ss, 318.7 and 509.3 ps at ff, against 312.5 and 500 ps, so the release must hold the ring several reference cycles after a code change.
 - The ring-clocked divider deck lost its operating point at ff (gmin and source stepping fail), so the committed stand-in divider bench was kept for counter_800mhz. At tt and ss the ring-clocked chain divided at band 63 and at the 3.2 GHz code, with the first edge from ring edge 32 and latencies of 401.5 and 542 ps.
 
+Integration not installed
+-------------------------
+
+The release block in the IP, the standby changes and the stage-3 output tap were put together on a copy (branch ``wip/integration``) and run one bench at one corner. The loop did not hold every row that it meets today, so none of it is installed, and the failures below set the order of the next attempt.
+
+- With the release block in the top cell and hold and rst inside the IP, the loop bench's restart held by the release block found no operating point at tt when every node carried the 1 TOhm shunt, and converged without it. Its null at N = 32 then read codes 241 and 265 of 511 at tt and ff with one fixed group of 722 units in align_delay.
+- At ss the same restart read a null 665 codes up, beyond the line, because the block's delay follows the corner and the Nth edge came a ring period late. A 16 fF fixed load in place of 25 fF brought the ss null to code 206, but the ss settling run's operating point then needed a gmin of 1e-11 S, and the ss converter reset needed the snapshot a nanosecond later, because the null had moved a nanosecond after ref.
+- The bias block kept on in standby (a core rail for the DAC reference, a switched copy rail for the other outputs), a PMOS that opens the counter's precharge stacks in reset and a header on align_delay's restore brought the wake-up to about 40 ns and standby to 173.6 uA at tt (model bench), and the model's start-up opened the gate with no counted-edge advance. Every ratio change then settled in 13 cycles (narrowest pulse 49.97%) and relock took 123 cycles at tt (27 and 31 cycles for 10 K colder wake-ups and 103 to 123 for warmer ones, the ring moving 1008 ppm/K).
+- With that bias and the old injection, the loop at ff saw k of 1.30 in its settling run and an edge error of 9.2 ps, above the 5 ps limit. The injection reference sits on the switched copy rail, which runs 4.8% high at tt, but the cause was not traced.
+- The stage-3 tap with three tenths of a ring tail mirrored from the DAC then gave 2.31 ps, -39.98 dBc and 17.71% at tt and a transistor run at ss that locked with -35.65 dBc and 1.41 ps, but a model difference of 25.57% at ss, above the 20% limit. The model bench's start-up at tt no longer opened the gate (the band search for N = 32 did not finish), so 9 of 21 logic-bench cases failed with a typical case from that run.
+- The bias block's injection reference, which nothing uses once the tail comes from the DAC, left the standby deck with no operating point at tt while its output was open. A diode on it cured that.
+
 Align line and release
 ----------------------
 

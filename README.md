@@ -21,7 +21,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, with the r
 
 ## Results
 
-No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. Unless a note says otherwise, each figure was printed in the CI run of commit 6b82dab (`signoff run` whole, on eight cores), which ended SIGNOFF OPEN and is the run that the CPU table below comes from. At ss the loop bench's settling run stopped at 537 ns on a vanishing time step in its first form, and its Gear form ran through. Rows of the specification that are not met or not built yet stand in `signoff/pending`.
+No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. Unless a note says otherwise, each figure was printed in the CI run of commit 0c23755 (`signoff run` whole, on eight cores), which ended SIGNOFF OPEN and is the run that the CPU table below comes from. At ss the loop bench's settling run stopped on a vanishing time step in its first form, and its Gear form ran through. Rows of the specification that are not met or not built yet stand in `signoff/pending`.
 
 | Row of the specification | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -34,47 +34,45 @@ No block is drawn yet, so every figure below comes from the schematics, with jun
 | Thermometer bubbles, in 12 samples (magnitude_bubbles, own row) | none | 7 in sample 8, 1 in samples 9 and 10; none at the corners; three sizing attempts (design notes) left bubbles in 2, 3 and 8 samples | | | p2d, schematic |
 | TSPC counter, highest input frequency for 5 to 8 (counter_800mhz) | at least 800 MHz | 1750 MHz | 1500 MHz | 3250 MHz | divider (stand-in clock), schematic |
 | Narrowest output pulse across a ratio change (gate_min_pulse) | at least 45% | 45.52% | 7.26% | 47.26% | gate (ring-clocked), schematic |
-| Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 1: both runs locked, the settling run from cycle 8 | 1: both runs locked, the settling run (its Gear form) from cycle 10 | 1: both runs locked, the settling run from cycle 13 | loop, schematic (settling run with phase models of the oscillator and dividers) |
-| Largest injection correction after settling (edge_error) | at most 5 ps | 0.83 ps (transistor run 0.61, settling run 0.83) | 3.26 ps (transistor run 0.85, settling run 3.26) | 2.92 ps (transistor run 2.92, settling run 1.83) | loop, schematic |
+| Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 1: both runs locked, the settling run from cycle 8 | 1: both runs locked, the settling run (its Gear form) from cycle 9 | 1: both runs locked, the settling run from cycle 15 | loop, schematic (settling run with phase models of the oscillator and dividers) |
+| Largest injection correction after settling (edge_error) | at most 5 ps | 0.80 ps (transistor run 0.61, settling run 0.80) | 3.25 ps (transistor run 0.85, settling run 3.25) | 2.92 ps (transistor run 2.92, settling run 1.82) | loop, schematic |
 | Largest reference spur at the output (reference_spur) | at most -35 dBc | -38.44 dBc (transistor run, 14.8 ps of TIE; settling run -51.7) | -33.92 dBc (transistor run, 19.3 ps of TIE; settling run -44.0) | -39.69 dBc (transistor run, 16.2 ps of TIE; settling run -49.3) | loop, schematic |
 | Power from both supplies at 3.2 GHz (power) | at most 30 mW, tt | 23.41 mW | | | loop, transistor run, schematic |
-| Model against transistors after a phase step (model_agreement) | at most 20% | 9.19% | 16.79% | 18.80% | loop |
+| Model against transistors after a phase step (model_agreement) | at most 20% | 9.19% | 16.77% | 18.82% | loop |
 | Integrated jitter, 100 kHz to 50 MHz at 3.2 GHz (jitter) | at most 5 ps, tt | 1.66 ps (1.65 random, 0.19 deterministic) | | | model bench, an estimate from device noise and simulated sensitivities |
 | Relock from standby (relock) | at most 16 cycles | not measured | not measured | not measured | model bench: start-up on the RTL never opened the gate, see `doc/open_rows.rst` |
 | Ratio change settled (ratio_change) | at most 32 cycles | not measured | not measured | not measured | model bench, as relock |
 | Narrowest pulse in a ratio change (ratio_change_pulse) | at least 45% | not measured | not measured | not measured | model bench, as relock |
-| Standby current, stretch (standby_current) | at most 100 uA | 839 uA | 638 uA | 1199 uA | model bench, averaged 200 to 300 ns after en falls; the logic's 19.6 uA (tt) is an estimate from Yosys and Liberty |
+| Standby current, stretch (standby_current) | at most 100 uA | 839 uA | not measured: the model bench stopped at its wake-up run, whose tails had not settled well before the run's end | 1199 uA | model bench, averaged 200 to 300 ns after en falls; the logic's 19.6 uA (tt) is an estimate from Yosys and Liberty |
 | Failed cases of the logic bench (logic_failures) | 0 | 5 of 21 | | | logic bench, RTL with the model |
-| Cases of the logic bench (logic_cases) | at least 8 | 20 | | | logic bench |
+| Cases of the logic bench (logic_cases) | at least 8 | 21 | | | logic bench |
 | Unknown outputs after reset (reset_unknowns) | 0 | 0 | | | logic bench, Icarus |
 | Flow rows (route_violations, setup_slack, hold_slack) | | not built | | | |
 
 Notes on the runs:
 
-- At ss the model bench's wake-up run stops on a vanishing time step in its first form, and its second form, with Gear integration and a shunt on every node, runs 2 us. The tails there settle 1.25 us after en rises, and the bias 0.99 us.
+- At ss the model bench's wake-up run stops on a vanishing time step in its first form, and its second form, with Gear integration and a shunt on every node, runs 2 us. In the CI run of 6b82dab the tails there settled 1.25 us after en rises and the bias 0.99 us. In the CI run of 0c23755 the bench stopped there, because the tails had not settled well before the end of the run, so ss gives no standby figure and no jitter figure (jitter is judged at tt alone). The pulse generator's new enable input is the only change in that deck.
 - The standby figure is averaged from 200 to 300 ns after en falls, because the deck now starts awake (the bandgap's off state found no operating point at tt). The output buffer and gate still draw 30 and 7 uA of it at tt while the bias rail rises to vcc.
 - The model bench reads the converter's sign flip at 4.84, 8.05 and 6.20 ps (tt, ss, ff) from its own short transfer-curve run, against 0.22, 0.19 and 0.12 ps on the p2d bench. The two benches drive the converter differently, and the difference is not explained yet.
 - The stretch row relock_fast (8 cycles) gates nothing and is not measured either.
 
-Other figures of the same runs: the ring's tap swing at the 3.2 GHz code is 113, 97 and about 122 mV single-ended (ring bench at tt, ss and ff), far under the replica's 350 mV. The converter's Vernier step is 2.8, 4.1 and 2.7 ps (p2d bench), its latency 520, 760 and 366 ps and its energy 2.3, 2.0 and 2.6 pJ a conversion, and the PFD's outputs fall within 0.94 to 1.3 ps of each other. The model bench finds the 3.2 GHz code at band 22, 41 and 9, a fine gain of 65, 58 and 78 ppm a code, k of 1.01, 0.96 and 1.16 at the section's own trim (fine 667, 766 and 1037), a chain latency of 480, 657 and 360 ps, and a ring that speeds up by 1008 ppm/K at tt. The tails wake in 256, 1248 and 421 ns at tt, ss and ff.
+Other figures of the same runs: the ring's tap swing at the 3.2 GHz code is 113, 97 and about 122 mV single-ended (ring bench at tt, ss and ff), far under the replica's 350 mV. The converter's Vernier step is 2.8, 4.1 and 2.7 ps (p2d bench), its latency 520, 760 and 366 ps and its energy 2.3, 2.0 and 2.6 pJ a conversion, and the PFD's outputs fall within 0.94 to 1.3 ps of each other. The model bench finds the 3.2 GHz code at band 22, 41 and 9, a fine gain of 65, 58 and 78 ppm a code, k of 1.01, 0.96 and 1.16 at the section's own trim (fine 667, 766 and 1037), a chain latency of 480, 657 and 360 ps, and a ring that speeds up by 1008 ppm/K at tt. These model-bench figures come from the CI run of 6b82dab. In the CI run of 0c23755 the tails woke in 269 and 421 ns at tt and ff, and the ss run stopped before its figure.
 
 ## CI time
 
-CI ran on a clean clone of commit 6b82dab on eight cores, with nothing else running, and took 51 minutes of wall time and 326 CPU minutes, under the 95 and 400 aimed at. It ended SIGNOFF OPEN. CPU minutes of each run, as printed by that CI run:
+CI ran on a clean clone of commit 0c23755 on eight cores, with nothing else running, and took 38 minutes of wall time and 227 CPU minutes, under the 95 and 400 aimed at. It ended SIGNOFF OPEN. CPU minutes of each run, as printed by that CI run:
 
 | Bench | tt | ss | ff | Mismatch samples at tt |
 |---|---|---|---|---|
-| loop | 56.9 (44.5 minutes of wall) | 65.2 (44.5) | 61.2 (49.2) | |
-| model | 17.8 | 19.8 | 19.8 | |
-| ring | 10.9 | 14.6 | 9.6 | |
-| p2d | 2.2 | 2.3 | 2.1 | 1.5 to 2.2 each, 23.0 in all |
-| divider | 3.0 | 3.1 | 3.6 | |
-| gate | 2.5 | 2.5 | 2.9 | |
-| logic | 2.6 | | | |
+| loop | 40.1 | 48.0 | 45.3 | |
+| model | 12.4 | 8.5 (stopped at its wake-up run) | 12.6 | |
+| ring | 6.9 | 9.2 | 6.3 | |
+| p2d | 1.4 | 1.4 | 1.5 | 1.4 to 1.5 each, 17.2 in all |
+| divider | 2.6 | 2.6 | 3.0 | |
+| gate | 2.0 | 1.9 | 2.6 | |
+| logic | 1.7 | | | |
 
-The loop runs set the wall time. At tt the seven-cycle transistor run took 25.2 CPU minutes, the settling run beside it 10.3, the restart 6.3, the injection run 5.2 and the two section trims 3.2 each, side by side. At ss the settling run took 18.1, because its first form stopped at 537 ns and its Gear form ran again from the start. The faults took 50 seconds after the benches.
-
-The same benches cost about twice as much in earlier CI runs on a more loaded machine: 105 minutes and 602 CPU minutes for commit 8ca2d3e, and 94 minutes for the landing run of 32e9e89. Every run's CPU time grows when more processes than cores share the machine, so these figures depend on the host.
+The loop runs set the wall time, and the faults took 54 seconds after the benches. Every run's CPU time grows when more processes than cores share the machine, so these figures depend on the host: the same benches took 326 CPU minutes and 51 minutes in the CI run of 6b82dab, and 602 CPU minutes and 105 minutes in an earlier run on a more loaded machine.
 
 ## Closed loop
 
