@@ -132,7 +132,7 @@ Model
 - The parameter file has no measured figure for how far the counted ring edge runs ahead of the injection null. The model infers it from align's coarse offsets, which put the null at align codes 4 to 34 with the typical case, near the bottom rail at N = 20.
 - With the tt parameters of this tree that inference gives an advance of -2.06 ring periods and puts the null 839 to 942 ps beyond the top of the align line at every ratio, so start-up never opens the gate. The restart bench shows the counted edge is the one that injection holds: with no advance the model's null at N = 20 lies 771 ps after ref, within 5 to 19 ps of the bench's 794 ps (diagnosis run on a copy with the tt parameters). A zero advance is not installed, because it puts the typical case's null beyond the line (align codes 585 to 896) and every logic-bench case then fails, and with this tree's coarse offsets the null at N = 28 and 32 lies 142 and 234 ps beyond the line's top. With no advance, one 790-unit coarse group on at every ratio, and the two logic fixes above, the model's start-up opened the gate at cycle 68819, ratio changes settled within 17 cycles with no pulse under 49.94%, and relock took up to 133 cycles (the +10 K wake-ups; prototype on a copy). That group moves the N = 32 line by 358 ps, past the null of the loop bench's own restart, so it waits for the release block in the IP (``restart_retime``).
 - The jitter row's deterministic part (0.19 ps at tt) comes from the same model with the inferred advance, so it is taken at an align code that the transistor restart does not support. The random part (1.65 ps) does not use the model.
-- The loop and model benches each carry their own retry for a run that stops on a vanishing time step (``run_stiff``), because their run helpers differ (one deck against a list of starting forms). The two are not merged yet.
+- The loop and model benches each carry their own retry for a run that stops on a vanishing time step (``run_stiff``), because their run helpers differ (one deck against a list of starting forms), and the restart bench now has a third (``run_section``, a shunt and ten times the default gmin). The three do the same work and are not merged yet.
 - The injection fit of the typical case spans only -46 to +13 ps. Outside it the model holds the end values, so it undercorrects late errors above 13 ps. The injection run needs steps of about 60 ps each way.
 
 Model bench
