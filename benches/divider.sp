@@ -1,76 +1,114 @@
-divider chain: cml_div2, cml_div2, cml2cmos and tspc_counter
+divider chain on the ring: cml_div2, cml_div2, cml2cmos and tspc_counter
 
-.param part=1 fin=3.2g fc=1g apre=0 npre=3 hh=0 tp=0
-.param tr1=0.3n tr2=1.8n ts=2.8n
+.param part=1 fc=1g ts=2.8n
 
 * SUPPLIES
-* The chain draws from its own supplies so that power is read on the chain alone.
+* The chain draws from its own supplies so that power is read on the chain alone, and the ring,
+* replica and DAC from theirs so that the bias point can be found without them.
+Vvcc vcc 0 {vcc}
+Vvdd vdd 0 {vdd}
 Vccd vccd 0 {vcc}
 Vddd vddd 0 {vdd}
-Vccb vccb 0 {vcc}
-Vddb vddb 0 {vdd}
 
 * CONTROLS
-* rst, en and mod reach the blocks through kit buffers, as they would from the logic.
-Vrst rsts 0 pwl(0 0 {tr1} 0 {tr1+20p} {vdd} {tr2} {vdd} {tr2+20p} 0)
-Xbrst rst rsts vddb 0 sg13g2_buf_2
-Ven ens 0 {vdd}
-Xben en ens vddb 0 sg13g2_buf_1
+* rst, en and mod reach the blocks through kit buffers, as they would from the logic. rst falls
+* before hold, as the release block frees it. Each mod bit is the sum of two pulse sources, so that
+* the control section can place three modulus changes.
+Ven sen 0 {vdd}
+Xen en sen vdd 0 sg13g2_buf_1
+Vrst srst 0 pulse(0 {vdd} 10p 20p 20p 0.6n 1u 1)
+Xrst rst srst vdd 0 sg13g2_buf_2
+Vm0a m0a 0 pulse(0 0 0 20p 20p 1n 1u 1)
+Vm0b m0s m0a pulse(0 0 0 20p 20p 1n 1u 1)
+Vm1 m1s 0 pulse(0 0 0 20p 20p 1n 1u 1)
+Xbm0 mod0 m0s vdd 0 sg13g2_buf_1
+Xbm1 mod1 m1s vdd 0 sg13g2_buf_1
+
+* BIAS
+Xbias vswing iref_dac iref_rep iref_inj iref_pg iref_div1 iref_div2 iref_c2c iref_gate iref_buf en vcc vdd 0 bias
+XMpg iref_pg iref_pg 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XMbuf iref_buf iref_buf 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 
 .if (part == 1)
 
-* RING STAND-IN
-* A ring stage: 1.2 mA steered by pulse-driven bases into 290 ohm loads, loaded by the next
-* ring stage's pair. The clock may run a few cycles (apre), stops while the ring is held (low,
-* or high when hh is set), and restarts at ts with a rising edge. With tp set it also pauses
-* for tp before and after its 32nd rising edge, so that the edge raising div is known exactly.
-Vbp bp0 0 0.95
-Vpp bp1 bp0 pulse(0 {apre} 0.2n {0.25/fin} {0.25/fin} {0.25/fin} {1/fin} {npre})
-Vhp bp2 bp1 pwl(0 0 {0.3n+npre/fin} 0 {0.3n+npre/fin+50p} {hh} {ts-0.5/fin} {hh} {ts-0.5/fin+50p} 0)
-Vap bp3 bp2 pulse(0 0.4 {ts} {0.25/fin} {0.25/fin} {0.25/fin} {1/fin} 31)
-Vaq bp4 bp3 pulse(0 0.4 {ts+31/fin+tp} {0.25/fin} {0.25/fin} {0.25/fin} {1/fin} 1)
-Var bp bp4 pulse(0 0.4 {ts+32/fin+2*tp} {0.25/fin} {0.25/fin} {0.25/fin} {1/fin})
-Vbn bn0 0 1.35
-Vpn bn1 bn0 pulse(0 {-apre} 0.2n {0.25/fin} {0.25/fin} {0.25/fin} {1/fin} {npre})
-Vhn bn2 bn1 pwl(0 0 {0.3n+npre/fin} 0 {0.3n+npre/fin+50p} {-hh} {ts-0.5/fin} {-hh} {ts-0.5/fin+50p} 0)
-Van bn3 bn2 pulse(0 -0.4 {ts} {0.25/fin} {0.25/fin} {0.25/fin} {1/fin} 31)
-Vao bn4 bn3 pulse(0 -0.4 {ts+31/fin+tp} {0.25/fin} {0.25/fin} {0.25/fin} {1/fin} 1)
-Vas bn bn4 pulse(0 -0.4 {ts+32/fin+2*tp} {0.25/fin} {0.25/fin} {0.25/fin} {1/fin})
-Rgp bp bpr 100
-Rgn bn bnr 100
-XQR1 ckn bpr er 0 npn13G2 Nx=4
-XQR2 ckp bnr er 0 npn13G2 Nx=4
-Ier er 0 1.2m
-Rlp vccb ckp 290
-Rln vccb ckn 290
-XQL1 lcn ckp el 0 npn13G2 Nx=4
-XQL2 lcp ckn el 0 npn13G2 Nx=4
-Iel el 0 1.2m
-Rl1 vccb lcn 290
-Rl2 vccb lcp 290
-XCWP ckp 0 cparasitic c=10f
-XCWN ckn 0 cparasitic c=10f
+* CODES
+* Bits come from the control section through 1k.
+Vb0 sb0 0 0
+Vb1 sb1 0 0
+Vb2 sb2 0 0
+Vb3 sb3 0 0
+Vb4 sb4 0 0
+Vb5 sb5 0 0
+Rb0 sb0 band0 1k
+Rb1 sb1 band1 1k
+Rb2 sb2 band2 1k
+Rb3 sb3 band3 1k
+Rb4 sb4 band4 1k
+Rb5 sb5 band5 1k
+Vf0 sf0 0 0
+Vf1 sf1 0 0
+Vf2 sf2 0 0
+Vf3 sf3 0 0
+Vf4 sf4 0 0
+Vf5 sf5 0 0
+Vf6 sf6 0 0
+Vf7 sf7 0 0
+Vf8 sf8 0 0
+Vf9 sf9 0 0
+Vf10 sf10 0 0
+Rf0 sf0 fine0 1k
+Rf1 sf1 fine1 1k
+Rf2 sf2 fine2 1k
+Rf3 sf3 fine3 1k
+Rf4 sf4 fine4 1k
+Rf5 sf5 fine5 1k
+Rf6 sf6 fine6 1k
+Rf7 sf7 fine7 1k
+Rf8 sf8 fine8 1k
+Rf9 sf9 fine9 1k
+Rf10 sf10 fine10 1k
+
+* RING CONTROLS
+* The ring is held from 10 ps to 1.1 ns, so every run starts from the same held state, and
+* injection is held off.
+Vhold shold 0 pulse(0 {vdd} 10p 30p 30p 1.06n 1u 1)
+Xhold hold shold vdd 0 sg13g2_buf_1
+Vinjp sinjp 0 {vcc-0.4}
+Vinjn sinjn 0 {vcc}
+Rinjp sinjp inj_p 200
+Rinjn sinjn inj_n 200
+
+* OSCILLATOR
+Vvcco vcco 0 {vcc}
+Vvddo vddo 0 {vdd}
+Xreplica vload itail_copy vswing iref_rep en vcco vddo 0 replica
+Xdac itail0 itail1 itail2 itail_copy band0 band1 band2 band3 band4 band5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 iref_dac en vddo 0 tail_dac
+Xring op1 on1 op2 on2 op3 on3 itail0 itail1 itail2 vload inj_p inj_n iref_inj hold vcco vddo 0 ring_core
+
+* RING LOADS
+* The output gate taps stage 1 as in the IP, and its outputs see the wire to the buffer.
+Xgate gate_p gate_n op1 on1 en iref_gate vcc vdd 0 out_gate
+Xwgp gate_p 0 cparasitic c=20f
+Xwgn gate_n 0 cparasitic c=20f
+Xwop1 op1 0 cparasitic c=6f
+Xwon1 on1 0 cparasitic c=6f
+Xwop2 op2 0 cparasitic c=6f
+Xwon2 on2 0 cparasitic c=6f
 
 * CHAIN
-* The bias block's 50 uA references are drawn from the chain's own vcc. mod = 3.
-Vm3 m3s 0 {vdd}
-Xbm3 mod3 m3s vddb 0 sg13g2_buf_1
-XD1 q1p q1n ckp ckn rst ir1 en vccd vddd 0 cml_div2
-XD2 q2p q2n q1p q1n rst ir2 en vccd vddd 0 cml_div2
-XC2C cko q2p q2n ir3 en vccd vddd 0 cml2cmos
-XCNT div tc cko mod3 mod3 rst vddd 0 tspc_counter
-Ir1 vccd ir1 50u
-Ir2 vccd ir2 50u
-Ir3 vccd ir3 50u
-XLD divb div vddb 0 sg13g2_inv_1
-XLT tcb tc vddb 0 sg13g2_inv_1
+XD1 d1_p d1_n op2 on2 rst iref_div1 en vccd vddd 0 cml_div2
+XD2 d2_p d2_n d1_p d1_n rst iref_div2 en vccd vddd 0 cml_div2
+XC2C cko d2_p d2_n iref_c2c en vccd vddd 0 cml2cmos
+XCNT div tc cko mod0 mod1 rst vddd 0 tspc_counter
 
 .else
 
-* COUNTER TEST
-* cml2cmos takes the levels and the 1.17k source impedance of a cml_div2 output stage. The
-* modulus starts at 0 and steps up in the middle of the 2nd, 4th and 6th division periods, so
-* the div edges come 5, 10, 16, 22, 29, 36, 44 and 52 clock edges after reset.
+* COUNTER STAND-IN
+* Used only above the ring's reach. cml2cmos takes the levels and the 1.17k source impedance of a
+* cml_div2 output stage. The modulus starts at 0 and steps up in the middle of the 2nd, 4th and 6th
+* division periods, so the div edges come 5, 10, 16, 22, 29, 36, 44 and 52 clock edges after reset.
+Vccb vccb 0 {vcc}
 Vtp tp0 0 0.95
 Vtpp tp tp0 pulse(0 0.4 {ts} {0.25/fc} {0.25/fc} {0.25/fc} {1/fc})
 Vtn tn0 0 1.35
@@ -82,40 +120,85 @@ Rtp vccb tcp 1.17k
 Rtn vccb tcn 1.17k
 XCTP tcp 0 cparasitic c=15f
 XCTN tcn 0 cparasitic c=15f
-Vm0 m0s 0 pwl(0 0 {ts+6.5/fc} 0 {ts+6.5/fc+20p} {vdd} {ts+18/fc} {vdd} {ts+18/fc+20p} 0
-+ {ts+31.5/fc} 0 {ts+31.5/fc+20p} {vdd})
-Vm1 m1s 0 pwl(0 0 {ts+18/fc} 0 {ts+18/fc+20p} {vdd})
-Xbm0 mod0 m0s vddb 0 sg13g2_buf_1
-Xbm1 mod1 m1s vddb 0 sg13g2_buf_1
-XTC cko tcp tcn ir4 en vccd vddd 0 cml2cmos
-XTN div tc cko mod0 mod1 rst vddd 0 tspc_counter
-Ir4 vccd ir4 50u
-XLD divb div vddb 0 sg13g2_inv_1
-XLT tcb tc vddb 0 sg13g2_inv_1
+XC2C cko tcp tcn iref_c2c en vccd vddd 0 cml2cmos
+XCNT div tc cko mod0 mod1 rst vddd 0 tspc_counter
+XMrep iref_rep iref_rep 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XMdac iref_dac iref_dac 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XMinj iref_inj iref_inj 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XMgate iref_gate iref_gate 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XMdiv1 iref_div1 iref_div1 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
+XMdiv2 iref_div2 iref_div2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u m=1
 
 .endif
 
+* COUNTER LOADS
+Xwdiv div 0 cparasitic c=10f
+XLD divb div vdd 0 sg13g2_inv_1
+XLT tcb tc vdd 0 sg13g2_inv_1
+
+* BANDGAP CLAMP
+* Without this clamp the operating point at ff (-40 C) goes to NaN in the bandgap core (xbias.xq1)
+* and gmin and source stepping fail. As in the ring bench, each run's operating point is found with
+* the bandgap's nodes held by .ic at the bias block's own operating point, found first with the
+* ring, replica and DAC unpowered.
+.param bias_na=0 bias_nb=0 bias_nb2=0 bias_pg=0 bias_nx=0 bias_nxa=0 bias_pga=0
+.param bias_ntail=0 bias_nbn=0 bias_nst=0 bias_nk=0 bias_nqs=0 bias_enb=0 bias_nsw=0
+.ic v(xbias.na)={bias_na} v(xbias.nb)={bias_nb} v(xbias.nb2)={bias_nb2} v(xbias.pg)={bias_pg}
+.ic v(xbias.nx)={bias_nx} v(xbias.nxa)={bias_nxa} v(xbias.pga)={bias_pga} v(xbias.ntail)={bias_ntail}
+.ic v(xbias.nbn)={bias_nbn} v(xbias.nst)={bias_nst} v(xbias.nk)={bias_nk} v(xbias.nqs)={bias_nqs}
+.ic v(xbias.enb)={bias_enb} v(xbias.nsw)={bias_nsw}
+
 .control
 set num_threads=1
-
-* SEARCH STATE
-* Declared before the first analysis, so that every later plot can read and update them. Time
-* steps stay at or below 1/40 of a period and 20 ps, because steps of 40 ps stall the HBT model
-* here. Edges are counted only after rst falls, because the DC start leaves div at either level.
-let vh = 0.6
-let hold = 0
-let edge_count = 0
-let first_edge_count = 0
-let first_edge_count_ck_high = 0
-let flo = 0
-let fhi = 0
-let fpass = 0
-let ftry = 0
-let step = 0
+setplot const
+let vddv = 0
+let half = 0
+let trel = 0
+let fring = 0
+let fcount = 0
+let pnow = 0
 let ok = 0
-let k = 0
 let tstop = 0
 let tmax = 0
+
+* BIAS POINT
+* The reset that loads the clamp values also undoes these alters.
+let bias = 0
+alter vvcco dc = 0
+alter vvddo dc = 0
+alter vinjp dc = 0
+alter vinjn dc = 0
+op
+set run = $curplot
+let vddv = v(vdd)
+let half = vddv/2
+foreach node na nb nb2 pg nx nxa pga ntail nbn nst nk nqs enb nsw
+  let bias = v(xbias.$node)
+  alterparam bias_$node = $&bias
+end
+setplot const
+destroy {$run}
+option method=trap
+
+* SEARCH STATE
+* Declared before the first analysis, so that every later plot can read and update them. Edges
+* are counted only after rst falls, because the DC start leaves div at either level.
+let first_edge_count = -1
+let latency_ps = 0
+let band = 0
+let fine = 0
+let ndiv = 0
+let fpass = 0
+let ftop = 0
+let ring_mhz = 0
+let power_mw = 0
+let flo = 0
+let fhi = 0
+let ftry = 0
+let step = 0
+let k = 0
+let bhi = 63
+let blo = -1
 let expected = vector(8)
 let expected[0] = 5
 let expected[1] = 5
@@ -125,178 +208,259 @@ let expected[4] = 7
 let expected[5] = 7
 let expected[6] = 8
 let expected[7] = 8
+let clockexp = vector(5)
+let clockexp[0] = 5
+let clockexp[1] = 5
+let clockexp[2] = 6
+let clockexp[3] = 7
+let clockexp[4] = 8
+let ringexp = vector(4)
+let ringexp[0] = 20
+let ringexp[1] = 24
+let ringexp[2] = 28
+let ringexp[3] = 32
 
 * FIRST EDGE AFTER RESET
-* The clock runs three cycles first so that reset meets a divider in an arbitrary state with the
-* clock stopped, first held low and then held high. The run ends in the pause after the 32nd
-* edge, so div must rise exactly once after release, and the last ring edge before it is the
-* one that raised it.
-alterparam part = 1
-alterparam fin = 3.2e9
-alterparam apre = 0.4
-alterparam tp = 1n
-alterparam tr1 = 1.5n
-alterparam tr2 = 2.5n
-alterparam ts = 3.5n
-while hold < 2
-  let hval = 0.4*hold
-  alterparam hh = $&hval
+* At band 0 and fine 0 the chain's latency is shorter than a ring period, so the last rising ring
+* crossing before div is the one that raised it. mod = 3, so it must be the 32nd after release.
+reset
+foreach k 0 1 2 3 4 5
+  alter vb$k dc = 0
+end
+foreach k 0 1 2 3 4 5 6 7 8 9 10
+  alter vf$k dc = 0
+end
+alter @vm0a[pulse] = [ $&vddv $&vddv 0 20e-12 20e-12 1e-9 1e-6 1 ]
+alter @vm1[pulse] = [ $&vddv $&vddv 0 20e-12 20e-12 1e-9 1e-6 1 ]
+tran 1e-12 6e-9 0 20e-12
+set run = $curplot
+meas tran trel when v(hold)=$&half fall=1
+meas tran ta when v(op2)=v(on2) rise=3 td=$&trel
+meas tran tb when v(op2)=v(on2) rise=4 td=$&trel
+let fring = 1/(tb - ta)
+setplot const
+destroy {$run}
+let tstop = trel + 36/fring
+let tmax = 1/(40*fring)
+tran 1e-12 $&tstop 0 $&tmax
+set run = $curplot
+let n = length(time)
+let tt = time[1,n-1]
+let hd = v(div) gt half
+let rd = (hd[1,n-1] - hd[0,n-2]) gt 0.5
+let released = tt gt trel
+let ndiv = mean(rd*released)*length(rd)
+if ndiv = 1
+  meas tran tdiv when v(div)=$&half rise=1 td=$&trel
+  let hc = (v(op2) - v(on2)) gt 0
+  let rc = (hc[1,n-1] - hc[0,n-2]) gt 0.5
+  let before = tt lt tdiv
+  let first_edge_count = mean(rc*released*before)*length(rc)
+  print first_edge_count
+  if first_edge_count > 0
+    meas tran tedge when v(op2)=v(on2) rise=$&first_edge_count td=$&trel
+    let latency_ps = (tdiv - tedge)*1e12
+    print latency_ps
+  end
+else
+  echo "first edge run: $&ndiv div edges after release, one expected"
+end
+setplot const
+destroy {$run}
+
+* COUNTER ON THE RING
+* The ring runs at band 63 and fine 2047, its top, or at a lower band when the chain fails there.
+* The modulus starts at 0 and steps up in the middle of the 2nd, 3rd and 4th division periods, so
+* that each change waits for the terminal count. A code passes when the run holds exactly five div
+* edges with 5, 5, 6, 7 and 8 counter clock edges before them and 20, 24, 28 and 32 rising ring
+* crossings between them. Each code takes a short run for its frequency, which places the
+* modulus changes and the time step.
+let band = 63
+let fine = 2047
+while step < 4
   reset
-  tran 1p 15.5n 0 7.8p
+  foreach k 0 1 2 3 4 5
+    let bitv = vddv*(floor(band/2^$k) - 2*floor(band/2^($k+1)))
+    alter vb$k dc = $&bitv
+  end
+  foreach k 0 1 2 3 4 5 6 7 8 9 10
+    let bitv = vddv*(floor(fine/2^$k) - 2*floor(fine/2^($k+1)))
+    alter vf$k dc = $&bitv
+  end
+  alter @vm0a[pulse] = [ 0 0 0 20e-12 20e-12 1e-9 1e-6 1 ]
+  alter @vm1[pulse] = [ 0 0 0 20e-12 20e-12 1e-9 1e-6 1 ]
+  let tstop = 3.2e-9
+  if step > 0
+    let tstop = 1.3e-9 + 7/(0.8*ftop*(16 + band)/79)
+  end
+  tran 1e-12 $&tstop 0 5e-12
+  set run = $curplot
+  meas tran trel when v(hold)=$&half fall=1
+  meas tran ta when v(op2)=v(on2) rise=4 td=$&trel
+  meas tran tb when v(op2)=v(on2) rise=6 td=$&trel
+  let fring = 2/(tb - ta)
+  setplot const
+  destroy {$run}
+  if step = 0
+    let ftop = fring
+  end
+
+  let t1 = trel + 0.4e-9 + 30/fring
+  let t2 = trel + 0.4e-9 + 52/fring
+  let t3 = trel + 0.4e-9 + 78/fring
+  let w1 = t2 - t1
+  alter @vm0a[pulse] = [ 0 $&vddv $&t1 20e-12 20e-12 $&w1 1e-6 1 ]
+  alter @vm0b[pulse] = [ 0 $&vddv $&t3 20e-12 20e-12 1e-6 2e-6 1 ]
+  alter @vm1[pulse] = [ 0 $&vddv $&t2 20e-12 20e-12 1e-6 2e-6 1 ]
+  let tstop = trel + 128/fring + 1.2e-9
+  let tmax = 1/(40*fring)
+  tran 1e-12 $&tstop 0 $&tmax
+  set run = $curplot
   let n = length(time)
   let tt = time[1,n-1]
-  let vh = v(vddd)[0]/2
-  let hd = v(div) gt vh
+  let hd = v(div) gt half
   let rd = (hd[1,n-1] - hd[0,n-2]) gt 0.5
-  let released = tt gt 2.4e-9
-  let ndiv = mean(rd*released)*length(rd)
-  let edge_count = -1
-  if ndiv = 1
-    meas tran tdiv when v(div)=$&vh rise=LAST
-    let hc = (v(ckp) - v(ckn)) gt 0
-    let rc = (hc[1,n-1] - hc[0,n-2]) gt 0.5
-    let restarted = tt gt 3.4e-9
-    let before = tt lt tdiv
-    let edge_count = mean(rc*restarted*before)*length(rc)
-  else
-    echo "first edge run with the clock held at $&hold: $&ndiv div edges after release, one expected"
-  end
-  if hold = 0
-    let first_edge_count = edge_count
-  else
-    let first_edge_count_ck_high = edge_count
-  end
-  let hold = hold + 1
-end
-print first_edge_count first_edge_count_ck_high
-
-* CHAIN MAXIMUM FREQUENCY, LATENCY AND POWER
-* Bisection on the ring frequency with mod = 3, from 3.2 GHz, which must pass, towards 12 GHz.
-* A frequency passes when the run holds exactly two div edges, 32 input periods apart. The
-* 3.2 GHz run also gives the latency of the first div edge and the power over one div period.
-alterparam apre = 0
-alterparam hh = 0
-alterparam tp = 0
-alterparam tr1 = 0.3n
-alterparam tr2 = 1.8n
-alterparam ts = 2.8n
-let flo = 3.2e9
-let fhi = 12e9
-let fpass = 0
-let step = 0
-while step < 4
-  if step = 0
-    let ftry = flo
-  else
-    let ftry = (flo + fhi)/2
-  end
-  alterparam fin = $&ftry
-  reset
-  let tstop = 2.8e-9 + 68/ftry + 0.6e-9
-  let tmax = 1/(40*ftry)
-  tran 1p $&tstop 0 $&tmax
-  let n = length(time)
-  let vh = v(vddd)[0]/2
-  let hd = v(div) gt vh
-  let rd = (hd[1,n-1] - hd[0,n-2]) gt 0.5
-  let released = time[1,n-1] gt 1.7e-9
+  let released = tt gt trel
   let ndiv = mean(rd*released)*length(rd)
   let ok = 0
-  if ndiv = 2
-    meas tran tdiv1 when v(div)=$&vh rise=1 td=1.7n
-    meas tran tdiv2 when v(div)=$&vh rise=2 td=1.7n
-    if abs((tdiv2 - tdiv1)*ftry - 32) < 0.25
-      let ok = 1
-    end
-  end
-  if ok = 1
-    let fpass = ftry
-    let flo = ftry
-  else
-    if step = 0
-      echo "chain fails at 3.2 GHz"
-      break
-    end
-    let fhi = ftry
-  end
-  if step = 0
-    if first_edge_count > 0
-      meas tran tedge when v(ckp)=v(ckn) rise=$&first_edge_count td=1.7n
-      let latency_ps = (tdiv1 - tedge)*1e12
-      meas tran iccd avg i(Vccd) from=$&tdiv1 to=$&tdiv2
-      meas tran iddd avg i(Vddd) from=$&tdiv1 to=$&tdiv2
-      let power_mw = -(iccd*v(vccd)[0] + iddd*v(vddd)[0])*1e3
-      print latency_ps power_mw
-    end
-  end
-  let step = step + 1
-end
-if fpass > 0
-  let chain_fmax_mhz = fpass/1e6
-  print chain_fmax_mhz
-end
-
-* COUNTER MAXIMUM FREQUENCY
-* Bisection on the counter clock between 0.5 and 4.5 GHz. A frequency passes when the run holds
-* exactly eight div edges, the first at the 5th clock edge and the rest with the periods of the
-* modulus sequence. The figure is the highest frequency that passed, and none is printed when
-* every trial fails.
-alterparam part = 0
-alterparam tr1 = 0.3n
-alterparam tr2 = 1.8n
-alterparam ts = 2.8n
-let flo = 0.5e9
-let fhi = 4.5e9
-let fpass = 0
-let step = 0
-while step < 4
-  let ftry = (flo + fhi)/2
-  alterparam fc = $&ftry
-  reset
-  let tstop = 2.8e-9 + 54/ftry + 0.5e-9
-  let tmax = 1/(40*ftry)
-  if tmax > 20e-12
-    let tmax = 20e-12
-  end
-  tran 1p $&tstop 0 $&tmax
-  let n = length(time)
-  let vh = v(vddd)[0]/2
-  let hd = v(div) gt vh
-  let rd = (hd[1,n-1] - hd[0,n-2]) gt 0.5
-  let released = time[1,n-1] gt 1.7e-9
-  let ndiv = mean(rd*released)*length(rd)
-  let ok = 0
-  if ndiv = 8
+  if ndiv = 5
     let ok = 1
-    meas tran tprev when v(div)=$&vh rise=1 td=1.7n
-    meas tran tfirst when v(cko)=$&vh rise=1 td=1.7n
-    if abs((tprev - tfirst)*ftry - 4.5) > 0.5
-      let ok = 0
-    end
-    let k = 1
-    while k < 8
+    let hk = v(cko) gt half
+    let rk = (hk[1,n-1] - hk[0,n-2]) gt 0.5
+    let hc = (v(op2) - v(on2)) gt 0
+    let rc = (hc[1,n-1] - hc[0,n-2]) gt 0.5
+    let tprev = trel
+    let k = 0
+    while k < 5
       let kk = k + 1
-      meas tran tnext when v(div)=$&vh rise=$&kk td=1.7n
-      if abs((tnext - tprev)*ftry - expected[k]) > 0.25
+      meas tran tnext when v(div)=$&half rise=$&kk td=$&trel
+      let inside = (tt ge tprev)*(tt lt tnext)
+      let clocks = mean(rk*inside)*length(rk)
+      if abs(clocks - clockexp[k]) > 0.5
         let ok = 0
+      end
+      if k > 0
+        let crossings = mean(rc*inside)*length(rc)
+        if abs(crossings - ringexp[k - 1]) > 0.5
+          let ok = 0
+        end
+      end
+      echo "code $&band/$&fine, div edge $&kk: $&clocks counter clocks"
+      if k = 0
+        let tfirst = tnext
       end
       let tprev = tnext
       let k = k + 1
     end
+    if ok = 1
+      let fcount = 26/(tprev - tfirst)
+      meas tran iccd avg i(vccd) from=$&tfirst to=$&tprev
+      meas tran iddd avg i(vddd) from=$&tfirst to=$&tprev
+      let pnow = -(iccd*v(vccd)[0] + iddd*v(vddd)[0])*1e3
+    end
   end
+  setplot const
+  destroy {$run}
+  echo "code $&band/$&fine: ring $&fring Hz, $&ndiv div edges, pass $&ok"
+
   if ok = 1
-    let fpass = ftry
-    let flo = ftry
+    let fpass = fcount
+    let ring_mhz = 4*fcount/1e6
+    let power_mw = pnow
+    let blo = band
   else
-    let fhi = ftry
+    let bhi = band
+  end
+  if (ok = 1) & (step = 0)
+    break
+  end
+  if bhi - blo < 2
+    break
+  end
+  let band = floor((blo + bhi)/2 + 0.5)
+  if blo < 0
+    let band = floor(bhi/2)
   end
   let step = step + 1
 end
 if fpass > 0
+  let tspc_ring_mhz = fpass/1e6
+  print tspc_ring_mhz ring_mhz power_mw
+else
+  echo "the counter fails on the ring at every band tried"
+end
+
+* COUNTER ABOVE THE RING
+* The ring's top divided by four lies below the counter's own limit at every corner, so that part of
+* the range is reached only on the stand-in clock. It is used only when the chain passes at the
+* ring's top, by bisection from the ring's counter clock towards 4.5 GHz. A frequency passes when the run holds
+* exactly eight div edges, the first at the 5th clock edge and the rest with the periods of the
+* modulus sequence. The figure is the highest frequency that passed, on the ring or above it.
+if (fpass > 0) & (blo = 63)
+  alterparam part = 0
+  let flo = fpass
+  let fhi = 4.5e9
+  let step = 0
+  while step < 4
+    let ftry = (flo + fhi)/2
+    alterparam fc = $&ftry
+    reset
+    let mhi = vddv
+    let t1 = 2.8e-9 + 6.5/ftry
+    let t2 = 2.8e-9 + 18/ftry
+    let t3 = 2.8e-9 + 31.5/ftry
+    let w1 = t2 - t1
+    let rstw = 1.5e-9
+    alter @vrst[pulse] = [ 0 $&vddv 0.3e-9 20e-12 20e-12 $&rstw 1e-6 1 ]
+    alter @vm0a[pulse] = [ 0 $&vddv $&t1 20e-12 20e-12 $&w1 1e-6 1 ]
+    alter @vm0b[pulse] = [ 0 $&vddv $&t3 20e-12 20e-12 1e-6 2e-6 1 ]
+    alter @vm1[pulse] = [ 0 $&vddv $&t2 20e-12 20e-12 1e-6 2e-6 1 ]
+    let tstop = 2.8e-9 + 54/ftry + 0.5e-9
+    let tmax = 1/(40*ftry)
+    if tmax > 20e-12
+      let tmax = 20e-12
+    end
+    tran 1p $&tstop 0 $&tmax
+    set run = $curplot
+    let n = length(time)
+    let hd = v(div) gt half
+    let rd = (hd[1,n-1] - hd[0,n-2]) gt 0.5
+    let released = time[1,n-1] gt 1.7e-9
+    let ndiv = mean(rd*released)*length(rd)
+    let ok = 0
+    if ndiv = 8
+      let ok = 1
+      meas tran tprev when v(div)=$&half rise=1 td=1.7n
+      meas tran tfirst when v(cko)=$&half rise=1 td=1.7n
+      if abs((tprev - tfirst)*ftry - 4.5) > 0.5
+        let ok = 0
+      end
+      let k = 1
+      while k < 8
+        let kk = k + 1
+        meas tran tnext when v(div)=$&half rise=$&kk td=1.7n
+        if abs((tnext - tprev)*ftry - expected[k]) > 0.25
+          let ok = 0
+        end
+        let tprev = tnext
+        let k = k + 1
+      end
+    end
+    setplot const
+    destroy {$run}
+    echo "stand-in clock $&ftry Hz: $&ndiv div edges, pass $&ok"
+    if ok = 1
+      let fpass = ftry
+      let flo = ftry
+    else
+      let fhi = ftry
+    end
+    let step = step + 1
+  end
+end
+if fpass > 0
   let tspc_fmax_mhz = fpass/1e6
   print tspc_fmax_mhz
-else
-  echo "counter fails at every trial frequency"
 end
 
 * CPU
