@@ -198,7 +198,14 @@ let ftry = 0
 let step = 0
 let k = 0
 let bhi = 63
-let blo = -1
+let blo = 0
+let fbot = 0
+let ring_band = -1
+let ring_3g2_mhz = 0
+let band_3g2 = 0
+let fine_3g2 = 0
+let f_3g2 = 0
+let fnow = 0
 let expected = vector(8)
 let expected[0] = 5
 let expected[1] = 5
@@ -238,10 +245,11 @@ meas tran trel when v(hold)=$&half fall=1
 meas tran ta when v(op2)=v(on2) rise=3 td=$&trel
 meas tran tb when v(op2)=v(on2) rise=4 td=$&trel
 let fring = 1/(tb - ta)
+let fbot = fring
 setplot const
 destroy {$run}
 let tstop = trel + 36/fring
-let tmax = 1/(40*fring)
+let tmax = 1/(30*fring)
 tran 1e-12 $&tstop 0 $&tmax
 set run = $curplot
 let n = length(time)
@@ -268,16 +276,47 @@ end
 setplot const
 destroy {$run}
 
-* COUNTER ON THE RING
-* The ring runs at band 63 and fine 2047, its top, or at a lower band when the chain fails there.
-* The modulus starts at 0 and steps up in the middle of the 2nd, 3rd and 4th division periods, so
-* that each change waits for the terminal count. A code passes when the run holds exactly five div
-* edges with 5, 5, 6, 7 and 8 counter clock edges before them and 20, 24, 28 and 32 rising ring
-* crossings between them. Each code takes a short run for its frequency, which places the
-* modulus changes and the time step.
+* RING TOP
 let band = 63
 let fine = 2047
-while step < 4
+reset
+foreach k 0 1 2 3 4 5
+  alter vb$k dc = $&vddv
+end
+foreach k 0 1 2 3 4 5 6 7 8 9 10
+  alter vf$k dc = $&vddv
+end
+tran 1e-12 3.2e-9 0 5e-12
+set run = $curplot
+meas tran trel when v(hold)=$&half fall=1
+meas tran ta when v(op2)=v(on2) rise=4 td=$&trel
+meas tran tb when v(op2)=v(on2) rise=6 td=$&trel
+let ftop = 2/(tb - ta)
+setplot const
+destroy {$run}
+
+* 3.2 GHZ CODE
+* The band is found at fine 1024 by false position from the line between band 0 and the top, at
+* most three short runs, until the ring lies within 1% of 3.2 GHz, which is half a band step. The
+* best band tried is kept.
+let target = 3.21e9
+let ua = 0
+let fa = fbot
+let ub = 63
+let fb = ftop
+let ucode = 63*(target - fbot)/(ftop - fbot)
+let tries = 0
+let done = 0
+let code_err = 1
+while (tries < 3) & (done = 0)
+  let band = floor(ucode + 0.5)
+  if band > 62
+    let band = 62
+  end
+  if band < 1
+    let band = 1
+  end
+  let fine = 1024
   reset
   foreach k 0 1 2 3 4 5
     let bitv = vddv*(floor(band/2^$k) - 2*floor(band/2^($k+1)))
@@ -287,22 +326,69 @@ while step < 4
     let bitv = vddv*(floor(fine/2^$k) - 2*floor(fine/2^($k+1)))
     alter vf$k dc = $&bitv
   end
-  alter @vm0a[pulse] = [ 0 0 0 20e-12 20e-12 1e-9 1e-6 1 ]
-  alter @vm1[pulse] = [ 0 0 0 20e-12 20e-12 1e-9 1e-6 1 ]
-  let tstop = 3.2e-9
-  if step > 0
-    let tstop = 1.3e-9 + 7/(0.8*ftop*(16 + band)/79)
-  end
-  tran 1e-12 $&tstop 0 5e-12
+  tran 1e-12 3.8e-9 0 10e-12
   set run = $curplot
   meas tran trel when v(hold)=$&half fall=1
   meas tran ta when v(op2)=v(on2) rise=4 td=$&trel
   meas tran tb when v(op2)=v(on2) rise=6 td=$&trel
-  let fring = 2/(tb - ta)
+  let fnow = 2/(tb - ta)
   setplot const
   destroy {$run}
-  if step = 0
-    let ftop = fring
+  echo "search for 3.2 GHz: band $&band, fine $&fine, $&fnow Hz"
+  if abs(fnow/target - 1) < code_err
+    let code_err = abs(fnow/target - 1)
+    let band_3g2 = band
+    let fine_3g2 = fine
+    let f_3g2 = fnow
+  end
+  if code_err < 0.01
+    let done = 1
+  end
+  if fnow < target
+    let ua = band
+    let fa = fnow
+  else
+    let ub = band
+    let fb = fnow
+  end
+  let ucode = ua + (target - fa)*(ub - ua)/(fb - fa)
+  let tries = tries + 1
+end
+
+* COUNTER ON THE RING
+* The chain runs at the 3.2 GHz code, which must pass, then at band 63 and fine 2047, the ring's
+* top, and when the top fails, at bands between the two with fine 2047. The modulus starts at 0
+* and steps up in the middle of the 2nd, 3rd and 4th division periods, so that each change waits
+* for the terminal count. A code passes when the run holds exactly five div edges with 5, 5, 6, 7
+* and 8 counter clock edges before them and 20, 24, 28 and 32 rising ring crossings between them.
+* The short run's frequency places the modulus changes and the time step.
+let band = band_3g2
+let fine = fine_3g2
+let fring = f_3g2
+let blo = band_3g2
+let bhi = 63
+let step = 0
+while step < 5
+  reset
+  foreach k 0 1 2 3 4 5
+    let bitv = vddv*(floor(band/2^$k) - 2*floor(band/2^($k+1)))
+    alter vb$k dc = $&bitv
+  end
+  foreach k 0 1 2 3 4 5 6 7 8 9 10
+    let bitv = vddv*(floor(fine/2^$k) - 2*floor(fine/2^($k+1)))
+    alter vf$k dc = $&bitv
+  end
+  if step > 1
+    let tstop = 1.3e-9 + 7/fbot
+    let tmax = 1/(40*ftop)
+    tran 1e-12 $&tstop 0 $&tmax
+    set run = $curplot
+    meas tran trel when v(hold)=$&half fall=1
+    meas tran ta when v(op2)=v(on2) rise=4 td=$&trel
+    meas tran tb when v(op2)=v(on2) rise=6 td=$&trel
+    let fring = 2/(tb - ta)
+    setplot const
+    destroy {$run}
   end
 
   let t1 = trel + 0.4e-9 + 30/fring
@@ -313,7 +399,7 @@ while step < 4
   alter @vm0b[pulse] = [ 0 $&vddv $&t3 20e-12 20e-12 1e-6 2e-6 1 ]
   alter @vm1[pulse] = [ 0 $&vddv $&t2 20e-12 20e-12 1e-6 2e-6 1 ]
   let tstop = trel + 128/fring + 1.2e-9
-  let tmax = 1/(40*fring)
+  let tmax = 1/(30*fring)
   tran 1e-12 $&tstop 0 $&tmax
   set run = $curplot
   let n = length(time)
@@ -363,31 +449,41 @@ while step < 4
   destroy {$run}
   echo "code $&band/$&fine: ring $&fring Hz, $&ndiv div edges, pass $&ok"
 
-  if ok = 1
+  if step = 0
+    if ok = 0
+      echo "the counter fails on the ring at the 3.2 GHz code"
+      break
+    end
     let fpass = fcount
-    let ring_mhz = 4*fcount/1e6
+    let ring_3g2_mhz = 4*fcount/1e6
     let power_mw = pnow
-    let blo = band
+    let band = 63
+    let fine = 2047
+    let fring = ftop
   else
-    let bhi = band
-  end
-  if (ok = 1) & (step = 0)
-    break
-  end
-  if bhi - blo < 2
-    break
-  end
-  let band = floor((blo + bhi)/2 + 0.5)
-  if blo < 0
-    let band = floor(bhi/2)
+    if ok = 1
+      let fpass = fcount
+      let ring_band = band
+      let blo = band
+    else
+      let bhi = band
+    end
+    if (ok = 1) & (step = 1)
+      break
+    end
+    if bhi - blo < 2
+      break
+    end
+    let band = floor((blo + bhi)/2)
   end
   let step = step + 1
 end
 if fpass > 0
   let tspc_ring_mhz = fpass/1e6
-  print tspc_ring_mhz ring_mhz power_mw
-else
-  echo "the counter fails on the ring at every band tried"
+  print ring_3g2_mhz power_mw tspc_ring_mhz
+  if ring_band >= 0
+    print ring_band
+  end
 end
 
 * COUNTER ABOVE THE RING
@@ -396,12 +492,12 @@ end
 * ring's top, by bisection from the ring's counter clock towards 4.5 GHz. A frequency passes when the run holds
 * exactly eight div edges, the first at the 5th clock edge and the rest with the periods of the
 * modulus sequence. The figure is the highest frequency that passed, on the ring or above it.
-if (fpass > 0) & (blo = 63)
+if (fpass > 0) & (ring_band = 63)
   alterparam part = 0
   let flo = fpass
   let fhi = 4.5e9
   let step = 0
-  while step < 4
+  while step < 3
     let ftry = (flo + fhi)/2
     alterparam fc = $&ftry
     reset
