@@ -181,8 +181,9 @@ destroy {$run}
 option method=trap
 
 * SEARCH STATE
-* Declared before the first analysis, so that every later plot can read and update them. Edges
-* are counted only after rst falls, because the DC start leaves div at either level.
+* Declared before the first analysis, so that every later plot can read and update them. Time
+* steps stay at or below 20 ps, because longer steps stall the bandgap's HBT here. Edges are
+* counted only after rst falls, because the DC start leaves div at either level.
 let first_edge_count = -1
 let latency_ps = 0
 let band = 0
@@ -221,11 +222,7 @@ let clockexp[1] = 5
 let clockexp[2] = 6
 let clockexp[3] = 7
 let clockexp[4] = 8
-let ringexp = vector(4)
-let ringexp[0] = 20
-let ringexp[1] = 24
-let ringexp[2] = 28
-let ringexp[3] = 32
+let nexp = 0
 
 * FIRST EDGE AFTER RESET
 * At band 0 and fine 0 the chain's latency is shorter than a ring period, so the last rising ring
@@ -250,6 +247,9 @@ setplot const
 destroy {$run}
 let tstop = trel + 36/fring
 let tmax = 1/(30*fring)
+if tmax > 20e-12
+  let tmax = 20e-12
+end
 tran 1e-12 $&tstop 0 $&tmax
 set run = $curplot
 let n = length(time)
@@ -296,10 +296,11 @@ setplot const
 destroy {$run}
 
 * 3.2 GHZ CODE
-* The band is found at fine 1024 by false position from the line between band 0 and the top, at
-* most three short runs, until the ring lies within 1% of 3.2 GHz, which is half a band step. The
-* best band tried is kept.
-let target = 3.21e9
+* The band is found at fine 1024 by false position between band 0 and the top, at most four short
+* runs. The lowest band tried that reaches 3.22 GHz is kept, and the search ends once it lies within
+* 1% of that or the band below falls short. The margin covers the short run's reading, which lies up
+* to 0.3% above the ring's later periods.
+let target = 3.22e9
 let ua = 0
 let fa = fbot
 let ub = 63
@@ -307,14 +308,13 @@ let fb = ftop
 let ucode = 63*(target - fbot)/(ftop - fbot)
 let tries = 0
 let done = 0
-let code_err = 1
-while (tries < 3) & (done = 0)
+while (tries < 4) & (done = 0)
   let band = floor(ucode + 0.5)
-  if band > 62
-    let band = 62
+  if band > ub - 1
+    let band = ub - 1
   end
-  if band < 1
-    let band = 1
+  if band < ua + 1
+    let band = ua + 1
   end
   let fine = 1024
   reset
@@ -335,33 +335,43 @@ while (tries < 3) & (done = 0)
   setplot const
   destroy {$run}
   echo "search for 3.2 GHz: band $&band, fine $&fine, $&fnow Hz"
-  if abs(fnow/target - 1) < code_err
-    let code_err = abs(fnow/target - 1)
-    let band_3g2 = band
-    let fine_3g2 = fine
-    let f_3g2 = fnow
-  end
-  if code_err < 0.01
-    let done = 1
-  end
-  if fnow < target
-    let ua = band
-    let fa = fnow
-  else
+  if fnow >= target
+    if (f_3g2 = 0) | (fnow < f_3g2)
+      let band_3g2 = band
+      let fine_3g2 = fine
+      let f_3g2 = fnow
+    end
     let ub = band
     let fb = fnow
+  else
+    let ua = band
+    let fa = fnow
+  end
+  if (f_3g2 > 0) & (f_3g2 < 1.01*target)
+    let done = 1
+  end
+  if ub - ua < 2
+    let done = 1
   end
   let ucode = ua + (target - fa)*(ub - ua)/(fb - fa)
   let tries = tries + 1
 end
+if f_3g2 = 0
+  echo "no band at fine 1024 reaches 3.22 GHz, so the top code stands in for it"
+  let band_3g2 = 63
+  let fine_3g2 = 2047
+  let f_3g2 = ftop
+end
 
 * COUNTER ON THE RING
-* The chain runs at the 3.2 GHz code, which must pass, then at band 63 and fine 2047, the ring's
-* top, and when the top fails, at bands between the two with fine 2047. The modulus starts at 0
-* and steps up in the middle of the 2nd, 3rd and 4th division periods, so that each change waits
-* for the terminal count. A code passes when the run holds exactly five div edges with 5, 5, 6, 7
-* and 8 counter clock edges before them and 20, 24, 28 and 32 rising ring crossings between them.
-* The short run's frequency places the modulus changes and the time step.
+* The chain runs first at the 3.2 GHz code with mod = 3, as the IP runs at N = 32, and must make
+* exactly two div edges, 8 counter clock edges apart and 32 rising ring crossings apart. Power is
+* read over that division period. It then runs at band 63 and fine 2047, the ring's top, and when
+* the top fails, at bands between the two with fine 2047. There the modulus starts at 0 and steps up
+* in the middle of the 2nd, 3rd and 4th division periods, so that each change waits for the
+* terminal count, and a code passes when the run holds exactly five div edges with 5, 5, 6, 7 and 8
+* counter clock edges before them and 20, 24, 28 and 32 rising ring crossings between them. The
+* short run's frequency places the modulus changes and the time step.
 let band = band_3g2
 let fine = fine_3g2
 let fring = f_3g2
@@ -391,14 +401,22 @@ while step < 5
     destroy {$run}
   end
 
-  let t1 = trel + 0.4e-9 + 30/fring
-  let t2 = trel + 0.4e-9 + 52/fring
-  let t3 = trel + 0.4e-9 + 78/fring
-  let w1 = t2 - t1
-  alter @vm0a[pulse] = [ 0 $&vddv $&t1 20e-12 20e-12 $&w1 1e-6 1 ]
-  alter @vm0b[pulse] = [ 0 $&vddv $&t3 20e-12 20e-12 1e-6 2e-6 1 ]
-  alter @vm1[pulse] = [ 0 $&vddv $&t2 20e-12 20e-12 1e-6 2e-6 1 ]
-  let tstop = trel + 128/fring + 1.2e-9
+  if step = 0
+    alter @vm0a[pulse] = [ $&vddv $&vddv 0 20e-12 20e-12 1e-9 1e-6 1 ]
+    alter @vm1[pulse] = [ $&vddv $&vddv 0 20e-12 20e-12 1e-9 1e-6 1 ]
+    let nexp = 2
+    let tstop = trel + 64/fring + 1.2e-9
+  else
+    let t1 = trel + 0.4e-9 + 30/fring
+    let t2 = trel + 0.4e-9 + 52/fring
+    let t3 = trel + 0.4e-9 + 78/fring
+    let w1 = t2 - t1
+    alter @vm0a[pulse] = [ 0 $&vddv $&t1 20e-12 20e-12 $&w1 1e-6 1 ]
+    alter @vm0b[pulse] = [ 0 $&vddv $&t3 20e-12 20e-12 1e-6 2e-6 1 ]
+    alter @vm1[pulse] = [ 0 $&vddv $&t2 20e-12 20e-12 1e-6 2e-6 1 ]
+    let nexp = 5
+    let tstop = trel + 128/fring + 1.2e-9
+  end
   let tmax = 1/(30*fring)
   tran 1e-12 $&tstop 0 $&tmax
   set run = $curplot
@@ -409,7 +427,7 @@ while step < 5
   let released = tt gt trel
   let ndiv = mean(rd*released)*length(rd)
   let ok = 0
-  if ndiv = 5
+  if ndiv = nexp
     let ok = 1
     let hk = v(cko) gt half
     let rk = (hk[1,n-1] - hk[0,n-2]) gt 0.5
@@ -417,17 +435,23 @@ while step < 5
     let rc = (hc[1,n-1] - hc[0,n-2]) gt 0.5
     let tprev = trel
     let k = 0
-    while k < 5
+    let span = 0
+    while k < nexp
       let kk = k + 1
       meas tran tnext when v(div)=$&half rise=$&kk td=$&trel
       let inside = (tt ge tprev)*(tt lt tnext)
       let clocks = mean(rk*inside)*length(rk)
-      if abs(clocks - clockexp[k]) > 0.5
+      let want = clockexp[k]
+      if step = 0
+        let want = 8
+      end
+      if abs(clocks - want) > 0.5
         let ok = 0
       end
       if k > 0
+        let span = span + want
         let crossings = mean(rc*inside)*length(rc)
-        if abs(crossings - ringexp[k - 1]) > 0.5
+        if abs(crossings - 4*want) > 0.5
           let ok = 0
         end
       end
@@ -439,7 +463,7 @@ while step < 5
       let k = k + 1
     end
     if ok = 1
-      let fcount = 26/(tprev - tfirst)
+      let fcount = span/(tprev - tfirst)
       meas tran iccd avg i(vccd) from=$&tfirst to=$&tprev
       meas tran iddd avg i(vddd) from=$&tfirst to=$&tprev
       let pnow = -(iccd*v(vccd)[0] + iddd*v(vddd)[0])*1e3
@@ -480,7 +504,7 @@ while step < 5
 end
 if fpass > 0
   let tspc_ring_mhz = fpass/1e6
-  print ring_3g2_mhz power_mw tspc_ring_mhz
+  print band_3g2 fine_3g2 ring_3g2_mhz power_mw tspc_ring_mhz
   if ring_band >= 0
     print ring_band
   end
