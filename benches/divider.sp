@@ -140,7 +140,9 @@ XLT tcb tc vdd 0 sg13g2_inv_1
 * Without this clamp the operating point at ff (-40 C) goes to NaN in the bandgap core (xbias.xq1)
 * and gmin and source stepping fail. As in the ring bench, each run's operating point is found with
 * the bandgap's nodes held by .ic at the bias block's own operating point, found first with the
-* ring, replica and DAC unpowered.
+* ring, replica and DAC unpowered. With the clamp alone the tt operating point at band 22 and
+* mod = 3 still failed in the same HBT, so every node also carries 1 TOhm to ground.
+.options rshunt=1e12
 .param bias_na=0 bias_nb=0 bias_nb2=0 bias_pg=0 bias_nx=0 bias_nxa=0 bias_pga=0
 .param bias_ntail=0 bias_nbn=0 bias_nst=0 bias_nk=0 bias_nqs=0 bias_enb=0 bias_nsw=0
 .ic v(xbias.na)={bias_na} v(xbias.nb)={bias_nb} v(xbias.nb2)={bias_nb2} v(xbias.pg)={bias_pg}
