@@ -141,8 +141,8 @@ XLT tcb tc vdd 0 sg13g2_inv_1
 * and gmin and source stepping fail. As in the ring bench, each run's operating point is found with
 * the bandgap's nodes held by .ic at the bias block's own operating point, found first with the
 * ring, replica and DAC unpowered. With the clamp alone the tt operating point at band 22 and
-* mod = 3 still failed in the same HBT, so every node also carries 1 TOhm to ground.
-.options rshunt=1e12
+* mod = 3 still failed in the same HBT, so the ring runs also put 1 TOhm from every node to ground.
+* The bias block's own operating point is found without it, because at ff it fails with it.
 .param bias_na=0 bias_nb=0 bias_nb2=0 bias_pg=0 bias_nx=0 bias_nxa=0 bias_pga=0
 .param bias_ntail=0 bias_nbn=0 bias_nst=0 bias_nk=0 bias_nqs=0 bias_enb=0 bias_nsw=0
 .ic v(xbias.na)={bias_na} v(xbias.nb)={bias_nb} v(xbias.nb2)={bias_nb2} v(xbias.pg)={bias_pg}
@@ -230,14 +230,15 @@ let nexp = 0
 * At band 0 and fine 0 the chain's latency is shorter than a ring period, so the last rising ring
 * crossing before div is the one that raised it. mod = 3, so it must be the 32nd after release.
 reset
+option rshunt=1e12
 foreach k 0 1 2 3 4 5
   alter vb$k dc = 0
 end
 foreach k 0 1 2 3 4 5 6 7 8 9 10
   alter vf$k dc = 0
 end
-alter @vm0a[pulse] = [ $&vddv $&vddv 0 20e-12 20e-12 1e-9 1e-6 1 ]
-alter @vm1[pulse] = [ $&vddv $&vddv 0 20e-12 20e-12 1e-9 1e-6 1 ]
+alter @vm0a[pulse] = [ 0 $&vddv 0.2e-9 20e-12 20e-12 1e-6 2e-6 1 ]
+alter @vm1[pulse] = [ 0 $&vddv 0.2e-9 20e-12 20e-12 1e-6 2e-6 1 ]
 tran 1e-12 6e-9 0 20e-12
 set run = $curplot
 meas tran trel when v(hold)=$&half fall=1
@@ -282,6 +283,7 @@ destroy {$run}
 let band = 63
 let fine = 2047
 reset
+option rshunt=1e12
 foreach k 0 1 2 3 4 5
   alter vb$k dc = $&vddv
 end
@@ -320,6 +322,7 @@ while (tries < 4) & (done = 0)
   end
   let fine = 1024
   reset
+  option rshunt=1e12
   foreach k 0 1 2 3 4 5
     let bitv = vddv*(floor(band/2^$k) - 2*floor(band/2^($k+1)))
     alter vb$k dc = $&bitv
@@ -382,6 +385,7 @@ let bhi = 63
 let step = 0
 while step < 5
   reset
+  option rshunt=1e12
   foreach k 0 1 2 3 4 5
     let bitv = vddv*(floor(band/2^$k) - 2*floor(band/2^($k+1)))
     alter vb$k dc = $&bitv
@@ -404,8 +408,8 @@ while step < 5
   end
 
   if step = 0
-    alter @vm0a[pulse] = [ $&vddv $&vddv 0 20e-12 20e-12 1e-9 1e-6 1 ]
-    alter @vm1[pulse] = [ $&vddv $&vddv 0 20e-12 20e-12 1e-9 1e-6 1 ]
+    alter @vm0a[pulse] = [ 0 $&vddv 0.2e-9 20e-12 20e-12 1e-6 2e-6 1 ]
+    alter @vm1[pulse] = [ 0 $&vddv 0.2e-9 20e-12 20e-12 1e-6 2e-6 1 ]
     let nexp = 2
     let tstop = trel + 64/fring + 1.2e-9
   else
