@@ -250,3 +250,15 @@ Two-run loop bench
 - The model's answer to the transistor run's step differed by 19.4, 8.8 and 34.6% at tt, ss and ff. The model took its tuning from the tuning decks, about 1% slow of the section, and started at its own best code plus one, while the transistor run started one code above the section's trim. The bench now scales the tuning decks' band frequencies to the section's frequency in the injection run and runs the model at the transistor run's code. Recomputed from the same runs, this gives 9.2, 16.9 and 21.6%, and the CI run of 8ca2d3e, with the start-up mended, printed 9.20, 16.79 and 18.74%.
 - On this tree, with align_delay's three groups, the ss settling run stopped at 537 ns of 647 on a vanishing time step in the oscillator model's input HBT, which forty and a hundred Newton iterations a point did not cure (the deck alone). With Gear integration it ran through and the logic locked from cycle 11. The bench now reruns the settling run with Gear when its first form stops so. The tt and ff runs keep the trapezoidal first form, which ran through there.
 - ``.options klu`` was tried again on every loop-bench deck at ff and stopped the first ring run as singular, so it stays unused.
+
+Divider bench on the ring
+-------------------------
+
+The divider bench now clocks cml_div2, cml_div2, cml2cmos and tspc_counter from the ring's own transistors (ring core, tail DAC, replica and bias, with the output gate on stage 1 as in the IP). The chain runs at the band whose short run first reaches 3.22 GHz with mod = 3, and at band 63 and fine 2047 with the modulus stepped 0 to 3 in mid-period. The ring's top divided by four stays below the counter's own limit at every corner, so the counter is taken above it on the stand-in clock alone. No fault was found in cml_div2, cml2cmos or tspc_counter, and none of them is changed.
+
+- The first ring-clocked divider deck lost its operating point at ff. A deck of the same chain on the ring without the bandgap clamp reproduced it at band 9 and fine 1024 (ff, -40 C). Newton went to NaN in the bandgap core's HBT (``xbias.xq1``), and gmin and source stepping failed. With the clamp used by the ring and gate benches (the bandgap's nodes held by .ic at the bias block's own operating point, found with the ring, replica and DAC unpowered) it converged at bands 9, 20, 32 and 63 at ff. The same deck without the clamp also converged from the held start (hold and rst high), through source stepping. The cause lies in the bias block's start, not in the chain.
+- With the clamp alone the first full bench at tt (c59901d) stopped with a vanishing time step in ``xbias.xq1`` at 18.5 ns of the first-edge run at band 0, whose step limit of a 30th of the period came to 26 ps. The step limit is now capped at 20 ps, as in the stand-in bench before.
+- The next full bench at tt (d2eb123) found no operating point at band 22 with mod = 3, again in ``xbias.xq1``, while band 21 with mod = 3 had converged in a deck of the same form. The clamp alone is therefore not enough at every code. 1 TOhm from every node to ground (``rshunt``) solved that operating point in a deck of that code alone.
+- With ``rshunt`` in the netlist (0bf9008) the ff bench lost the bias block's own operating point, found with the ring unpowered, again in ``xbias.xq1``, so every later clamp value was void. The shunt is now set only after each reset of the ring runs, and the bias block's operating point is found without it. mod = 3 is also set 0.2 ns into the reset instead of at t = 0, so every ring run starts from the operating point of mod = 0, the one that the search runs solve.
+- A search for the 3.2 GHz code on u = band + fine/2048 did not converge (ss, 3.43, 3.29 and 3.11 GHz in three runs), because the fine DAC's 16% span covers about nine band steps. The band is now searched at fine 1024, which settles in three short runs at tt and two at ss.
+- At tt the band first found (21, 3.205 GHz in the short run) ran at 3197 MHz between the two div edges of the long run, so the counter saw 799 MHz. The short run's reading lies up to 0.3% above the later periods, so the search now asks for 3.22 GHz and keeps the lowest band that reaches it.
