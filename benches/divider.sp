@@ -260,13 +260,13 @@ let tt = time[1,n-1]
 let hd = v(div) gt half
 let rd = (hd[1,n-1] - hd[0,n-2]) gt 0.5
 let released = tt gt trel
-let ndiv = mean(rd*released)*length(rd)
+let ndiv = floor(mean(rd*released)*length(rd) + 0.5)
 if ndiv = 1
   meas tran tdiv when v(div)=$&half rise=1 td=$&trel
   let hc = (v(op2) - v(on2)) gt 0
   let rc = (hc[1,n-1] - hc[0,n-2]) gt 0.5
   let before = tt lt tdiv
-  let first_edge_count = mean(rc*released*before)*length(rc)
+  let first_edge_count = floor(mean(rc*released*before)*length(rc) + 0.5)
   print first_edge_count
   if first_edge_count > 0
     meas tran tedge when v(op2)=v(on2) rise=$&first_edge_count td=$&trel
@@ -431,7 +431,7 @@ while step < 5
   let hd = v(div) gt half
   let rd = (hd[1,n-1] - hd[0,n-2]) gt 0.5
   let released = tt gt trel
-  let ndiv = mean(rd*released)*length(rd)
+  let ndiv = floor(mean(rd*released)*length(rd) + 0.5)
   let ok = 0
   if ndiv = nexp
     let ok = 1
@@ -552,7 +552,7 @@ if (fpass > 0) & (ring_band = 63)
     let hd = v(div) gt half
     let rd = (hd[1,n-1] - hd[0,n-2]) gt 0.5
     let released = time[1,n-1] gt 1.7e-9
-    let ndiv = mean(rd*released)*length(rd)
+    let ndiv = floor(mean(rd*released)*length(rd) + 0.5)
     let ok = 0
     if ndiv = 8
       let ok = 1
