@@ -262,3 +262,43 @@ The divider bench now clocks cml_div2, cml_div2, cml2cmos and tspc_counter from 
 - With ``rshunt`` in the netlist (0bf9008) the ff bench lost the bias block's own operating point, found with the ring unpowered, again in ``xbias.xq1``, so every later clamp value was void. The shunt is now set only after each reset of the ring runs, and the bias block's operating point is found without it. mod = 3 is also set 0.2 ns into the reset instead of at t = 0, so every ring run starts from the operating point of mod = 0, the one that the search runs solve.
 - A search for the 3.2 GHz code on u = band + fine/2048 did not converge (ss, 3.43, 3.29 and 3.11 GHz in three runs), because the fine DAC's 16% span covers about nine band steps. The band is now searched at fine 1024, which settles in three short runs at tt and two at ss.
 - At tt the band first found (21, 3.205 GHz in the short run) ran at 3197 MHz between the two div edges of the long run, so the counter saw 799 MHz. The short run's reading lies up to 0.3% above the later periods, so the search now asks for 3.22 GHz and keeps the lowest band that reaches it.
+- At ss the first-edge run of 7f18875 saw one div edge and still printed no first-edge count, because the count came from a mean times a length and missed 1 by a rounding error. Every edge count is now rounded before it is compared.
+- The stand-in counter at tt now passes at 2.0 GHz and up to 2224 MHz, where the bench before gave 1750 MHz. The earlier stand-in deck, run again at 2.0, 2.224 and 1.75 GHz (tt), failed at 2.0 GHz and passed at the other two, so its bisection stopped below a pass. The two decks differ in cml2cmos's reference, an ideal 50 uA source there and the bias block's output here. The failure at 2.0 GHz was not traced further, and it lies above the ring's reach (1465 MHz at tt).
+
+The one-bench runs of the bench (``signoff sim``, schematic) gave these figures. The tt and ff runs are of 7f18875 and the ss run of ca1f444, which only rounds the edge counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band for 3.2 GHz at fine 1024, and the ring's frequency over one division by 32 (MHz)
+     - 22, 3268.9
+     - 41, 3241.1
+     - 10, 3313.2
+   * - Chain power over that division (mW)
+     - 6.91
+     - 5.75
+     - 8.29
+   * - Counter clock at the ring's top, band 63 and fine 2047, divided correctly by 5 to 8 (MHz)
+     - 1465.2
+     - 1065.8
+     - 2059.1
+   * - Counter on the stand-in clock above the ring, ``tspc_fmax_mhz`` (MHz)
+     - 2223.9
+     - 1495.1
+     - 3279.6
+   * - First div edge after reset, in ring edges at band 0 and mod = 3
+     - 32
+     - 32
+     - 32
+   * - Latency from that ring edge to div (ps)
+     - 488.1
+     - 661.6
+     - 364.3
+   * - CPU minutes (seven benches sharing eight cores)
+     - 4.40
+     - 3.20
+     - 4.21
