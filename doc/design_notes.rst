@@ -265,7 +265,7 @@ The divider bench now clocks cml_div2, cml_div2, cml2cmos and tspc_counter from 
 - At ss the first-edge run of 7f18875 saw one div edge and still printed no first-edge count, because the count came from a mean times a length and missed 1 by a rounding error. Every edge count is now rounded before it is compared.
 - The stand-in counter at tt now passes at 2.0 GHz and up to 2224 MHz, where the bench before gave 1750 MHz. The earlier stand-in deck, run again at 2.0, 2.224 and 1.75 GHz (tt), failed at 2.0 GHz and passed at the other two, so its bisection stopped below a pass. The two decks differ in cml2cmos's reference, an ideal 50 uA source there and the bias block's output here. The failure at 2.0 GHz was not traced further, and it lies above the ring's reach (1465 MHz at tt).
 
-The one-bench runs of the bench (``signoff sim``, schematic) gave these figures. The tt and ff runs are of 7f18875 and the ss run of ca1f444, which only rounds the edge counts.
+The one-bench runs of ca1f444 (``signoff sim``, ``build/div-tt``, ``-ss`` and ``-ff``, schematic) gave these figures.
 
 .. list-table::
    :header-rows: 1
@@ -299,6 +299,6 @@ The one-bench runs of the bench (``signoff sim``, schematic) gave these figures.
      - 661.6
      - 364.3
    * - CPU minutes (seven benches sharing eight cores)
-     - 4.40
+     - 3.28
      - 3.20
-     - 4.21
+     - 4.27
