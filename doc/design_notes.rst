@@ -250,3 +250,47 @@ Two-run loop bench
 - The model's answer to the transistor run's step differed by 19.4, 8.8 and 34.6% at tt, ss and ff. The model took its tuning from the tuning decks, about 1% slow of the section, and started at its own best code plus one, while the transistor run started one code above the section's trim. The bench now scales the tuning decks' band frequencies to the section's frequency in the injection run and runs the model at the transistor run's code. Recomputed from the same runs, this gives 9.2, 16.9 and 21.6%, and the CI run of 8ca2d3e, with the start-up mended, printed 9.20, 16.79 and 18.74%.
 - On this tree, with align_delay's three groups, the ss settling run stopped at 537 ns of 647 on a vanishing time step in the oscillator model's input HBT, which forty and a hundred Newton iterations a point did not cure (the deck alone). With Gear integration it ran through and the logic locked from cycle 11. The bench now reruns the settling run with Gear when its first form stops so. The tt and ff runs keep the trapezoidal first form, which ran through there.
 - ``.options klu`` was tried again on every loop-bench deck at ff and stopped the first ring run as singular, so it stays unused.
+
+Release timer and waits
+-----------------------
+
+The release block now times hold's fall with an rppd resistor (2.5 kohm) into a MIM capacitor (70 fF), and the timer ends where an npn13G2 on that node pulls its 10 kohm collector load down. Three MIM groups switched by mod0 and mod1 add 14, 20 and 26 ps below N = 32, as the old varactor groups did. The timer is driven from ref through one NAND and one PMOS, and it runs only while armed and hold are both high, so nothing in the block toggles on ref in use or in standby. arm and en each pass an rppd and MIM wait (21 kohm, 150 fF) that falls slowly and rises at once, so a reset, a standby or a restart raises hold at least 2.5 ns after the request at every corner. tail_en is a NAND of the raw en and the waited en, with hold as a third input, so it rises one gate after en and falls only once hold is up. It does not move on a restart that drops arm alone.
+
+Figures from the block bench (``release``, schematic, one-bench runs ``build/release-tt``, ``-ss`` and ``-ff`` of commit 8a88e67):
+
+============================  ========  ========  ========
+Figure                        tt        ss        ff
+============================  ========  ========  ========
+hold fall after ref, N = 32   342.7 ps  406.4 ps  274.6 ps
+N = 28                        356.8 ps  421.9 ps  286.3 ps
+N = 24                        376.4 ps  443.4 ps  302.6 ps
+N = 20                        402.3 ps  471.8 ps  324.1 ps
+arm fall to hold rise         5.16 ns   5.36 ns   5.03 ns
+en fall to hold rise          3.47 ns   4.52 ns   2.66 ns
+en and arm together to hold   3.26 ns   4.21 ns   2.52 ns
+en fall to tail_en fall       3.72 ns   4.86 ns   2.84 ns
+en rise to tail_en rise       0.18 ns   0.26 ns   0.13 ns
+rst fall ahead of the edge    4.70 ns   4.59 ns   4.79 ns
+supply current, in use        0.25 uA   0.25 uA   0.26 uA
+supply current, standby       0.26 uA   0.26 uA   0.27 uA
+============================  ========  ========  ========
+
+The arm wait includes the latch, which passes a dropped arm only when ref falls, so the RC wait shows in the en and reset figures. A pulse on arm or en shorter than the wait (up to 4.5 ns at ss) is not seen at all, which the logic's one-cycle minimum keeps clear of. The tt delays match the restart bench's old hold times (341 to 402 ps), while the corner spread is +64 to +70 ps at ss and -68 to -78 ps at ff, against +188 and -115 ps for the MOS discharge.
+
+- The first timer was driven through a NAND3 and an inverter, and 148 of its 387 ps at tt were gate delays (drive 71 ps, trip to hold 77 ps), which moved +42% at ss and -27% at ff. A NAND2 with ref next to its output, driving one wide PMOS, took the drive to 44 ps, and a wider hold pull-down the rest to about 50 ps.
+- A stacked PMOS pair as the drive, at 10 um each, had about a third of the timer resistor's value, so the node never reached the trip at tt. The drive is now one 10 um PMOS against 2.5 kohm.
+- An rppd shunt from the timer node to ground set the node's end value a little above VBE, so that the cold VBE would lengthen the delay at ff. At an end value of 0.73 vdd the delay moved -0.5% at ss and -11.5% at ff, but at tt it moved +60% and -21% for vdd 5% low and high, because the trip margin is a small difference of a vdd share and a VBE. That would fail the crossings, so the shunt is not used.
+- With the shunt at 520 kohm the plain timer gave 341 ps at tt, +13.5% at ss and -16% at ff, but removing it cut the tt delay to 187 ps. The long resistor's own substrate capacitance in the kit's model, which has no corner, had been timing the node. The MIM capacitor was raised from 18 to 70 fF instead, and the spread went back to about 20% either way.
+- A CMOS inverter in place of the npn13G2 gave +32% at ss and -24% at ff (459 ps at tt), because its threshold keeps a fixed share of vdd while the VBE falls at 125 C.
+- tail_en first came from the waited en alone and rose 1.0 ns after en, since the wait capacitor sits in that path. It also fell 0.23 ns before hold rose. It is now the NAND of en_b, the waited en and hold.
+- The timer's ref inverter toggled about 25 fF every cycle, 2.5 uA in standby. Gating it with armed and hold removed that, and the block draws 0.26 uA in standby at tt.
+
+The spread at ss and ff misses the aim of 20 ps from the tt value after the three attempts above (best, +64 and -68 ps at N = 32). The rppd sheet moves from 234 to 286 ohm and the MIM by 10% in the kit's corners, so any R times C on the die moves about 20% either way, and no circuit of the kit's resistors and capacitors alone can cancel it. The VBE threshold takes back part of it only because ss is hot, so a delay that holds over corners needs a time reference, that is the reference period, for example a trim set from the first divided edge after a restart.
+
+The crossings were run once on the first release at N = 32 (the bench's first 26 ns, plain ngspice at the block bench's loads):
+
+- slow and cold (ss, -40 C, 1.14 V): 511.9 ps, because the RC is high and the cold VBE adds to it;
+- fast and hot at low supply (ff, 125 C, 1.14 V): 263.6 ps;
+- tt at 1.14 V and 1.26 V: 378.6 and 313.6 ps.
+
+The slow and cold case is 169 ps past the tt value, about half a period at 3.2 GHz in the ring's first edge, so the restart there may settle one ring period late. It was not run on the restart bench.
