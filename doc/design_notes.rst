@@ -275,7 +275,7 @@ supply current, in use        0.25 uA   0.25 uA   0.26 uA
 supply current, standby       0.26 uA   0.26 uA   0.27 uA
 ============================  ========  ========  ========
 
-The arm wait includes the latch, which passes a dropped arm only when ref falls, so the RC wait shows in the en and reset figures. A pulse on arm or en shorter than the wait (up to 4.5 ns at ss) is not seen at all, which the logic's one-cycle minimum keeps clear of. The tt delays match the restart bench's old hold times (341 to 402 ps), while the corner spread is +64 to +70 ps at ss and -68 to -78 ps at ff, against +188 and -115 ps for the MOS discharge.
+The arm wait includes the latch, which passes a dropped arm only when ref falls, so the RC wait shows in the en and reset figures. A pulse on arm or en shorter than the wait (up to 4.5 ns at ss) is not seen at all, which the logic's one-cycle minimum keeps clear of. The tt delays match the restart bench's old hold times (341 to 402 ps), while the corner spread is +64 to +70 ps at ss and -68 to -78 ps at ff, against about +190 and -115 ps for the MOS discharge at N = 32 (restart bench figures recorded above, not rerun).
 
 - The first timer was driven through a NAND3 and an inverter, and 148 of its 387 ps at tt were gate delays (drive 71 ps, trip to hold 77 ps), which moved +42% at ss and -27% at ff. A NAND2 with ref next to its output, driving one wide PMOS, took the drive to 44 ps, and a wider hold pull-down the rest to about 50 ps.
 - A stacked PMOS pair as the drive, at 10 um each, had about a third of the timer resistor's value, so the node never reached the trip at tt. The drive is now one 10 um PMOS against 2.5 kohm.
@@ -290,7 +290,7 @@ The spread at ss and ff misses the aim of 20 ps from the tt value after the thre
 The crossings were run once on the first release at N = 32 (the bench's first 26 ns, plain ngspice at the block bench's loads):
 
 - slow and cold (ss, -40 C, 1.14 V): 511.9 ps, because the RC is high and the cold VBE adds to it;
-- fast and hot at low supply (ff, 125 C, 1.14 V): 263.6 ps;
+- fast and hot at low supply (ff, 125 C, 1.14 V): 263.6 ps, with waits of 2.86 ns (en) and 2.73 ns (en and arm together) from the whole bench;
 - tt at 1.14 V and 1.26 V: 378.6 and 313.6 ps.
 
-The slow and cold case is 169 ps past the tt value, about half a period at 3.2 GHz in the ring's first edge, so the restart there may settle one ring period late. It was not run on the restart bench.
+The slow and cold case is 169 ps past the tt value. At 0.5 to 0.7 ps of first edge for each ps of hold, that moves the counted edge by 85 to 120 ps, more than a quarter period at 3.2 GHz, so the restart there may settle one ring period late. It was not run on the restart bench.
