@@ -50,8 +50,8 @@ Port table
      - ``refd ref align0 .. align8 mod0 mod1 vdd vss``
      - Delays ``ref`` by a fixed insertion delay plus 0.5 ps for each code step, over at least 160 ps, plus a coarse offset chosen by the modulus (at tt about +323, +183 and +79 ps at N = 20, 24 and 28 against N = 32).
    * - release
-     - ``hold rst ref arm en mod0 mod1 vdd vss``
-     - While ``arm`` is low, ``hold`` and ``rst`` are high. After ``arm`` rises, ``hold`` falls at a delayed ``ref`` edge, the delay set by the modulus, and ``rst`` follows it through two inverters. Used by the restart bench only, not yet placed in the IP.
+     - ``hold rst tail_en ref arm en mod0 mod1 vdd vss``
+     - ``arm`` or ``en`` falling raises ``hold`` and ``rst`` after a wait of at least 2.5 ns. ``tail_en`` rises with ``en`` and falls with ``hold`` after ``en`` falls, never on a restart by ``arm`` alone. Once both are high, ``rst`` falls in the low phase of ``ref`` and ``hold`` falls an rppd and MIM delay after the next rising ``ref`` edge (343 to 402 ps at tt from N = 32 to N = 20, release bench). Not yet placed in the IP.
    * - pfd
      - ``up dn refd div vdd vss``
      - Latch-based PFD. ``up`` rises with ``refd`` and ``dn`` with ``div``, and both clear about 300 ps after the later one.

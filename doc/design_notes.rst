@@ -251,6 +251,7 @@ Two-run loop bench
 - On this tree, with align_delay's three groups, the ss settling run stopped at 537 ns of 647 on a vanishing time step in the oscillator model's input HBT, which forty and a hundred Newton iterations a point did not cure (the deck alone). With Gear integration it ran through and the logic locked from cycle 11. The bench now reruns the settling run with Gear when its first form stops so. The tt and ff runs keep the trapezoidal first form, which ran through there.
 - ``.options klu`` was tried again on every loop-bench deck at ff and stopped the first ring run as singular, so it stays unused.
 
+
 Divider bench on the ring
 -------------------------
 
@@ -303,6 +304,7 @@ The one-bench runs of ca1f444 (``signoff sim``, ``build/div-tt``, ``-ss`` and ``
      - 3.20
      - 4.27
 
+
 Release timer and waits
 -----------------------
 
@@ -346,3 +348,16 @@ The crossings were run once on the first release at N = 32 (the bench's first 26
 - tt at 1.14 V and 1.26 V: 378.6 and 313.6 ps.
 
 The slow and cold case is 169 ps past the tt value. At 0.5 to 0.7 ps of first edge for each ps of hold, that moves the counted edge by 85 to 120 ps, more than a quarter period at 3.2 GHz, so the restart there may settle one ring period late. It was not run on the restart bench.
+
+Work kept aside
+---------------
+
+Five changes were built on copies of commit e8feccd and run one bench at a time, then joined on one copy, where the loop bench stopped. They are kept in ``aside/`` as patches against e8feccd (``git apply`` on that commit), with the design notes below, and none of them is installed.
+
+- ``ring_range_and_slope.patch``: band DAC of 13 to 76 units of 6.25 uA (5.85 to 1), ring loads of 212 um, ring HBTs with three emitters, and a swing resistor two thirds rhigh. The ring bench gave 1.208, 0.941 and 1.727 GHz at the bottom, 6.664, 4.877 and 9.666 GHz at the top, 66.5, 74.4 and 57.6% of overlap, and a slope of 93.0, 43.1 and 51.7 ppm/K (larger half) at tt, ss and ff, with a new row ``ring_tempco``. The ring slows as it warms (-87 ppm/K at tt with the compensation, about -816 ppm/K without it), so the 1008 ppm/K of the model bench had the wrong sign: its runs at T - 10 K and T + 10 K reuse the bias clamp of the corner's temperature (``model_tempco``).
+- ``converter_reach.patch``: six coarse Vernier stages of four unit loads behind the six fine ones, mag[11:0] through the logic and every deck, a set coarse stage read as saturation. The p2d bench gave a reach of 92.8, 126.8 and 72.0 ps at tt, ss and ff and 80.5 ps at worst in 12 samples, with the decision offset and the magnitude rows unchanged, at 3.1 to 4.3 CPU minutes a run. With it the loop bench's converter-alone run at ss found no update 3 ns after the reference edge, because the thirteenth stage raises it about 3.7 ns after the edge there, so the loop's snapshot must move later (4.5 ns was tried on the joined copy).
+- ``gate_hold_and_standby.patch``: out_gate takes hold, which masks its enable and closes both latches through a third HBT in each hold pair, and tail_en, which cuts its reference and tails, and cml_buf takes tail_en. The gate bench follows the product's sequence (opening four reference cycles after a release, hold 2 ns after the last close, sixteen resets in lock, a start with the latches open) and gave 47.97% at tt and 45.32% at ss, with ff not run to its end, at 11 to 16 CPU minutes a corner. The ring must stay held 20 ns after a code change at tt and ss.
+- ``standby_bias_on.patch``: the bias core stays on, its output legs hang from a gate rail of their own with drain switches, and the tail DAC and replica cut their current paths while every gate line keeps its charge. The model bench's wake-up run gave 17, 37 and 14 ns at tt, ss and ff (tails within 0.1%, replica and vswing within 1 mV). Standby stayed at 926 and 1300 uA at tt and ff, most of it the counter in reset (667 uA at tt), align_delay (102 uA) and the bias core (88 uA). Its model bench stopped at tt in the injection fit and at ss in the standby run.
+- ``release_in_ip.patch``: the release block in the top cell (arm in place of hold and rst), tail_en to every analog block, one fixed align insertion of 722 units, and every deck driving arm. On that copy the loop bench locked at tt (edge error 0.63 ps, 23.52 mW, model difference 10.64%, spur -38.44 dBc) and the restart bench counted 32 ring edges at N = 32 with the null at code 136 to 163 of 511 (tt). The model bench stopped in its wake-up deck at the release timer's HBT, and ss and ff were not run.
+
+On the joined copy of all five, the loop bench's own bias point left the bias block's new standby input floating, the model bench's first section trim lost its operating point at the release timer's HBT at tt in all three starts, and the ring bench's slope at tt rose to 128.2 ppm/K. A CI run of the first four with the divider bench and the release block's circuit (the release block not in the top cell) stopped the loop bench at ss on the converter's update, and with the snapshot moved to 4.5 ns its ff settling run lost its operating point, so ``lock_corners`` would have been missed at ff. These changes therefore wait for an operating point that every deck reaches with the release timer and the new bias, and for the loop bench at every corner.

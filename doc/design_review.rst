@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan and who worked concrete cases through it. A second reading of the plan added cases S1 to S6. The first transistor loop was then read against its netlists, benches and logs (cases L1 to L14), and the revised plan once more (cases M1 to M5). The table keeps each fault that held, its fix, and the test or run that covers it. Where the covering part is not built yet, the row says so and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan and who worked concrete cases through it. A second reading of the plan added cases S1 to S6. The first transistor loop was then read against its netlists, benches and logs (cases L1 to L14), the revised plan once more (cases M1 to M5), and the first integrated logic and model with the third revision of the plan (cases T1 to T15). The table keeps each fault that held, its fix, and the test or run that covers it. Where the covering part is not built yet, the row says so and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - cml2cmos and the counter rated to 0.8 GHz drop pulses while band search probes faster bands, so the search walks to the top band and marks a reachable ratio failed.
      - major
      - Rate cml2cmos and the counter to the top band divided by 4 at every corner, and treat a count that falls as the band rises as a counting fault.
-     - ``divider.chain_fmax_mhz`` and ``divider.tspc_fmax_mhz`` at every corner. At tt cml2cmos with the counter divides correctly up to 1750 MHz against 1468 MHz for the top band divided by four. The logic bench's case ``divider_drops_fast_bands`` passes
+     - ``divider.tspc_ring_mhz`` (the whole chain on the ring at band 63 and fine 2047) and ``divider.tspc_fmax_mhz`` (the counter on a stand-in above the ring's top) at every corner. The logic bench's case ``divider_drops_fast_bands`` passes
    * - R9
      - Stacked CML and CMOS-driven HBT inputs do not fit the supplies at the cold, low-supply end.
      - minor
@@ -121,7 +121,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The divider and gate benches were clocked by an ideal stand-in three times stronger than the ring.
      - major
      - Clock both from ring_core with its replica, DAC and bias, at the 3.2 GHz code and at band 63.
-     - ``gate`` bench on the ring. The ring-clocked divider deck works at tt and ss but loses its operating point at ff, so ``counter_800mhz`` still rests on the stand-in bench (``divider_ring_bench``)
+     - ``gate`` and ``divider`` benches on the ring at tt, ss and ff. The divider bench runs the chain at the 3.2 GHz code and at band 63 with fine 2047, where the counter divides by 5 to 8 at 1465, 1066 and 2059 MHz (tt, ss, ff, one-bench runs), and keeps a stand-in clock only above the ring's top
    * - L7
      - The top band has too little margin for layout: 4.24 GHz at ss on the schematic.
      - major
@@ -187,3 +187,78 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - major
      - The model bench computes the logic's term from a Yosys netlist and the kit's Liberty.
      - ``model`` bench, ``pemtick/logic_power.py``
+   * - T1
+     - Reset and power-up can hand the channel runts, because the output gate's latches have no clear.
+     - critical
+     - out_gate takes hold and closes both latches while the ring is held; the release block raises hold at least 2 ns after arm or en falls.
+     - Not installed: ``aside/gate_hold_and_standby.patch`` with the gate bench's start with open latches and sixteen resets in lock (``gate_hold_and_standby``)
+   * - T2
+     - The gate can open at a ratio that is no longer requested, or after standby was requested.
+     - major
+     - A pending request is taken in every state, and the gate opens only at the requested ratio with no request pending.
+     - Not built yet: logic-bench cases of standby during a change and of two changes 1 to 8 cycles apart
+   * - T3
+     - The bias goes off in standby, so the tails wake far too slowly for a 16-cycle relock.
+     - critical
+     - The bias core stays on, its legs and every tail path are switched while the gate lines keep their charge.
+     - Not installed: ``aside/standby_bias_on.patch``, model bench wake-up figures (``standby_bias_on``)
+   * - T4
+     - The ring's frequency at a fixed code moves about 800 to 1100 ppm/K (the ring slows as it warms).
+     - critical
+     - Two thirds of the swing resistor in rhigh.
+     - Not installed: ``aside/ring_range_and_slope.patch`` with the ring bench's slope row (``ring_temperature_slope``, ``model_tempco``)
+   * - T5
+     - The release block is not in the IP, and its MOS delay follows the corners.
+     - critical
+     - rppd and MIM timer ended by an npn13G2 threshold; the block in the top cell and every deck; one fixed align insertion.
+     - ``release`` bench at tt, ss and ff for the new timer (still +64 and -68 ps at ss and ff, ``restart_retime``); the block in the IP is not installed (``aside/release_in_ip.patch``, ``restart_bench``)
+   * - T6
+     - The model cannot start up at any corner, because it infers the null from a rule of its own.
+     - critical
+     - The model takes each ratio's null from the restart measured at the corner.
+     - Not built yet: ``relock``, ``ratio_change``, ``ratio_change_pulse``
+   * - T7
+     - The converter's decision depends on its drivers, and the row's bench does not drive it as the IP does.
+     - critical
+     - Identical input buffers inside p2d, and both benches drive it through the IP's own cells.
+     - Not built yet
+   * - T8
+     - The jitter estimate gives the tail chain's in-band noise almost no weight and leaves the skip pattern out.
+     - major
+     - Signed effective ISF summed coherently, skip pattern from the transistor run's edges.
+     - Not built yet: ``jitter``
+   * - T9
+     - model_agreement checks the injection table alone.
+     - major
+     - The loop bench runs the model bench's characterisation and compares the model on those parameters.
+     - Not built yet
+   * - T10
+     - The injection that meets the spur stops the logic's start-up.
+     - critical
+     - DAC-mirrored injection with the gate on stage 3, logic gains that assume no k.
+     - Not built yet: ``reference_spur`` at ss (``injection_kick``)
+   * - T11
+     - The gate bench opens the gate during the ring's start-up, and the replica has not settled when the ring is released.
+     - major
+     - Gate opened four reference cycles after a release, ring held until the replica has settled.
+     - Not installed: ``aside/gate_hold_and_standby.patch`` (20 ns of hold needed at tt and ss); ``gate_min_pulse`` stays at 7.26% at ss on the installed bench
+   * - T12
+     - Acquisition cannot read the drift that the plan allows, because the magnitude saturates at 18 ps.
+     - critical
+     - Six coarse Vernier stages behind the six fine ones, mag[11:0].
+     - Not installed: ``aside/converter_reach.patch`` (reach 72 to 127 ps, ``converter_reach``)
+   * - T13
+     - With k of 0.3 to 0.7 the tail chain's noise breaks the jitter row.
+     - critical
+     - An rppd and MIM filter below 100 kHz between the band DAC's diode and the fine legs' gate line.
+     - Not built yet: ``jitter`` at the installed k
+   * - T14
+     - With the temperature slope removed, the band DAC no longer spans both range ends.
+     - major
+     - Band DAC of 5.85 to 1, loads 18% wider, ring HBTs with three emitters.
+     - Not installed: ``aside/ring_range_and_slope.patch`` (ss top 4.88 GHz against the plan's 4.6 GHz, ``top_band_margin``)
+   * - T15
+     - A reset in lock still cuts an output pulse, because en reaches hold at once.
+     - critical
+     - en passes the same wait as arm, and tail_en falls only with hold.
+     - ``release`` bench: en to hold 3.47, 4.52 and 2.66 ns at tt, ss and ff; the block is not in the top cell yet (``restart_retime``)

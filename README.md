@@ -21,7 +21,7 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, with the r
 
 ## Results
 
-No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. Unless a note says otherwise, each figure was printed in the CI run of commit 0c23755 (`signoff run` whole, on eight cores), which ended SIGNOFF OPEN and is the run that the CPU table below comes from. At ss the loop bench's settling run stopped on a vanishing time step in its first form, and its Gear form ran through. Rows of the specification that are not met or not built yet stand in `signoff/pending`.
+No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. Unless a note says otherwise, each figure was printed in the CI run of commit 0c23755 (`signoff run` whole, on eight cores), which ended SIGNOFF OPEN and is the run that the CPU table below comes from. At ss the loop bench's settling run stopped on a vanishing time step in its first form, and its Gear form ran through. Rows of the specification that are not met or not built yet stand in `signoff/pending`. The divider row comes from one-bench runs of the ring-clocked divider bench, and the release block's figures (a block of its own, not yet in the top cell) from its own bench, `benches/release.sp`, at tt, ss and ff.
 
 | Row of the specification | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -32,7 +32,7 @@ No block is drawn yet, so every figure below comes from the schematics, with jun
 | Decision offset in 12 mismatch samples at tt (decision_offset_mismatch) | at most 3 ps | 2.65 ps, worst of 12 | | | p2d, schematic |
 | Magnitude codes at +5 and -5 ps, in 12 samples (magnitude_symmetry, own row) | at most 1 stage apart | 3 stages, worst of 12 (samples 4 and 8); 0 at the corners; three sizing attempts (design notes) gave 3, 3 and 4 at worst | | | p2d, schematic |
 | Thermometer bubbles, in 12 samples (magnitude_bubbles, own row) | none | 7 in sample 8, 1 in samples 9 and 10; none at the corners; three sizing attempts (design notes) left bubbles in 2, 3 and 8 samples | | | p2d, schematic |
-| TSPC counter, highest input frequency for 5 to 8 (counter_800mhz) | at least 800 MHz | 1750 MHz | 1500 MHz | 3250 MHz | divider (stand-in clock), schematic |
+| TSPC counter, highest input frequency for 5 to 8 (counter_800mhz) | at least 800 MHz | 2224 MHz (1465 on the ring) | 1495 MHz (1066 on the ring) | 3280 MHz (2059 on the ring) | divider, schematic: the whole chain clocked by the ring at band 63, and the counter alone on a stand-in clock above the ring's top; one-bench runs of ca1f444, not the CI run |
 | Narrowest output pulse across a ratio change (gate_min_pulse) | at least 45% | 45.52% | 7.26% | 47.26% | gate (ring-clocked), schematic |
 | Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 1: both runs locked, the settling run from cycle 8 | 1: both runs locked, the settling run (its Gear form) from cycle 9 | 1: both runs locked, the settling run from cycle 15 | loop, schematic (settling run with phase models of the oscillator and dividers) |
 | Largest injection correction after settling (edge_error) | at most 5 ps | 0.80 ps (transistor run 0.61, settling run 0.80) | 3.25 ps (transistor run 0.85, settling run 3.25) | 2.92 ps (transistor run 2.92, settling run 1.82) | loop, schematic |
@@ -118,7 +118,7 @@ make loop     # the loop bench at typical, printing its figures
 make test     # the project's own tests, then signoff run on every configuration (what CI runs)
 ```
 
-`make bench-NAME` runs one bench (ring, divider, p2d, align, gate, bias, pulse, loop, model, logic, injection, restart) at the typical corner. `make loop-half-step` repeats the loop with half the time step and `make restart` runs the restart bench through the release block at tt, ss and ff. These two are not part of CI. The plot scripts run with a Python that has matplotlib.
+`make bench-NAME` runs one bench (ring, divider, p2d, align, gate, bias, pulse, release, loop, model, logic, injection) at the typical corner. `make loop-half-step` repeats the loop with half the time step. These are not part of CI. `make restart` still wires the release block with its former ports and does not run on this tree (`restart_bench` in `signoff/pending`). The plot scripts run with a Python that has matplotlib.
 
 ## Layout of the repository
 
@@ -131,5 +131,6 @@ make test     # the project's own tests, then signoff run on every configuration
 | `models/` | behavioural oscillator and divider of the settling run |
 | `pemtick/` | the model, the cocotb harness, and the measurements shared by the scripts |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `aside/` | patches against commit e8feccd of work built and run one bench at a time but not installed, described in `doc/design_notes.rst` (Work kept aside) |
 | `tests/` | unit tests, the RTL testbenches, test inputs (`tests/cases/`) and the planted fault |
 | `doc/` | ports, logic, design review, design notes and plots |
