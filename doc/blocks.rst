@@ -24,7 +24,7 @@ Port table
      - Behaviour at the ports
    * - bias
      - ``vswing iref_dac iref_rep iref_inj iref_pg iref_div1 iref_div2 iref_c2c iref_gate iref_buf en vcc vdd vss``
-     - ``vswing`` is the ring's low level, ``vcc`` less 350 mV. Each ``iref_*`` sources 50 uA. Stays on in standby.
+     - ``vswing`` is the ring's low level, ``vcc`` less 350 mV. Each ``iref_*`` sources 50 uA. Goes off with ``en``, so it is off in standby.
    * - replica
      - ``vload itail_copy vswing iref en vcc vdd vss``
      - Drives the gate of the ring's PMOS loads so that a half-stage replica, carrying ``itail_copy``, has its low level at ``vswing``.

@@ -42,7 +42,7 @@ No block is drawn yet, so every figure below comes from the schematics, with jun
 | Integrated jitter, 100 kHz to 50 MHz at 3.2 GHz (jitter) | at most 5 ps, tt | 1.66 ps (1.65 random, 0.19 deterministic) | | | model bench, an estimate from device noise and simulated sensitivities |
 | Relock from standby (relock) | at most 16 cycles | not measured | not measured | not measured | model bench: start-up on the RTL never opened the gate, see `doc/open_rows.rst` |
 | Ratio change settled (ratio_change) | at most 32 cycles | not measured | not measured | not measured | model bench, as relock |
-| Narrowest pulse in a ratio change (ratio_change_pulse) | at least 45% | not measured | not measured | not measured | model bench, as relock |
+| Narrowest pulse in a ratio change (ratio_change_pulse) | at least 45% | not measured | not measured | missed in lock at ff on transistors, because the injection's kick shortens an output half-pulse below 45% of the period (`injection_kick`) | model bench, as relock; at ff the loop bench's transistor run (16.2 ps of output TIE against a 156 ps half-period) |
 | Standby current, stretch (standby_current) | at most 100 uA | 839 uA | not measured: the model bench stopped at its wake-up run, whose tails had not settled well before the run's end | 1199 uA | model bench, averaged 200 to 300 ns after en falls; the logic's 19.6 uA (tt) is an estimate from Yosys and Liberty |
 | Failed cases of the logic bench (logic_failures) | 0 | 5 of 21 | | | logic bench, RTL with the model |
 | Cases of the logic bench (logic_cases) | at least 8 | 21 | | | logic bench |
