@@ -96,8 +96,8 @@ XW11 coarse_c_b vss cparasitic c=14.65f
 * RESTORE
 XNB edge ramp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; small load on ramp
 XPB edge ramp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1 ; pulls up on the timed edge
-XNE edge_n edge vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1 ; fanout of about two
-XPE edge_n edge vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1 ; fanout of about two
-XND refd edge_n vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u m=1 ; edge under 50 ps into the converter
-XPD refd edge_n vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u m=1 ; edge under 50 ps into the converter
+XNE edge_n edge vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1 ; fanout of about two
+XPE edge_n edge vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1 ; fanout of about two
+XND refd edge_n vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u m=1 ; fast edge, because the converter's random offset grows with its edge time
+XPD refd edge_n vdd vdd sg13_lv_pmos w=6.6u l=0.13u ng=1 ad=2.244p as=2.244p pd=13.88u ps=13.88u m=1 ; fast edge, because the converter's random offset grows with its edge time
 .ends align_delay

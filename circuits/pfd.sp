@@ -6,30 +6,30 @@ XMN2 ref_delay2 ref_delay1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 
 XMP2 ref_delay2 ref_delay1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58u ps=1.58u m=1 $ small, sets only the pulse width
 XMN3 ref_delay3 ref_delay2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u m=1 $ drives the twelve units of the pulse gate
 XMP3 ref_delay3 ref_delay2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u m=1 $ drives the twelve units of the pulse gate
-XMN4 ref_set_b refd ref_set_m vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ edge path, split in units for matching
-XMN5 ref_set_b refd ref_set_m vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN6 ref_set_b refd ref_set_m vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN7 ref_set_b refd ref_set_m vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN8 ref_set_b refd ref_set_m vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN9 ref_set_b refd ref_set_m vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN10 ref_set_m ref_delay3 vss vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ edge path, split in units for matching
-XMN11 ref_set_m ref_delay3 vss vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN12 ref_set_m ref_delay3 vss vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN13 ref_set_m ref_delay3 vss vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN14 ref_set_m ref_delay3 vss vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN15 ref_set_m ref_delay3 vss vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMP4 ref_set_b refd vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ edge path, split in units for matching
-XMP5 ref_set_b refd vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP6 ref_set_b refd vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP7 ref_set_b refd vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP8 ref_set_b refd vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP9 ref_set_b refd vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP10 ref_set_b ref_delay3 vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ edge path, split in units for matching
-XMP11 ref_set_b ref_delay3 vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP12 ref_set_b ref_delay3 vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP13 ref_set_b ref_delay3 vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP14 ref_set_b ref_delay3 vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP15 ref_set_b ref_delay3 vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
+XMN4 ref_set_b refd ref_set_m vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ edge path, split in units for matching
+XMN5 ref_set_b refd ref_set_m vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN6 ref_set_b refd ref_set_m vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN7 ref_set_b refd ref_set_m vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN8 ref_set_b refd ref_set_m vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN9 ref_set_b refd ref_set_m vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN10 ref_set_m ref_delay3 vss vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ edge path, split in units for matching
+XMN11 ref_set_m ref_delay3 vss vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN12 ref_set_m ref_delay3 vss vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN13 ref_set_m ref_delay3 vss vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN14 ref_set_m ref_delay3 vss vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN15 ref_set_m ref_delay3 vss vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMP4 ref_set_b refd vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ edge path, split in units for matching
+XMP5 ref_set_b refd vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP6 ref_set_b refd vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP7 ref_set_b refd vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP8 ref_set_b refd vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP9 ref_set_b refd vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP10 ref_set_b ref_delay3 vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ edge path, split in units for matching
+XMP11 ref_set_b ref_delay3 vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP12 ref_set_b ref_delay3 vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP13 ref_set_b ref_delay3 vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP14 ref_set_b ref_delay3 vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP15 ref_set_b ref_delay3 vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
 
 * REFERENCE LATCH
 XMN16 up ref_set_b ref_out_m vss sg13_lv_nmos w=0.2467u l=0.13u ng=1 ad=8.388e-14 as=8.388e-14 pd=1.173u ps=1.173u m=1 $ drives the converter inputs, pull-up split in units for matching
@@ -74,30 +74,30 @@ XMN37 div_delay2 div_delay1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13
 XMP31 div_delay2 div_delay1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58u ps=1.58u m=1 $ small, sets only the pulse width
 XMN38 div_delay3 div_delay2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u m=1 $ drives the twelve units of the pulse gate
 XMP32 div_delay3 div_delay2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u m=1 $ drives the twelve units of the pulse gate
-XMN39 div_set_b div div_set_m vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ edge path, split in units for matching
-XMN40 div_set_b div div_set_m vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN41 div_set_b div div_set_m vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN42 div_set_b div div_set_m vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN43 div_set_b div div_set_m vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN44 div_set_b div div_set_m vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN45 div_set_m div_delay3 vss vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ edge path, split in units for matching
-XMN46 div_set_m div_delay3 vss vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN47 div_set_m div_delay3 vss vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN48 div_set_m div_delay3 vss vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN49 div_set_m div_delay3 vss vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMN50 div_set_m div_delay3 vss vss sg13_lv_nmos w=0.6667u l=0.13u ng=1 ad=2.267e-13 as=2.267e-13 pd=2.013u ps=2.013u m=1 $ unit of the device above
-XMP33 div_set_b div vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ edge path, split in units for matching
-XMP34 div_set_b div vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP35 div_set_b div vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP36 div_set_b div vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP37 div_set_b div vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP38 div_set_b div vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP39 div_set_b div_delay3 vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ edge path, split in units for matching
-XMP40 div_set_b div_delay3 vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP41 div_set_b div_delay3 vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP42 div_set_b div_delay3 vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP43 div_set_b div_delay3 vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
-XMP44 div_set_b div_delay3 vdd vdd sg13_lv_pmos w=0.1867u l=0.13u ng=1 ad=6.348e-14 as=6.348e-14 pd=1.053u ps=1.053u m=1 $ unit of the device above
+XMN39 div_set_b div div_set_m vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ edge path, split in units for matching
+XMN40 div_set_b div div_set_m vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN41 div_set_b div div_set_m vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN42 div_set_b div div_set_m vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN43 div_set_b div div_set_m vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN44 div_set_b div div_set_m vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN45 div_set_m div_delay3 vss vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ edge path, split in units for matching
+XMN46 div_set_m div_delay3 vss vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN47 div_set_m div_delay3 vss vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN48 div_set_m div_delay3 vss vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN49 div_set_m div_delay3 vss vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMN50 div_set_m div_delay3 vss vss sg13_lv_nmos w=1.333u l=0.13u ng=1 ad=4.533e-13 as=4.533e-13 pd=3.347u ps=3.347u m=1 $ unit of the device above
+XMP33 div_set_b div vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ edge path, split in units for matching
+XMP34 div_set_b div vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP35 div_set_b div vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP36 div_set_b div vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP37 div_set_b div vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP38 div_set_b div vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP39 div_set_b div_delay3 vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ edge path, split in units for matching
+XMP40 div_set_b div_delay3 vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP41 div_set_b div_delay3 vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP42 div_set_b div_delay3 vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP43 div_set_b div_delay3 vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
+XMP44 div_set_b div_delay3 vdd vdd sg13_lv_pmos w=0.3733u l=0.13u ng=1 ad=1.269e-13 as=1.269e-13 pd=1.427u ps=1.427u m=1 $ unit of the device above
 
 * DIVIDED LATCH
 XMN51 dn div_set_b div_out_m vss sg13_lv_nmos w=0.2467u l=0.13u ng=1 ad=8.388e-14 as=8.388e-14 pd=1.173u ps=1.173u m=1 $ drives the converter inputs, pull-up split in units for matching

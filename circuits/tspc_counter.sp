@@ -198,14 +198,15 @@ XNK2 k2 k2n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.
 XPK2 k2 k2n vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=2.55e-13 as=2.55e-13 pd=2.18e-06 ps=2.18e-06 m=1 ; static inverter
 
 * OUTPUTS
-* Two minimum inverters delay div, so that the restart's null at N = 32 lies inside the align line at
-* ff too, where it fell 13 ps below the line's end (align codes 266, 318 and 119 of 511 at tt, ss, ff).
+* Two inverters delay div, so that the restart's null at N = 32 lies inside the align line at ff too,
+* where it fell 13 ps below the line's end. The second is sized as align_delay's stage ahead of its
+* refd inverter, so div and refd reach the converter with the same edge at every corner.
 XNDL1 v_d1 v_qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 m=1 ; minimum, for delay
 XPDL1 v_d1 v_qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 m=1 ; minimum, for delay
-XNDL2 v_d2 v_d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06 m=1 ; minimum, into the output stage's gates
-XPDL2 v_d2 v_d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06 m=1 ; minimum, into the output stage's gates
-XNDIV div v_d2 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68e-06 ps=3.68e-06 m=1 ; drives the converter input
-XPDIV div v_d2 vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06 m=1 ; drives the converter input
+XNDL2 v_d2 v_d1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06 m=1 ; as align_delay's XNE, sets div's edge
+XPDL2 v_d2 v_d1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06 m=1 ; as align_delay's XPE, sets div's edge
+XNDIV div v_d2 vss vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53e-12 as=1.53e-12 pd=9.68e-06 ps=9.68e-06 m=1 ; as align_delay's refd inverter
+XPDIV div v_d2 vdd vdd sg13_lv_pmos w=6.6u l=0.13u ng=1 ad=2.244e-12 as=2.244e-12 pd=13.88e-06 ps=13.88e-06 m=1 ; as align_delay's refd inverter
 XNTC tc tn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 m=1 ; static inverter
 XPTC tc tn vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=2.55e-13 as=2.55e-13 pd=2.18e-06 ps=2.18e-06 m=1 ; static inverter
 XCDIV div vss cparasitic c=10f

@@ -174,6 +174,17 @@ Converter repairs
 - The third attempt split only the select path in four units, with the sign-gated units at the old total width, and cost 1.4 CPU minutes at tt. The first short run of sample 2 stopped at 4 ns on a vanishing time step at div_in, which voided that sample. The codes differed by 2 to 4 stages in samples 6, 9, 11 and 12, and 8 of the 11 valid samples showed bubbles (13 in sample 9), although the Vernier itself was unchanged, so the result moves with the draws as much as with the sizes. None of the three attempts is kept.
 - The asymmetry is set by the skew of two separate 700 ps chains that the select swaps between the signs. Selecting the first and the second edge (OR and AND of up and dn) ahead of the chains sends both signs through the same chains, and in the 24-copy deck the difference between the signs fell from 7.1 to 0.27 ps. The chain skew then shifts both magnitudes alike (4.6 ps spread in that deck), and that structure has no up_late or dn_late for the bench's select margin, so it needs a new form of that measure before it can be built. The bubbles need the spread of neighbouring thresholds brought from 4.2 to about 1.2 ps, which sizing alone cannot do within the bench's CPU time.
 
+Converter drive
+---------------
+
+- The p2d bench drove div through a copy of the counter's former output stage, the flop stage straight into the output inverter, so it missed the two minimum inverters that were later put ahead of that inverter for the N = 32 null. Those inverters drove the output inverter's gates slowly, and div reached the converter with a slower edge than refd (10-90% rise 175.9 against 159.4 ps at ss and -40 C, 135.6 against 123.3 ps at tt, at the pins). The PFD's input stacks switch well below vdd/2, so the slower edge reads as an offset.
+- The bench now drives refd from align_delay (align 256, mod 3) and div from tspc_counter, clocked at 800 MHz through 300 Ohm and counting by 8 as at N = 32, with the top cell's 10 fF wires. On the former counter it gave offsets of 1.15, 1.9 and 1.85 ps at tt, ss and ff and 2.9 ps at ss and -40 C (mean of the two flips, one-bench runs). The same ss and -40 C deck with a 2 ps step limit put the flips at -3.6 and -2.6 ps, so the offset is now taken as the flip further from zero, and that case reads 3.35 ps on the bench's own step control. Each flip is read after a decision of the other sign.
+- The bench's step control (trtol of 1, no step limit) leaves about 0.5 ps of noise on the measured pin delays, against 0.05 ps with a 2 ps limit, and it moved that case's flips by 0.25 and 0.15 ps. A 10 ps step limit gave 3.0 ps for the mean at 9.8 CPU minutes against 7.1, so the bench keeps its step control. The running counter sets most of the time points, and a run costs 6.5 to 7.1 CPU minutes against 1.4 with the copied stages.
+- First attempt: the second delay inverter sized as align_delay's stage ahead of refd (1/1.5 um). The pin rise times then agreed within 0.2 to 1.7 ps at tt, ss and ff at 27 C and at both ends of the temperature range, and the offset stayed within 0.45 ps at all nine. In the 12 mismatch samples it reached 4.51 and 3.9 ps (samples 9 and 4), with a spread of about 1.7 ps (one sigma). The drive cells now carry mismatch ahead of the converter, so every sample draws other values for the converter's devices, and the former 2.65 ps worst came from other draws. At ss and -40 C the select margin was -10.5 ps.
+- With mismatch switched off block by block in sample 9 (kit parameter mm_ok, drive cells first in the netlist so the other draws are kept), the drive cells gave 0.7 ps, the PFD 1.2 ps and the PDC 1.1 ps of its 3.03 ps at the second attempt's sizes. The PFD's part follows the input edge time, because its edge-path threshold mismatch is read on the ramp of refd and div.
+- Second attempt: the refd and div inverters and the stages ahead of them twice as wide (3/4.4 and 2/3 um), which brought the pin edges to 71 ps at tt and the worst sample to 3.03 ps.
+- Third attempt, installed: refd and div inverters of 4.5/6.6 um behind the 2/3 um stages, and the PFD's edge-path units and the PDC's deciding pair twice as wide. The pin edges are 72 to 75 ps at tt, the worst of the 12 samples is 2.49 ps (sample 9) and the corners and crossings stay within 0.6 ps, with the select margin at ss and -40 C back to +9.5 ps. The wider PFD inputs take back most of the faster drivers' edge, so the converter's own spread is still about 1.2 ps.
+
 Output gate on the ring
 -----------------------
 
@@ -233,7 +244,7 @@ Two-run loop bench
 - In its first run at tt (``build/loop/tt-3``, tracking logic ``pemtick_track``) the restart read -533 ps at mid align code, so the null lay outside the line and both runs were started at its end. The restart ran at the tuning deck's fine code (1144) while the section's own trim was 982, so it ran about 1% fast and settled one ring period off, and the first draft of the coarse offset added 212 ps at N = 32. The run was stopped before its figures, because under a load of about 11 on 8 cores it would not have finished in time.
 - A 3-cycle smoke run with the reading forced to zero made 32 ring edges in every cycle, but corrected -47.8, -24.4 and -18.3 ps as the fast restart decayed, so the 10 ps step read as the wrong share (-0.61) and the step needs to come later. The withdrawn claim that the stepped edge overcorrects by half came from the same start-up transient: the fitted k is 0.98 to 1.04 at tt.
 - The tuning deck's fine code ran the section about 1% fast (310.1 ps at fine 1144, tt), which the injection cannot hold, so the restart slipped a ring period and read -533 ps. The bench now trims fine from a free-running run of the section released at one reference edge (period taken 2 to 7 ns after release), and restarts there. At tt the restart then read -52.6 ps at mid align code (code 148), at ss -73.6 ps (147) and at ff -107.8 ps, 13 ps below the line's end (one-bench runs, schematic).
-- Two minimum inverters ahead of the counter's output stage now delay div. The restart then reads +4.9, +41.6 and -50.5 ps at mid code, so align sits at 266, 318 and 119 of 511 at tt, ss and ff, at least 44 ps inside both ends (restart runs of the loop bench's decks on the changed counter). The output stage and its loads are unchanged, so the converter bench's drivers still match.
+- Two minimum inverters ahead of the counter's output stage now delay div. The restart then reads +4.9, +41.6 and -50.5 ps at mid code, so align sits at 266, 318 and 119 of 511 at tt, ss and ff, at least 44 ps inside both ends (restart runs of the loop bench's decks on the changed counter). The converter bench still drove div through a copy of the former stage, which hid the slower edge that the new inverters gave (Converter drive).
 - In the CI run of d0a4575 the ss code search stopped at band 16 with "ring did not oscillate". The ring was running, but at ss that band makes only four or five edges in the 2.5 ns after the release transient, and the deck asked for six. It now takes four.
 - With the trimmed restart the tt run stopped after its injection run, because the check on the divider's causal ring crossing multiplied a distance by the free-running frequency, and the injected ring's periods differ from it over 20 or more periods. The crossing is now counted in ring crossings (``half_periods_between``). The failure also killed the transistor run, so power went unmeasured. A failure of the injection fit or the settling run now leaves the transistor run going, and only the figures that need both runs are left out.
 - At ff the injection fit of the trimmed restart found no stable null (the corrections grow the errors), so ff gives no locked, edge error or spur figure yet. Its injection run shows why: the three pulses met the ring 154, 111 and 81 ps from their centres, so three injected cycles of restart had left the ring about half a period from the null, where a pulse corrects little (3.9 ps at the first). The CI run of d0a4575, with five injected cycles, fitted at ff. Before the first pulse the ring ran at 318.6 ps, 2% slow, because the injection run starts at the restart's own trim (1021) and not at the restart's code (1068), and the tail DAC and replica settle after that step for several nanoseconds. The trim taken 2 to 7 ns after release is itself biased by the slow periods that follow the release: at the trimmed code the restart's last pulses still corrected -41, -61 and -36 ps a cycle at tt, ss and ff, so the ring ran 0.4 to 0.6% fast, and its second trim moved fine by 69, 106 and 47 codes. The trim must be taken later or repeated, so that the restart, the injection run and the transistor run share one code. Five injected cycles, as in the CI run of d0a4575 where ff fitted, may also be needed.
@@ -250,7 +261,7 @@ Two-run loop bench
 - The model's answer to the transistor run's step differed by 19.4, 8.8 and 34.6% at tt, ss and ff. The model took its tuning from the tuning decks, about 1% slow of the section, and started at its own best code plus one, while the transistor run started one code above the section's trim. The bench now scales the tuning decks' band frequencies to the section's frequency in the injection run and runs the model at the transistor run's code. Recomputed from the same runs, this gives 9.2, 16.9 and 21.6%, and the CI run of 8ca2d3e, with the start-up mended, printed 9.20, 16.79 and 18.74%.
 - On this tree, with align_delay's three groups, the ss settling run stopped at 537 ns of 647 on a vanishing time step in the oscillator model's input HBT, which forty and a hundred Newton iterations a point did not cure (the deck alone). With Gear integration it ran through and the logic locked from cycle 11. The bench now reruns the settling run with Gear when its first form stops so. The tt and ff runs keep the trapezoidal first form, which ran through there.
 - ``.options klu`` was tried again on every loop-bench deck at ff and stopped the first ring run as singular, so it stays unused.
-
+- With the wider PFD edge path the settling run's operating-point deck found no point at tt (gmin and source stepping failed, and ngspice named xbias.xq1), while ss converged. The PFD's two latches sat balanced there, as in the p2d bench's mismatch samples, so the deck now starts the PFD from its reset state with up and dn low, and the same deck then converges at once with dynamic gmin stepping.
 
 Divider bench on the ring
 -------------------------

@@ -141,7 +141,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
      - The 0 ps offset was a tie on a 0.25 ps grid with ideal drivers, and the PFD outputs fell 28 ps apart.
      - major
      - Drive refd and div through the IP's own drivers and loads, print resolution and hysteresis, clear the PFD outputs together.
-     - ``p2d`` bench: offset 0.22, 0.19 and 0.12 ps at tt, ss and ff with resolution and hysteresis printed, 2.65 ps worst in 12 samples, PFD clear skew 0.94 to 1.3 ps
+     - ``p2d`` bench: offset 0.15, 0 and 0.6 ps at tt, ss and ff with resolution and hysteresis printed, 2.5 ps worst in 12 samples, PFD clear skew 1.5 to 2.3 ps
    * - L11
      - CI could not hold the rest of the specification in its time.
      - major
@@ -220,8 +220,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - T7
      - The converter's decision depends on its drivers, and the row's bench does not drive it as the IP does.
      - critical
-     - Identical input buffers inside p2d, and both benches drive it through the IP's own cells.
-     - Not built yet
+     - Matched refd and div drivers (the counter's stages sized as align_delay's), wider PFD and PDC units, and the p2d bench driven through align_delay and tspc_counter.
+     - ``decision_offset``, ``decision_offset_mismatch`` and ``decision_offset_crossings`` (p2d bench); the model bench's own run still drives it otherwise
    * - T8
      - The jitter estimate gives the tail chain's in-band noise almost no weight and leaves the skip pattern out.
      - major

@@ -424,6 +424,9 @@ def operating_point_deck(deck, fine, align):
     return "\n".join([
         *kept,
         *[f"v{net}_reset {net}_l 0 {{vdd*{level}}}" for net, level in levels.items()],
+        # The PFD starts from its reset state. Its two latches otherwise sit balanced, and with the wider edge
+        # path Newton lost the whole point at tt.
+        ".ic v(xp2d.up)=0 v(xp2d.dn)=0",
         # the first point of a transient, because only a transient's operating point honours .ic
         f".tran {MAX_STEP:.4e} {MAX_STEP:.4e} 0 {MAX_STEP:.4e}",
         ".control",

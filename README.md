@@ -21,24 +21,25 @@ Every analog block is a hand-written SPICE subcircuit in `circuits/`, with the r
 
 ## Results
 
-No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. Unless a note says otherwise, each figure was printed in the CI run of commit 0c23755 (`signoff run` whole, on eight cores), which ended SIGNOFF OPEN and is the run that the CPU table below comes from. At ss the loop bench's settling run stopped on a vanishing time step in its first form, and its Gear form ran through. Rows of the specification that are not met or not built yet stand in `signoff/pending`. The divider row comes from one-bench runs of the ring-clocked divider bench, and the release block's figures (a block of its own, not yet in the top cell) from its own bench, `benches/release.sp`, at tt, ss and ff.
+No block is drawn yet, so every figure below comes from the schematics, with junction areas and estimated wire loads, or from the edge-by-edge model fed by schematic runs. Unless a note says otherwise, each figure was printed in the CI run of commit 0c23755 (`signoff run` whole, on eight cores), which ended SIGNOFF OPEN and is the run that the CPU table below comes from. The converter, the counter's output stages and align_delay's output stages changed after that run, so the converter, loop, model and divider rows and the figures beside them come from one-bench runs (`signoff sim`, one bench at one corner) of this tree, in folders build/v-p2d-tt, build/v-loop-tt, build/v-model-tt, build/v-div-tt and their ss and ff twins. Rows of the specification that are not met or not built yet stand in `signoff/pending`. The divider row comes from one-bench runs of the ring-clocked divider bench, and the release block's figures (a block of its own, not yet in the top cell) from its own bench, `benches/release.sp`, at tt, ss and ff.
 
 | Row of the specification | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | Lowest frequency, band 0 and fine 0 (range_low) | at most 2.0 GHz | 1.266 GHz | 0.931 GHz | 1.791 GHz | ring, schematic |
 | Highest frequency, band 63 and fine 2047 (range_high) | at least 3.2 GHz | 5.872 GHz | 4.241 GHz | 8.271 GHz | ring, schematic |
 | Least overlap of adjacent bands (band_overlap) | at least 20% | 71.5% | 79.6% | 65.6% | ring, schematic |
-| Decision offset, untrimmed (decision_offset) | at most 3 ps | 0.22 ps | 0.19 ps | 0.12 ps | p2d, schematic |
-| Decision offset in 12 mismatch samples at tt (decision_offset_mismatch) | at most 3 ps | 2.65 ps, worst of 12 | | | p2d, schematic |
-| Magnitude codes at +5 and -5 ps, in 12 samples (magnitude_symmetry, own row) | at most 1 stage apart | 3 stages, worst of 12 (samples 4 and 8); 0 at the corners; three sizing attempts (design notes) gave 3, 3 and 4 at worst | | | p2d, schematic |
-| Thermometer bubbles, in 12 samples (magnitude_bubbles, own row) | none | 7 in sample 8, 1 in samples 9 and 10; none at the corners; three sizing attempts (design notes) left bubbles in 2, 3 and 8 samples | | | p2d, schematic |
+| Decision offset, untrimmed (decision_offset) | at most 3 ps | 0.15 ps | 0 ps | 0.6 ps | p2d, schematic, driven through align_delay and tspc_counter |
+| Decision offset in 12 mismatch samples at tt (decision_offset_mismatch) | at most 3 ps | 2.5 ps, worst of 12 (sample 9) | | | p2d, schematic |
+| Decision offset at -40 and 125 C with each corner's devices and supplies (decision_offset_crossings) | at most 3 ps | 0.1 and 0 ps | 0.4 and 0 ps | 0.6 and 0.5 ps | p2d, schematic |
+| Magnitude codes at +5 and -5 ps, in 12 samples (magnitude_symmetry, own row) | at most 1 stage apart | 3 stages, worst of 12 (sample 1), 7 samples past one stage; 0, 0 and 1 at tt, ss and ff; three sizing attempts (design notes) gave 3, 3 and 4 at worst | | | p2d, schematic |
+| Thermometer bubbles, in 12 samples (magnitude_bubbles, own row) | none | bubbles in 8 of 12 samples, 9 in sample 3; none at the corners; three sizing attempts (design notes) left bubbles in 2, 3 and 8 samples | | | p2d, schematic |
 | TSPC counter, highest input frequency for 5 to 8 (counter_800mhz) | at least 800 MHz | 2224 MHz (1465 on the ring) | 1495 MHz (1066 on the ring) | 3280 MHz (2059 on the ring) | divider, schematic: the whole chain clocked by the ring at band 63, and the counter alone on a stand-in clock above the ring's top; one-bench runs of ca1f444, not the CI run |
 | Narrowest output pulse across a ratio change (gate_min_pulse) | at least 45% | 45.52% | 7.26% | 47.26% | gate (ring-clocked), schematic |
-| Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 1: both runs locked, the settling run from cycle 8 | 1: both runs locked, the settling run (its Gear form) from cycle 9 | 1: both runs locked, the settling run from cycle 15 | loop, schematic (settling run with phase models of the oscillator and dividers) |
-| Largest injection correction after settling (edge_error) | at most 5 ps | 0.80 ps (transistor run 0.61, settling run 0.80) | 3.25 ps (transistor run 0.85, settling run 3.25) | 2.92 ps (transistor run 2.92, settling run 1.82) | loop, schematic |
-| Largest reference spur at the output (reference_spur) | at most -35 dBc | -38.44 dBc (transistor run, 14.8 ps of TIE; settling run -51.7) | -33.92 dBc (transistor run, 19.3 ps of TIE; settling run -44.0) | -39.69 dBc (transistor run, 16.2 ps of TIE; settling run -49.3) | loop, schematic |
-| Power from both supplies at 3.2 GHz (power) | at most 30 mW, tt | 23.41 mW | | | loop, transistor run, schematic |
-| Model against transistors after a phase step (model_agreement) | at most 20% | 9.19% | 16.77% | 18.82% | loop |
+| Whole loop locked at 3.2 GHz (lock_typical, lock_corners) | 1 | 1: both runs locked, the settling run from cycle 9 | 1: both runs locked, the settling run from cycle 7 | 1: both runs locked, the settling run from cycle 17 | loop, schematic (settling run with phase models of the oscillator and dividers) |
+| Largest injection correction after settling (edge_error) | at most 5 ps | 1.51 ps (transistor run 0.61, settling run 1.51) | 2.97 ps (transistor run 0.84, settling run 2.97) | 2.92 ps (transistor run 2.92, settling run 1.06) | loop, schematic |
+| Largest reference spur at the output (reference_spur) | at most -35 dBc | -38.44 dBc (transistor run, 14.8 ps of TIE; settling run -52.2) | -33.92 dBc (transistor run, 19.2 ps of TIE; settling run -43.9) | -39.69 dBc (transistor run, 16.2 ps of TIE; settling run -52.1) | loop, schematic |
+| Power from both supplies at 3.2 GHz (power) | at most 30 mW, tt | 23.42 mW | | | loop, transistor run, schematic |
+| Model against transistors after a phase step (model_agreement) | at most 20% | 9.24% | 16.85% | 18.81% | loop |
 | Integrated jitter, 100 kHz to 50 MHz at 3.2 GHz (jitter) | at most 5 ps, tt | 1.66 ps (1.65 random, 0.19 deterministic) | | | model bench, an estimate from device noise and simulated sensitivities |
 | Relock from standby (relock) | at most 16 cycles | not measured | not measured | not measured | model bench: start-up on the RTL never opened the gate, see `doc/open_rows.rst` |
 | Ratio change settled (ratio_change) | at most 32 cycles | not measured | not measured | not measured | model bench, as relock |
@@ -51,12 +52,13 @@ No block is drawn yet, so every figure below comes from the schematics, with jun
 
 Notes on the runs:
 
-- At ss the model bench's wake-up run stops on a vanishing time step in its first form, and its second form, with Gear integration and a shunt on every node, runs 2 us. In the CI run of 6b82dab the tails there settled 1.25 us after en rises and the bias 0.99 us. In the CI run of 0c23755 the bench stopped there, because the tails had not settled well before the end of the run, so ss gives no standby figure and no jitter figure (jitter is judged at tt alone). The pulse generator's new enable input is the only change in that deck.
+- At ss the model bench's wake-up run stops on a vanishing time step in its first form, and its second form, with Gear integration and a shunt on every node, runs 2 us. In the CI run of 6b82dab the tails there settled 1.25 us after en rises and the bias 0.99 us. In the CI run of 0c23755 and in the one-bench run of this tree the bench stopped there, because the tails had not settled well before the end of the run, so ss gives no standby figure and no jitter figure (jitter is judged at tt alone). The pulse generator's new enable input is the only change in that deck.
 - The standby figure is averaged from 200 to 300 ns after en falls, because the deck now starts awake (the bandgap's off state found no operating point at tt). The output buffer and gate still draw 30 and 7 uA of it at tt while the bias rail rises to vcc.
-- The model bench reads the converter's sign flip at 4.84, 8.05 and 6.20 ps (tt, ss, ff) from its own short transfer-curve run, against 0.22, 0.19 and 0.12 ps on the p2d bench. The two benches drive the converter differently, and the difference is not explained yet.
+- The model bench reads the converter's sign flip at 4.57, 8.30 and 1.57 ps (tt, ss, ff) from its own short transfer-curve run, against 0.15, 0 and 0.6 ps on the p2d bench. The model bench still drives the converter through drivers of its own, not through align_delay and tspc_counter, and the difference is not explained yet.
+- The p2d bench takes the decision offset as the sign flip further from zero of a sweep down and a sweep back up, each flip read after a decision of the other sign, with 1 ps steps within 5 ps of zero. Its step control leaves about 0.5 ps of noise on the measured delays (design notes, Converter drive).
 - The stretch row relock_fast (8 cycles) gates nothing and is not measured either.
 
-Other figures of the same runs: the ring's tap swing at the 3.2 GHz code is 113, 97 and about 122 mV single-ended (ring bench at tt, ss and ff), far under the replica's 350 mV. The converter's Vernier step is 2.8, 4.1 and 2.7 ps (p2d bench), its latency 520, 760 and 366 ps and its energy 2.3, 2.0 and 2.6 pJ a conversion, and the PFD's outputs fall within 0.94 to 1.3 ps of each other. The model bench finds the 3.2 GHz code at band 22, 41 and 9, a fine gain of 65, 58 and 78 ppm a code, k of 1.01, 0.96 and 1.16 at the section's own trim (fine 667, 766 and 1037), a chain latency of 480, 657 and 360 ps, and a ring that speeds up by 1008 ppm/K at tt. These model-bench figures come from the CI run of 6b82dab. In the CI run of 0c23755 the tails woke in 269 and 421 ns at tt and ff, and the ss run stopped before its figure.
+Other figures of the same runs: the ring's tap swing at the 3.2 GHz code is 113, 97 and about 122 mV single-ended (ring bench at tt, ss and ff), far under the replica's 350 mV. The converter's Vernier step is 2.7, 3.6 and 2.8 ps (p2d bench), its latency 490, 709 and 349 ps and its energy 2.4, 2.1 and 2.8 pJ a conversion, and the PFD's outputs fall within 1.5 to 2.3 ps of each other. refd and div rise in 72 and 75 ps, 102 and 106 ps and 51 and 53 ps (10-90% at the converter's pins). The model bench finds the 3.2 GHz code at band 22, 41 and 9, a fine gain of 65, 58 and 78 ppm a code, k of 1.01, 0.96 and 1.16 at the section's own trim (fine 667, 766 and 1037), a chain latency of 480, 657 and 360 ps, and a ring that speeds up by 1008 ppm/K at tt. These model-bench figures come from the CI run of 6b82dab. In the one-bench runs of this tree the chain latency is 485, 654 and 365 ps and the tails woke in 269 ns at tt, and the ss run stopped before its figure.
 
 ## CI time
 
@@ -68,6 +70,8 @@ CI ran on a clean clone of commit 0c23755 on eight cores, with nothing else runn
 | model | 12.4 | 8.5 (stopped at its wake-up run) | 12.6 | |
 | ring | 6.9 | 9.2 | 6.3 | |
 | p2d | 1.4 | 1.4 | 1.5 | 1.4 to 1.5 each, 17.2 in all |
+
+The p2d bench now drives the converter through the running counter, whose 800 MHz clock sets most of the time points, and it runs at both ends of the temperature range at every corner. In the one-bench runs of this tree each of its 21 runs took 6.0 to 6.8 CPU minutes, about 135 in all.
 | divider | 2.6 | 2.6 | 3.0 | |
 | gate | 2.0 | 1.9 | 2.6 | |
 | logic | 1.7 | | | |
@@ -85,7 +89,7 @@ A run of the whole transistor loop at 200 time steps a ring cycle costs about 8 
 
 locked is 1 only when both runs hold lock, the transistor run makes 32 ring edges in every cycle and corrects the step with the right sign, and the restart's null lies inside the align line. Edge error and spur are the worse of the two runs after settling (the transistor run's three cycles after the step, the settling run's last 8), and each run's figures are printed under its own name, beside the output's peak-to-peak time-interval error over a reference cycle (`tie_pp_ps`). If the injection fit or the settling run fails, the transistor run still finishes and prints its own figures, power among them, and the figures that need both runs are not printed. The bench also writes the model's parameters from its own runs and prints the model's answer to the same phase step (`model_error_pct`). The converter's offset and stage thresholds in those parameters are design values (0 ps and 3 ps a stage), not measured, because the loop bench does not sweep the converter, and the file's source line says so. Both runs take `pemtick_ctrl` as a Verilator model in d_cosim, started as a preset start from the straps at the restart's codes (`doc/logic.rst`). The logic frees its reset two falling reference edges after the run starts and raises its lock flag after four zero readings, which a seven-cycle run with its step at cycle 3 cannot show, so the transistor run prints the flag (`transistor_logic_locked`) and its `transistor_locked` takes the count, the held corrections and the step's sign, while the settling run's locked needs the logic's flag.
 
-At the one code the restart sits on the injection's null, and with the three coarse groups of align_delay it reads +57.3, +147.6 and +58.2 ps at mid code, which puts align at 374, 475 and 413 of 511 at tt, ss and ff (CI run of 6b82dab), at least 24 ps inside both ends. The coarse offsets for N = 20 to 28 do not match the release block's restart yet (`align_coarse` in `signoff/pending`). Per-row attempts and best figures of the rows that are still open are kept in `doc/open_rows.rst`.
+At the one code the restart sits on the injection's null, and with the three coarse groups of align_delay it reads +40.3, +115.5 and +45.9 ps at mid code, which puts align at 335, 420 and 374 of 511 at tt, ss and ff (one-bench runs of this tree), at least 53 ps inside both ends. The coarse offsets for N = 20 to 28 do not match the release block's restart yet (`align_coarse` in `signoff/pending`). Per-row attempts and best figures of the rows that are still open are kept in `doc/open_rows.rst`.
 
 The earlier claim that the stepped edge overcorrects by half is withdrawn. The -15 ps at that edge came from the decaying restart transient, and the injection fitted at tt gives k of 0.98 to 1.04.
 
