@@ -12,8 +12,8 @@ vdrive vdd_drive 0 {vdd}
 vlogic vdd_logic 0 {vdd}
 
 * DIVIDED EDGES
-* The counter runs at mod 3 (N = 32) on an 800 MHz clock, as cml2cmos drives it, and div rises every
-* 10 ns from its eighth clock edge after the reset falls. Conversion k uses the div edge near
+* The counter runs at mod 3 (N = 32) on the 800 MHz clock that cml2cmos gives at 3.2 GHz, here a
+* source through 300 Ohm, and div rises every 10 ns from its eighth clock edge after the reset falls. Conversion k uses the div edge near
 * first + k x 10 ns.
 .param first=10.5n
 vck ck_source 0 pulse(0 {vdd} 0.3n 30p 30p 595p 1.25n)
@@ -25,8 +25,8 @@ xw_div div 0 cparasitic c=10f
 
 * REFERENCE EDGES
 * d is the time in ps by which div should follow refd at the converter's pins. ref leads its
-* conversion by d and by align_delay's insertion, and a first short run sets skew so that the
-* insertion and the drivers' own skew cancel.
+* conversion by d and by align_delay's insertion (about 420 ps at tt), and a first short run sets
+* skew so that the insertion's corner spread and the drivers' own skew cancel.
 .param skew=0
 .func edge(k, d) {first + k*10n - d*1p - 420p - skew}
 vref ref_source 0 pwl(

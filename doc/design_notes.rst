@@ -179,11 +179,11 @@ Converter drive
 
 - The p2d bench drove div through a copy of the counter's former output stage, the flop stage straight into the output inverter, so it missed the two minimum inverters that were later put ahead of that inverter for the N = 32 null. Those inverters drove the output inverter's gates slowly, and div reached the converter with a slower edge than refd (10-90% rise 175.9 against 159.4 ps at ss and -40 C, 135.6 against 123.3 ps at tt, at the pins). The PFD's input stacks switch well below vdd/2, so the slower edge reads as an offset.
 - The bench now drives refd from align_delay (align 256, mod 3) and div from tspc_counter, clocked at 800 MHz through 300 Ohm and counting by 8 as at N = 32, with the top cell's 10 fF wires. On the former counter it gave offsets of 1.15, 1.9 and 1.85 ps at tt, ss and ff and 2.9 ps at ss and -40 C (mean of the two flips, one-bench runs). The same ss and -40 C deck with a 2 ps step limit put the flips at -3.6 and -2.6 ps, so the offset is now taken as the flip further from zero, and that case reads 3.35 ps on the bench's own step control. Each flip is read after a decision of the other sign.
-- The bench's step control (trtol of 1, no step limit) leaves about 0.5 ps of noise on the measured pin delays, against 0.05 ps with a 2 ps limit, and it moved that case's flips by 0.25 and 0.15 ps. A 10 ps step limit gave 3.0 ps for the mean at 9.8 CPU minutes against 7.1, so the bench keeps its step control. The running counter sets most of the time points, and a run costs 6.5 to 7.1 CPU minutes against 1.4 with the copied stages.
-- First attempt: the second delay inverter sized as align_delay's stage ahead of refd (1/1.5 um). The pin rise times then agreed within 0.2 to 1.7 ps at tt, ss and ff at 27 C and at both ends of the temperature range, and the offset stayed within 0.45 ps at all nine. In the 12 mismatch samples it reached 4.51 and 3.9 ps (samples 9 and 4), with a spread of about 1.7 ps (one sigma). The drive cells now carry mismatch ahead of the converter, so every sample draws other values for the converter's devices, and the former 2.65 ps worst came from other draws. At ss and -40 C the select margin was -10.5 ps.
-- With mismatch switched off block by block in sample 9 (kit parameter mm_ok, drive cells first in the netlist so the other draws are kept), the drive cells gave 0.7 ps, the PFD 1.2 ps and the PDC 1.1 ps of its 3.03 ps at the second attempt's sizes. The PFD's part follows the input edge time, because its edge-path threshold mismatch is read on the ramp of refd and div.
-- Second attempt: the refd and div inverters and the stages ahead of them twice as wide (3/4.4 and 2/3 um), which brought the pin edges to 71 ps at tt and the worst sample to 3.03 ps.
-- Third attempt, installed: refd and div inverters of 4.5/6.6 um behind the 2/3 um stages, and the PFD's edge-path units and the PDC's deciding pair twice as wide. The pin edges are 72 to 75 ps at tt, the worst of the 12 samples is 2.49 ps (sample 9) and the corners and crossings stay within 0.6 ps, with the select margin at ss and -40 C back to +9.5 ps. The wider PFD inputs take back most of the faster drivers' edge, so the converter's own spread is still about 1.2 ps.
+- The bench's step control (trtol of 1, no step limit) leaves about 0.5 ps of noise on the measured pin delays, against 0.05 ps with a 2 ps limit, and it moved that case's flips by 0.25 and 0.15 ps. A 10 ps step limit gave 3.0 ps for the mean at 9.8 CPU minutes against 7.1, so the bench keeps its step control. The running counter sets most of the time points, and a run costs 5.8 to 7.1 CPU minutes against 1.4 with the copied stages.
+- First attempt: the second delay inverter sized as align_delay's stage ahead of refd (1/1.5 um). The pin rise times then agreed within 0.2 to 1.7 ps at tt, ss and ff at 27 C and at both ends of the temperature range, and the mean of the two flips stayed within 0.45 ps at all nine (at ss and -40 C the flips lay 2.05 ps apart, about 1.1 ps from zero). In the 12 mismatch samples that mean reached 4.51 and 3.9 ps (samples 9 and 4), with the flips within 0.2 ps of each other, with a spread of about 1.7 ps (one sigma). The drive cells now carry mismatch ahead of the converter, so every sample draws other values for the converter's devices, and the former 2.65 ps worst came from other draws. At ss and -40 C the select margin was -10.5 ps.
+- With mismatch switched off block by block in sample 9 (kit parameter mm_ok, drive cells first in the netlist so the other draws are kept), the drive cells gave 0.7 ps, the PFD 1.2 ps and the PDC 1.1 ps of its 3.03 ps at the second attempt's sizes (mean of the flips, each known to about 0.5 ps on the 1 ps grid). The PFD's part follows the input edge time, because its edge-path threshold mismatch is read on the ramp of refd and div.
+- Second attempt: the refd and div inverters and the stages ahead of them twice as wide (3/4.4 and 2/3 um), which brought the pin edges to 71 ps at tt and the worst sample to 3.03 ps (mean of the flips).
+- Third attempt, installed: refd and div inverters of 4.5/6.6 um behind the 2/3 um stages, and the PFD's edge-path units and the PDC's deciding pair twice as wide. The pin edges are 72 to 75 ps at tt, the worst of the 12 samples is 2.5 ps (sample 9, the flip further from zero) and the corners and crossings stay within 0.6 ps, with the select margin at ss and -40 C back to +9.5 ps. The wider PFD inputs take back most of the faster drivers' edge, so the converter's own spread is still about 1.2 ps.
 
 Output gate on the ring
 -----------------------

@@ -344,6 +344,7 @@ def test_operating_point_deck_drops_the_logic_and_holds_the_codes():
     assert "vfine2_reset fine2_l 0 {vdd*1}" in op and "valign1_reset align1_l 0 {vdd*1}" in op
     assert "vskip_logic_reset skip_logic_l 0 {vdd*0}" in op and "vinj_en_reset inj_en_l 0 {vdd*1}" in op
     assert "write settling_op.raw all" in op
+    assert ".ic v(xp2d.up)=0 v(xp2d.dn)=0" in op
     with pytest.raises(settling.SettlingError):
         settling.operating_point_deck("title\nxosc theta ring_phase\n.end", 5, 3)
 
